@@ -1,0 +1,46 @@
+# leyladder build and verification
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/leyladder.toml
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all sim test netlists gmid pytest signoff pending clean
+
+all: netlists gmid
+
+# generated netlists
+netlists: circuits/leyladder.spice
+
+circuits/leyladder.spice: circuits/generate_top.py
+	$(PYTHON) $<
+
+# gm/ID tables of the hv devices
+gmid: build/gmid/sg13_hv_nmos_tt.csv
+
+build/gmid/sg13_hv_nmos_tt.csv: tools/gmid.py tools/spice.py
+	$(PYTHON) -m tools.gmid --jobs 8
+
+# block targets
+include $(sort $(wildcard mk/*.mk))
+
+# whole DAC at typical
+sim: netlists
+	$(PYTHON) -m tools.results --corner tt
+
+pytest: netlists gmid
+	$(PYTHON) -m pytest -q tests
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration, whole
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff: run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@cat signoff/pending
+
+test: netlists gmid pytest signoff pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,97 @@
+"""ngspice runs for the project's own make targets."""
+
+import os
+import re
+import pathlib
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "leyladder.limits.toml"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (pathlib.Path(root) / "ihp-sg13g2").is_dir():
+        raise SimulationError(f"PDK_ROOT ({root!r}) holds no ihp-sg13g2 kit")
+    return pathlib.Path(root) / "ihp-sg13g2"
+
+
+def corners():
+    """The specification's corners, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    found = {entry["name"]: entry for entry in table.get("corner", [])}
+    if not found:
+        raise SimulationError(f"{LIMITS} lists no corner")
+    return found
+
+
+def header(corner_name, mismatch=False, seed=1):
+    """Model sections, temperature and the corner's parameters, as signoff writes them."""
+    corner = corners().get(corner_name)
+    if corner is None:
+        raise SimulationError(f"unknown corner {corner_name!r}")
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    end = "_mismatch" if mismatch else ""
+    process = corner["process"]
+    sections = {
+        "MOSlv": f"mos_{process}{end}",
+        "MOShv": f"mos_{process}{end}",
+        "RES": f"res_{corner.get('res', 'typ')}{end}",
+        "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
+    }
+    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".option seed={seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def init_folder():
+    """A folder holding the .spiceinit that every project run reads."""
+    folder = ROOT / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = sorted((pdk_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError("the kit has no compiled OSDI models")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    lines += [f"setcs sourcepath = ( $sourcepath {ROOT} )"]
+    text = "\n".join(lines) + "\n"
+    target = folder / ".spiceinit"
+    if not target.exists() or target.read_text() != text:
+        target.write_text(text)
+    return folder
+
+
+def run(deck, folder, minutes=10, strict=True):
+    """Run a deck in its own folder and return the log.
+
+    Any ngspice error raises, and so does an operating point that only the transient fallback found, unless strict is
+    False.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    deck = deck.replace("$ROOT", str(ROOT))
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(init_folder()), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice had not finished {path} after {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.match(r"\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)", line) or "simulation(s) aborted" in line
+           or "Timestep too small" in line or strict and "Transient op finished" in line]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {path}: {bad[:2] or done.returncode}")
+    return log

@@ -1,0 +1,18 @@
+# resistor string
+
+.PHONY: ladder ladder-op string-mc
+
+netlists: circuits/ladder.spice
+
+circuits/ladder.spice: circuits/generate_ladder.py model/allocation.py model/variance.py
+	$(PYTHON) circuits/generate_ladder.py
+
+ladder: circuits/ladder.spice
+	$(PYTHON) -m model.allocation
+
+string-mc: circuits/ladder.spice
+	$(PYTHON) -m tools.string_mc --samples 200 --jobs 2
+
+# nominal taps and current at tt
+ladder-op: circuits/ladder.spice
+	$(PYTHON) -m tools.string_mc --op-only

@@ -9,10 +9,16 @@ export PDK_ROOT ?= /opt/pdk
 
 all: netlists gmid
 
-# generated netlists
-netlists: circuits/leyladder.spice
+# generated netlists and bench decks
+netlists: circuits/leyladder.spice benches/stability.sp benches/linearity.sp
 
 circuits/leyladder.spice: circuits/generate_top.py
+	$(PYTHON) $<
+
+benches/stability.sp: benches/generate_stability.py circuits/generate_top.py
+	$(PYTHON) $<
+
+benches/linearity.sp: benches/generate_linearity.py circuits/generate_top.py
 	$(PYTHON) $<
 
 # gm/ID tables of the hv devices
@@ -26,7 +32,7 @@ include $(sort $(wildcard mk/*.mk))
 
 # whole DAC at typical
 sim: netlists
-	$(PYTHON) -m tools.results --corner tt
+	$(PYTHON) -m tools.results --config $(CONFIG) --corner tt --signoff $(SIGNOFF)
 
 pytest: netlists gmid
 	$(PYTHON) -m pytest -q tests

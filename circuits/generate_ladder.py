@@ -7,6 +7,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from model.allocation import CHOSEN, FIT  # noqa: E402
+from generate_top import wrap  # noqa: E402
 
 SECTIONS = CHOSEN.sections
 UNITS = CHOSEN.units
@@ -20,16 +21,6 @@ def node(tap):
     return f"T{tap}"
 
 
-def wrap(line, width=100):
-    """Split a long line into SPICE continuation lines."""
-    out, current = [], ""
-    for word in line.split():
-        if current and len(current) + len(word) + 1 > width:
-            out.append(current)
-            current = "+"
-        current = f"{current} {word}" if current else word
-    out.append(current)
-    return "\n".join(out)
 
 
 def ladder():

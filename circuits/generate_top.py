@@ -29,6 +29,45 @@ def wrap(line, width=100):
     return "\n".join(out)
 
 
+def bench_preamble(cells):
+    """Includes of the leaf cells, and the supply and reference of a bench at ground."""
+    lines = [f".include $ROOT/circuits/{cell}.spice" for cell in cells]
+    return lines + [
+        ".param vdd=3.3 vref=1.2",
+        "",
+        "* supply and reference through 10 ohms",
+        "vdd VDD 0 {vdd}",
+        "vref ref 0 {vref}",
+        "rref ref VREFH 10",
+        "",
+    ]
+
+
+def string_and_tree():
+    """The string and the tree as in the top level, VREFL and VSS at ground."""
+    taps = " ".join(f"T{tap}" for tap in range(1, 256))
+    return [
+        wrap(f"xladder VREFH 0 {taps} 0 ladder"),
+        wrap(f"xtree 0 {taps} {words('B')} {words('B', 'N')} TREE_OUT 0 tree"),
+    ]
+
+
+def wire_loads(ground):
+    """Estimated wire capacitors of the long nets, to ground or VSS."""
+    lines = [
+        f"* estimated wire loads, {TREE_OUT_FF} fF tree output and {VOUT_FF} fF output route",
+        f"cw_tree_out TREE_OUT {ground} {TREE_OUT_FF}f",
+        f"cw_vout VOUT {ground} {VOUT_FF}f",
+        f"* estimated gate lines, {GATE_LINE_FF} fF each across the switch array",
+    ]
+    for bit in BITS:
+        lines.append(f"cw_b{bit} B{bit} {ground} {GATE_LINE_FF}f")
+        lines.append(f"cw_b{bit}n B{bit}N {ground} {GATE_LINE_FF}f")
+    lines.append(f"* estimated tap lines, {TAP_LINE_FF} fF from each ladder tap to its tree column")
+    lines += [f"cw_t{tap} T{tap} {ground} {TAP_LINE_FF}f" for tap in range(1, 256)]
+    return lines
+
+
 def top():
     taps = " ".join(f"T{tap}" for tap in range(1, 256))
     lines = [
@@ -46,16 +85,8 @@ def top():
         "* unity gain: VOUT closes on INN here so that the stability bench can open the loop",
         "xbuffer VDD VSS TREE_OUT VOUT VOUT VBP VBPC buffer",
         "",
-        f"* estimated wire loads, {TREE_OUT_FF} fF tree output and {VOUT_FF} fF output route",
-        f"cw_tree_out TREE_OUT VSS {TREE_OUT_FF}f",
-        f"cw_vout VOUT VSS {VOUT_FF}f",
-        f"* estimated gate lines, {GATE_LINE_FF} fF each across the switch array",
+        *wire_loads("VSS"),
     ]
-    for bit in BITS:
-        lines.append(f"cw_b{bit} B{bit} VSS {GATE_LINE_FF}f")
-        lines.append(f"cw_b{bit}n B{bit}N VSS {GATE_LINE_FF}f")
-    lines.append(f"* estimated tap lines, {TAP_LINE_FF} fF from each ladder tap to its tree column")
-    lines += [f"cw_t{tap} T{tap} VSS {TAP_LINE_FF}f" for tap in range(1, 256)]
     lines += [".ends leyladder", ""]
     return "\n".join(lines)
 

@@ -1,0 +1,31 @@
+buffer offset in unity gain at 0.6 V in
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/buffer.spice
+.param vdd=3.3 vref=1.2
+
+* separate supplies for the bias and the buffer
+vdd vdd 0 {vdd}
+vbias vdd vddbias 0
+vbuffer vdd vddbuffer 0
+
+* input from a source behind the tree's path resistance
+vin in 0 0.6
+rin in inp 20k
+
+xbias vddbias 0 vbp vbpc bias
+xbuffer vddbuffer 0 inp vout vout vbp vbpc buffer
+cload vout 0 10p
+
+.control
+* no transient fallback for a failed operating point
+optran 1 1 1 0 1u 0
+op
+
+* the row takes the magnitude, so a negative offset can't pass a lone maximum
+let signed_offset_mv = (v(vout) - v(inp)) * 1e3
+let offset_mv = abs(signed_offset_mv)
+let bias_ua = i(vbias) * 1e6
+let buffer_ua = i(vbuffer) * 1e6
+print signed_offset_mv offset_mv bias_ua buffer_ua
+.endc
+.end

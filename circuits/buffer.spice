@@ -1,0 +1,33 @@
+* unity-gain buffer
+.subckt buffer VDD VSS INP INN VOUT VBP VBPC
+
+* tail source, 6 uA
+* three bias units: gm/ID 7.5 at L 2 um, 0.33 uA/um from the table
+xmpt tail_s VBP VDD VDD sg13_hv_pmos w=18u l=2u ng=3
+xmptc tail VBPC tail_s VDD sg13_hv_pmos w=18u l=1u ng=3
+
+* input pair, n-well at VDD
+* gm/ID 12 at L 4 um: 75 nA/um from the table, gm/gds near 3000; 160 um2 gives 0.36 mV of VT sigma
+xmp1 mirror INN tail VDD sg13_hv_pmos w=40u l=4u ng=4
+xmp2 out1 INP tail VDD sg13_hv_pmos w=40u l=4u ng=4
+
+* mirror load
+* gm/ID 10 at L 10 um: 0.15 uA/um, VGS near 0.72 V keeps the pair saturated at 0.15 V in; 200 um2 for 0.5 mV
+xmn1 mirror mirror VSS VSS sg13_hv_nmos w=20u l=10u ng=2
+xmn2 out1 mirror VSS VSS sg13_hv_nmos w=20u l=10u ng=2
+
+* second-stage source, 55 uA
+* 27.5 bias units at the density of the tail source
+xmps out_s VBP VDD VDD sg13_hv_pmos w=165u l=2u ng=10
+xmpsc VOUT VBPC out_s VDD sg13_hv_pmos w=165u l=1u ng=10
+
+* second stage
+* Weak inversion (gm/ID near 20 at L 1 um, 0.115 uA/um) so that the device stays saturated with VOUT at 0.15 V.
+* Its VGS sits about 0.1 V under the load's, which the 55 dB first stage absorbs as 0.2 to 0.3 mV of offset.
+xmn5 VOUT out1 VSS VSS sg13_hv_nmos w=480u l=1u ng=12
+
+* miller compensation, 2.65 pF with 6.8 kohm
+* The resistor near 3/gm2 moves the zero into the left half plane near 12 MHz.
+xrz out1 zc VSS rppd w=1u l=26u
+xcc zc VOUT cap_cmim w=42u l=42u
+.ends buffer

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work, against the requirements alone. Each finding below was shown by a
+concrete case. The table keeps the failing case, its severity, the fix taken into the design and the test or run
+that covers it in this project. Where a run is named, its record is in ``runs/`` or it is part of ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - R1
+     - Phase margin under 55 degrees at ff_cold with a 3 MHz unity-gain frequency, a second pole at 2.5 times it,
+       a large NMOS mirror load and the bcs Miller capacitor 10 % smaller against a fixed 10 pF.
+     - high
+     - Unity-gain frequency near 2 MHz, second pole at 3.5 times or more, mirror pole at 4 times or more,
+       capacitor corners counted.
+     - Stability bench at every corner (phase_margin row), and settling bench at every corner (settle row). Pole
+       budget in ``doc/notes/buffer-pole-budget.md``: the output pole is at 6.6 times the unity-gain frequency, but
+       the mirror pole is at 2.1 times, short of the 4 times of the fix, and the margin still holds at every corner.
+   * - R2
+     - Systematic offset of several millivolts when the second stage runs far denser than the first-stage load.
+     - high
+     - Second stage at the load's current density, first-stage gain of 50 dB or more.
+     - Buffer bench at every corner with mismatch (offset row). Nominal run without mismatch printing the systematic
+       offset, recorded in ``runs/buffer_offset.md``.
+   * - R3
+     - A start-up row that passes a dead bias, because VOUT sits at 0 V and is settled at once.
+     - high
+     - Start-up at code 192, and VOUT must settle to a level within 7 mV of code x VREF/256.
+     - Start-up bench at every corner with both ramps (startup row). Run with the start-up path removed in a copy,
+       recorded in ``runs/startup_removed.md``. Tests of ``measure/startup.py`` with a dead output.
+   * - R4
+     - Kind models runs no DRC, LVS or extraction, so a drawn array would never be checked.
+     - high
+     - The drawn array gets its own configuration of kind analog.
+     - Not built yet. The array is release 0.2 work and stands in ``signoff/pending``.
+   * - R5
+     - The loop could not be opened because the buffer closed VOUT to its inverting input inside the cell.
+     - high
+     - The buffer has an INN port and the top level closes the loop.
+     - Stability bench with its loop probe between VOUT and INN, and the planted Miller-capacitor fault
+       (``tests/faults/miller_wrong_node.patch``), which must fail the phase_margin row.
+   * - R6
+     - The model misses near code 0, where the output device is in triode and VOUT stays a few millivolts up.
+     - high
+     - The model takes the buffer's DC transfer curve as a table.
+     - Not built yet. The model bench is release 0.3 work and stands in ``signoff/pending``.
+   * - R7
+     - A failed operating point silently becomes a 10 us transient operating point.
+     - medium
+     - Every bench starts its ``.control`` block with ``optran 1 1 1 0 1u 0``, which turns the fallback off. The
+       same line in the ``.spiceinit`` did not turn it off in ngspice 45.
+     - ``tests/test_op_fallback.py``: a deck with no DC solution passes under ngspice's defaults and fails under the
+       project's prologue, and every bench carries the prologue.
+   * - R8
+     - A single fine unit 10 % off moves the INL by less than 0.1 LSB and would not be caught.
+     - medium
+     - Plant one whole fine string drawn 10 % long instead.
+     - Not built yet. The fault belongs to the drawn array and the model (release 0.3) and stands in
+       ``signoff/pending``.
+   * - R9
+     - The ladder listed T0 and VREFL as ports of one node.
+     - low
+     - T0 left the ladder's ports, and the top level ties the tree's T0 to VREFL.
+     - ``circuits/leyladder.spice`` and the ladder's port list, run in every bench that includes the top level.
+       LVS of the drawn array is release 0.2 work.
+   * - R10
+     - Slewing budgeted at the typical current, while the bias gives about 0.6 times it at ss_cold.
+     - low
+     - Slewing budgeted at 1 V/us at ss_cold.
+     - Settling bench at every corner (settle row).
+   * - R11
+     - The INL items added to 0.26 LSB, above the 0.25 LSB stretch bar.
+     - low
+     - Buffer item 0.06 LSB, gradient 0.02 LSB, total 0.23 LSB.
+     - Linearity bench at every corner with mismatch (inl and inl_stretch rows). The bench splits the DAC at the
+       switch gates and at the buffer input (``doc/notes/linearity-dc-convergence.md``), which stays listed in
+       ``signoff/pending``.
+   * - R12
+     - The same twelve mismatch draws are used at each of the four corners.
+     - low
+     - Stated in the plan, and the yield estimate on the model gives the statistics.
+     - Not built yet. The 2,000-sample yield estimate is release 0.3 work and stands in ``signoff/pending``.
+   * - R13
+     - A 150 um² pair with a low-VGS NMOS load gives an offset sigma near 0.95 mV, above the 0.6 mV wanted.
+     - low
+     - A sigma of 0.8 mV is budgeted and follows from the load chosen.
+     - Buffer bench with mismatch (offset row), and the twelve-sample offset run in ``runs/buffer_offset.md``.
+   * - R14
+     - The CPU figure of the linearity sweep came from a probe with the string unpowered.
+     - low
+     - The probe was run again with the string powered.
+     - CPU time of the linearity bench, recorded in ``runs/linearity.md``. A sweep of the whole top level took
+       1.6 to 2.2 s a code in gmin stepping, so the bench is split as the R11 entry says.

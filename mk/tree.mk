@@ -1,0 +1,20 @@
+# switch tree, drivers and linearity
+
+.PHONY: tree-ron tree-leakage linearity-tt
+
+netlists: circuits/tree.spice
+
+circuits/tree.spice: circuits/generate_tree.py
+	$(PYTHON) circuits/generate_tree.py
+
+# path on-resistance, worst at ss_cold
+tree-ron: circuits/tree.spice
+	$(PYTHON) circuits/generate_tree.py --ron ss_cold tt
+
+# leakage error of the off switches at 125 C
+tree-leakage: circuits/tree.spice
+	$(PYTHON) circuits/generate_tree.py --leakage ss_hot
+
+# whole DAC transfer curve at typical
+linearity-tt: netlists
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt

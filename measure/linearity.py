@@ -1,10 +1,12 @@
 """Endpoint INL, DNL and smallest step of the DAC transfer curve"""
 
-import os
 import pathlib
 import sys
 
 import numpy as np
+
+from measure import waveform
+from measure.waveform import MeasureError
 
 FILE = "linearity.txt"
 FIRST, LAST = 32, 255
@@ -13,34 +15,13 @@ CODE_OFFSET = 0.25
 SANITY_CODES = (32, 128, 255)
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
 def read(path):
-    """Codes, buffer output, tree output and buffer input from the wrdata file.
-
-    wrdata writes the sweep before each vector: sweep, code, sweep, vout, sweep, tree_out, sweep, bin.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing: the linearity deck wrote no transfer curve")
-    if not path.read_text().strip():
-        raise MeasureError(f"{path} is empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is not a table of numbers: {error}") from None
-    if data.shape[1] != 8:
-        raise MeasureError(f"{path} has {data.shape[1]} columns, expected 8 "
-                           "(sweep, code, sweep, vout, sweep, tree_out, sweep, bin)")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds values that are not finite")
-    raw = data[:, 1]
+    """Codes, buffer output, tree output and buffer input from the deck's wrdata file."""
+    _, (raw, vout, tree, vin) = waveform.read(path, 4)
     codes = np.rint(raw - CODE_OFFSET)
     if np.abs(raw - CODE_OFFSET - codes).max() > 0.01:
         raise MeasureError(f"{path}: code column is not integer + {CODE_OFFSET}")
-    return codes.astype(int), data[:, 3], data[:, 5], data[:, 7]
+    return codes.astype(int), vout, tree, vin
 
 
 def compose(codes, vout, tree, vin):
@@ -106,12 +87,7 @@ def figures(codes, vout):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = pathlib.Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / FILE
-    else:
-        raise MeasureError("give the transfer curve's file, or set SIGNOFF_DIR")
+    path = pathlib.Path(argv[0]) if argv else waveform.run_folder() / FILE
     codes, vout, tree, vin = read(path)
     codes, curve, gain = compose(codes, vout, tree, vin)
     result = figures(codes, curve)

@@ -27,7 +27,7 @@ def read(path, columns):
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
+        raise MeasureError(f"{path} is not a table of numbers: {error}") from None
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * columns} columns")
     if not np.all(np.isfinite(data)):

@@ -6,25 +6,17 @@ import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, run_folder
+from measure.waveform import MeasureError, load_table, run_folder
 
 CODES = [32, 128, 255]
 
 
 def read_loop(path):
     """Frequency and complex loop gain from a wrdata file of one complex vector."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing: the deck wrote no loop gain")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
+    data = load_table(path)
     if data.shape[0] < 10 or data.shape[1] != 3:
         raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
                            "expected frequency, real and imaginary parts")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds values that are not numbers")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path} does not rise in frequency")

@@ -13,13 +13,13 @@ all: netlists gmid
 netlists: circuits/leyladder.spice benches/stability.sp benches/linearity.sp
 
 circuits/leyladder.spice: circuits/generate_top.py
-	$(PYTHON) $<
+	$(PYTHON) -m circuits.generate_top
 
 benches/stability.sp: benches/generate_stability.py circuits/generate_top.py
-	$(PYTHON) $<
+	$(PYTHON) -m benches.generate_stability
 
 benches/linearity.sp: benches/generate_linearity.py circuits/generate_top.py
-	$(PYTHON) $<
+	$(PYTHON) -m benches.generate_linearity
 
 # gm/ID tables of the hv devices
 gmid: build/gmid/sg13_hv_nmos_tt.csv

@@ -1,13 +1,11 @@
 """Types out benches/linearity.sp, the DAC split at its gates for one DC sweep of the code"""
 
-import importlib.util
 import pathlib
 import sys
 
+from circuits import generate_top as top
+
 HERE = pathlib.Path(__file__).resolve().parent
-SPEC = importlib.util.spec_from_file_location("generate_top", HERE.parent / "circuits" / "generate_top.py")
-top = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(top)
 
 # codes swept; code 31 gives the buffer gain at code 32 a neighbour on each side
 FIRST, LAST = 31, 255

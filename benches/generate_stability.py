@@ -1,13 +1,11 @@
 """Types out benches/stability.sp, the leaf blocks wired as the top level with the buffer loop opened"""
 
-import importlib.util
 import pathlib
 import sys
 
+from circuits import generate_top as top
+
 HERE = pathlib.Path(__file__).resolve().parent
-SPEC = importlib.util.spec_from_file_location("generate_top", HERE.parent / "circuits" / "generate_top.py")
-top = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(top)
 
 CODES = [32, 128, 255]
 OFF_OHM = "1e12"

@@ -1,13 +1,11 @@
 """Types out circuits/ladder.spice, the dual resistor string"""
 
 import pathlib
-import sys
+
+from circuits.generate_top import wrap
+from model.allocation import CHOSEN, FIT
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
-
-from model.allocation import CHOSEN, FIT  # noqa: E402
-from generate_top import wrap  # noqa: E402
 
 SECTIONS = CHOSEN.sections
 UNITS = CHOSEN.units

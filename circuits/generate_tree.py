@@ -6,11 +6,10 @@ import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from circuits.generate_top import words, wrap
+from tools import spice
 
-from tools import spice  # noqa: E402
-from generate_top import words, wrap  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 HERE = ROOT / "circuits"
 BUILD = ROOT / "build" / "tree"

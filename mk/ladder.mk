@@ -5,7 +5,7 @@
 netlists: circuits/ladder.spice
 
 circuits/ladder.spice: circuits/generate_ladder.py model/allocation.py model/variance.py
-	$(PYTHON) circuits/generate_ladder.py
+	$(PYTHON) -m circuits.generate_ladder
 
 ladder: circuits/ladder.spice
 	$(PYTHON) -m model.allocation

@@ -5,15 +5,15 @@
 netlists: circuits/tree.spice
 
 circuits/tree.spice: circuits/generate_tree.py
-	$(PYTHON) circuits/generate_tree.py
+	$(PYTHON) -m circuits.generate_tree
 
 # path on-resistance, worst at ss_cold
 tree-ron: circuits/tree.spice
-	$(PYTHON) circuits/generate_tree.py --ron ss_cold tt
+	$(PYTHON) -m circuits.generate_tree --ron ss_cold tt
 
 # leakage error of the off switches at 125 C
 tree-leakage: circuits/tree.spice
-	$(PYTHON) circuits/generate_tree.py --leakage ss_hot
+	$(PYTHON) -m circuits.generate_tree --leakage ss_hot
 
 # whole DAC transfer curve at typical
 linearity-tt: netlists

@@ -300,7 +300,7 @@ def main():
 
     # check netlist and nominal op
     if not NETLIST.exists():
-        raise SystemExit(f"{NETLIST} is missing: run circuits/generate_ladder.py")
+        raise SystemExit(f"{NETLIST} is missing: run make netlists")
     op = check_op()
     if options.op_only:
         return

@@ -9,6 +9,13 @@ export PDK_ROOT ?= /opt/pdk
 
 all: netlists gmid
 
+# python packages, installed before the first python step and again when the list changes
+REQUIREMENTS := build/requirements.stamp
+
+$(REQUIREMENTS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
 # generated netlists and bench decks
 netlists: circuits/leyladder.spice benches/stability.sp benches/linearity.sp
 
@@ -29,6 +36,11 @@ build/gmid/sg13_hv_nmos_tt.csv: tools/gmid.py tools/spice.py
 
 # block targets
 include $(sort $(wildcard mk/*.mk))
+
+# every target that runs python waits for the packages
+PYTHON_TARGETS := circuits/leyladder.spice benches/stability.sp benches/linearity.sp circuits/ladder.spice \
+	circuits/tree.spice build/gmid/sg13_hv_nmos_tt.csv sim pytest signoff ladder string-mc ladder-op tree-ron tree-leakage
+$(PYTHON_TARGETS): | $(REQUIREMENTS)
 
 # whole DAC at typical
 sim: netlists

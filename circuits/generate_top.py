@@ -6,8 +6,9 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 BITS = range(7, -1, -1)
 
-# estimated wire loads of the long nets before layout (fF), about 0.2 fF/um of routed metal with coupling
-TAP_LINE_FF = 6        # 30 um from a ladder tap to its tree column
+# estimated loads of the routes not drawn yet (fF), about 0.2 fF/um of routed metal with coupling
+# The array's own wiring is not estimated here, because every bench simulates its extraction.
+TAP_LINE_FF = 20       # 100 um from a tap inside the drawn array, up to 76 um from its edge, to its tree column
 GATE_LINE_FF = 80      # a gate line spans the 256-column switch array, about 400 um
 TREE_OUT_FF = 20       # 100 um from the tree to the buffer input
 VOUT_FF = 20           # 100 um from the buffer to the output pin

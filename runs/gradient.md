@@ -1,0 +1,72 @@
+# Gradient maps on the drawn array
+
+layout/gradient.py reads the centre of every unit from the drawn array (the centre of its PolyRes body, through each reference's transform) and its resistance from the drawn body. It raises each unit's resistance by a gradient map, solves the string with the variance model's exact tap solution, and prints the INL and DNL for the drawn placement and for a plain placement side by side. All figures here come from the model applied to the drawn layout's placement. No gradient was simulated in ngspice, and nothing was extracted. You repeat the run with `make gradient`, which draws the array first when its script has changed.
+
+Command: `make gradient` (that is, `python3 -m layout.gradient build/gds/ladder.gds --percent 1`), then `python3 -m layout.gradient build/gds/ladder.gds --axes x` and `--axes y`
+
+Date: Fri Dec 25 00:15 UTC 2026, on build/gds/ladder.gds as `make layout` had written it at 00:13 UTC (MD5 5644271dbf175bbe8d742f868ec87893, 256 fine, 64 coarse and 106 dummy units, unit centres spanning 142.59 x 110.50 um, bodies 4 x 3.71 um and 0.5 x 20.06 um as in the allocation)
+
+## Maps and placements
+
+The maps are those of "Modeling the Impact of Technological Process Variations on R-2R DAC Static Characteristics" (section "Simulation by MATLAB script"), set on both axes as there. The paper gives them as figures only, so their forms are the script's own, over coordinates u and v that run from 0 to 1 across the span of all unit centres (dummies included):
+
+| Map | Relative change of a unit | 0 at | Magnitude at |
+|---|---|---|---|
+| linear | m (u + v) / 2 | corner u = v = 0 | corner u = v = 1 |
+| quadratic | m (u² + v²) / 2 | corner u = v = 0 | corner u = v = 1 |
+| central quadratic | m ((2u − 1)² + (2v − 1)²) / 2 | centre | every corner |
+
+With `--axes x` or `--axes y` the map runs along that axis alone (m u, m u² and m (2u − 1)² for x). The magnitude m is 1 %, the gradient that the architecture budgets across the array. Each map is applied to the coarse units alone, the fine units alone, or all units. INL is taken over codes 32 to 255 after an endpoint fit through those two codes, DNL over the steps between them, both in LSB with their sign.
+
+The plain placement puts the same units in string order, row by row, on the drawn sites of their own kind: the fine units of section 0 take the lowest fine sites from the left, then section 1, and so on, and the coarse units fill the coarse sites the same way. Dummies keep their sites.
+
+## Results, both axes
+
+| Map | Units | Drawn INL | at code | Drawn DNL | Plain INL | at code | Plain DNL |
+|---|---|---|---|---|---|---|---|
+| none | all | 2e-14 | | 3e-14 | 2e-14 | | 3e-14 |
+| linear | coarse | 2e-14 | | 3e-14 | -0.0114 | 144 | 0.0003 |
+| linear | fine | -0.0266 | 40 | -0.0039 | -0.1150 | 136 | -0.0040 |
+| linear | all | -0.0266 | 40 | -0.0039 | -0.1263 | 136 | -0.0042 |
+| quadratic | coarse | -0.0015 | 208 | 0.0001 | -0.0129 | 160 | 0.0004 |
+| quadratic | fine | 0.0280 | 56 | 0.0046 | -0.1285 | 152 | 0.0048 |
+| quadratic | all | 0.0286 | 56 | 0.0046 | -0.1414 | 152 | 0.0052 |
+| central quadratic | coarse | -0.0059 | 208 | 0.0002 | -0.0078 | 192 | 0.0002 |
+| central quadratic | fine | -0.0799 | 189 | 0.0043 | -0.0799 | 189 | 0.0043 |
+| central quadratic | all | -0.0857 | 189 | 0.0045 | -0.0877 | 189 | 0.0045 |
+
+The known answer holds: a linear map on the coarse units with the fine units ideal leaves 2e-14 LSB on the drawn placement along both axes, x and y (rounding only), against 0.011 LSB in plain rows. tests/test_gradient.py checks it below 1e-9 LSB on every run.
+
+## Results along one axis
+
+| Map, all units | Drawn INL, x | Plain INL, x | Drawn INL, y | Plain INL, y |
+|---|---|---|---|---|
+| linear | -0.0316 (code 232) | -0.0274 (code 40) | 0.0344 (code 232) | -0.2275 (code 144) |
+| quadratic | -0.0308 (code 232) | -0.0274 (code 40) | -0.0593 (code 216) | -0.2575 (code 160) |
+| central quadratic | 0.0111 (code 244) | 0.0111 (code 244) | -0.1688 (code 192) | -0.1728 (code 192) |
+
+The linear map on the coarse units alone leaves 5e-14 LSB along x and 4e-14 LSB along y on the drawn placement, against 0.0042 and 0.0206 LSB in plain rows.
+
+## What the figures show
+
+The drawn placement cancels a linear gradient on the coarse units and on every section's total, and cuts the linear INL on all units by a factor of 4.7 (both axes) and 6.6 (y) against plain rows. Along x alone, plain rows do slightly better, because each plain fine string fills a whole row. The worst linear figure on the drawn array, 0.034 LSB along y, is above the 0.02 LSB that the architecture budgets for the gradient after placement. doc/notes/gradient-fine-halves.md gives the cause (the two half rows of each fine string) and the orders of units that would meet the budget.
+
+Neither placement helps against a central quadratic map along y (0.17 LSB at 1 %), because every fine string keeps both of its half rows at the same distance from the centre, and the outer strings sit farther out than the inner ones. The architecture gives no budget for that map.
+
+## Layout rules on the same drawing
+
+`make layout-rules` (`python3 -m layout.rules build/gds/ladder.gds --top ladder`), same date and file, exit 0:
+
+| Rule | Shapes checked | Worst | Violations |
+|---|---|---|---|
+| LU.b | no N+ area, 12 ties | no N+ area | 0 |
+| M1.e | 338 Metal1 shapes, 321 wider than 0.3 um | 0.360 um at (63.900, 54.010) | 0 |
+| M1.f | 338 Metal1 shapes, none wider than 10 um | no wide part | 0 |
+| M2.e | 32 Metal2 shapes, all wider than 0.39 um | 0.300 um at (13.600, 26.397) | 0 |
+| M2.f | 32 Metal2 shapes, none wider than 10 um | no wide part | 0 |
+
+Metal3 to Metal5 and TopMetal2 are not drawn, so their rules had nothing to check. LU.b passes with no N+ area, because it bounds the distance from N+ in the substrate to a tie, and the array (rppd units and ties alone) has no N+ that could inject into the substrate.
+
+## Not run
+
+Magnitudes other than 1 % were not recorded. The figures scale about in proportion to the magnitude (a test on a small array checks that twice the map gives twice the INL within 2 %). Random mismatch is not added here. The gradient figures are not fed into any bench.

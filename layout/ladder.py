@@ -8,6 +8,7 @@ import sys
 from dataclasses import dataclass, field
 
 import gdstk
+import numpy as np
 
 from circuits.generate_ladder import node
 from model.allocation import CHOSEN
@@ -27,9 +28,12 @@ COARSE = CHOSEN.coarse
 # kit layers (sg13g2.lyp)
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
-    "Via1": (19, 0), "Metal2": (10, 0), "pSD": (14, 0), "SalBlock": (28, 0), "Substrate": (40, 0),
-    "HeatRes": (52, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "pSD": (14, 0),
+    "SalBlock": (28, 0), "Substrate": (40, 0), "HeatRes": (52, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0),
 }
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = ("Via1", "Via2", "Via3", "Via4")
 
 # rppd head as the kit's PCell draws it, um beyond the end of the body
 HEAD_POLY = 0.43
@@ -50,15 +54,19 @@ ROW_PITCH = FINE.width + COARSE.width + 2 * BODY_GAP
 FINE_PITCH = FINE.length + UNIT_GAP
 COARSE_PITCH = COARSE.length + UNIT_GAP
 
-# crossover: Metal1 stub, two Via1 cuts, Metal2 leg up to the turn and back down
-LEG_WIDTH = 0.5
-LEG_PITCH = 0.8             # Metal2 space 0.3, above 0.24 for lines wider than 0.39 um
-FINE_STUB = (1.0, 0.5)      # offset from the row centre, width
+# crossover: Metal1 stub, a via column, legs up to the turn above the array and back down
+FINE_LEG = (0.7, 1.0)       # width, pitch; Metal2 to Metal5 space 0.3, above 0.24 beside lines wider than 0.39 um
+COARSE_LEG = (0.3, 0.6)     # the coarse legs carry a small share of the current and need no width
+FINE_STUB = (1.055, 1.85)   # offset from the row centre, width; inside the head, 0.47 um clear of the coarse stubs
 COARSE_STUB = (0.6, 0.4)
+FINE_LEGS = ("Metal2", "Metal3", "Metal4", "Metal5")
+COARSE_LEGS = ("Metal2",)
 VIA_SIZE = 0.19
-VIA_OFFSET = 0.205          # cut centres either side of the stub, 0.22 apart
-VIA_PAD = 0.8               # Metal1 landing height under a leg
-CUTS = 2
+VIA_PITCH = 0.41            # Via1 to Via4 space 0.22
+VIA_LANDING = 0.1           # metal beyond the end cuts, above the 0.05 um endcap rules
+VIA_END = 0.05              # least metal beside a cut (M2.c1 to M5.c1, V1.c1)
+FINE_CUTS = (4, 2)          # rows, columns; as many rows as the fine stub holds
+COARSE_CUTS = (2, 1)
 CHANNEL_MARGIN = 1.0
 TURN_MARGIN = 1.5
 
@@ -88,15 +96,12 @@ def typical_resistance(path=TYPICAL_TABLE):
     """Sheet (ohm/sq) and cut (ohm) resistance from the kit's typical interconnect table."""
     text = pathlib.Path(path).read_text()
     figures = {}
-    for name in ("Metal1", "Metal2"):
-        found = re.search(rf"CONDUCTOR\s+{name}\s*\{{[^}}]*RPSQ\s*=\s*([0-9.]+)", text)
-        if not found:
-            raise ValueError(f"{path}: no RPSQ for {name}")
-        figures[name] = float(found.group(1))
-    found = re.search(r"VIA\s+Via1\s*\{[^}]*RPV\s*=\s*([0-9.]+)", text)
-    if not found:
-        raise ValueError(f"{path}: no RPV for Via1")
-    figures["Via1"] = float(found.group(1))
+    for kind, names, key in (("CONDUCTOR", METALS, "RPSQ"), ("VIA", VIAS, "RPV")):
+        for name in names:
+            found = re.search(rf"{kind}\s+{name}\s*\{{[^}}]*{key}\s*=\s*([0-9.]+)", text)
+            if not found:
+                raise ValueError(f"{path}: no {key} for {name}")
+            figures[name] = float(found.group(1))
     return figures
 
 
@@ -107,9 +112,9 @@ def high_resistance(path=CORNER_TABLE):
     if not block:
         raise ValueError(f"{path}: no high-resistance corner")
     figures = {}
-    for name, pattern in (("Metal1", r"resist \(allm1\)/metal1\s+(\d+)"),
-                          ("Metal2", r"resist \(allm2\)/metal2\s+(\d+)"),
-                          ("Via1", r"contact via1\s+(\d+)")):
+    patterns = [(name, rf"resist \(allm{n}\)/metal{n}\s+(\d+)") for n, name in enumerate(METALS, 1)]
+    patterns += [(name, rf"contact via{n}\s+(\d+)") for n, name in enumerate(VIAS, 1)]
+    for name, pattern in patterns:
         found = re.search(pattern, block.group(1))
         if not found:
             raise ValueError(f"{path}: no {name} in the high-resistance corner")
@@ -142,8 +147,50 @@ class Wire:
 
 @dataclass
 class Via:
+    """Via1 cuts in columns along y, from a Metal1 stub up to a leg of the given width."""
+
     centre: tuple
-    cuts: int = CUTS
+    cuts: int = 2
+    level: str = "Via1"
+    columns: int = 1
+    width: float = COARSE_LEG[0]
+
+
+@dataclass
+class Stack:
+    """Legs drawn alike on adjacent metals over one centre line, the metals joined by via columns at both ends."""
+
+    layers: tuple
+    path: list
+    width: float
+    cuts: int
+    columns: int = 1
+
+    @property
+    def length(self):
+        return sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(self.path, self.path[1:]))
+
+    def point(self, fraction):
+        """Point on the centre line at a fraction of its length from the start."""
+        left = fraction * self.length
+        for a, b in zip(self.path, self.path[1:]):
+            step = abs(b[0] - a[0]) + abs(b[1] - a[1])
+            if left <= step:
+                share = left / step if step else 0.0
+                return (a[0] + share * (b[0] - a[0]), a[1] + share * (b[1] - a[1]))
+            left -= step
+        return self.path[-1]
+
+
+@dataclass
+class Tap:
+    """A tap on a crossover's stack, at a share of its length from the left half's side."""
+
+    name: str
+    share: float
+    left: "Route"
+    right: "Route"
+    stack: Stack
 
 
 @dataclass
@@ -153,6 +200,8 @@ class Route:
     name: str
     wires: list = field(default_factory=list)
     vias: list = field(default_factory=list)
+    stacks: list = field(default_factory=list)
+    tap: Tap = None
 
 
 @dataclass
@@ -172,6 +221,44 @@ class Plan:
     outline: tuple
 
 
+def stack_resistance(stack, figures):
+    """End-to-end resistance of a stack, solved as a network: each metal from end to end, vias at both ends."""
+    count = len(stack.layers)
+    for layer in stack.layers:
+        if layer not in figures:
+            raise KeyError(f"no sheet resistance for {layer}")
+    levels = [METALS.index(layer) for layer in stack.layers]
+    if levels != list(range(levels[0], levels[0] + count)):
+        raise ValueError(f"stack layers {stack.layers} are not adjacent metals")
+    if stack.width <= 0 or stack.cuts < 1 or stack.length <= 0:
+        raise ValueError(f"stack of width {stack.width}, {stack.cuts} cuts and length {stack.length}")
+
+    # nodes 0 to count - 1 at the start, count to 2 count - 1 at the end
+    conductance = np.zeros((2 * count, 2 * count))
+
+    def join(a, b, value):
+        conductance[a, a] += value
+        conductance[b, b] += value
+        conductance[a, b] -= value
+        conductance[b, a] -= value
+
+    for i, layer in enumerate(stack.layers):
+        join(i, count + i, stack.width / (figures[layer] * stack.length))
+    for i in range(count - 1):
+        cut = VIAS[levels[i]]
+        if cut not in figures:
+            raise KeyError(f"no cut resistance for {cut}")
+        join(i, i + 1, stack.cuts / figures[cut])
+        join(count + i, count + i + 1, stack.cuts / figures[cut])
+
+    # drive one ampere into the lowest metal's start, its end grounded
+    keep = [n for n in range(2 * count) if n != count]
+    drive = np.zeros(2 * count)
+    drive[0] = 1.0
+    voltage = np.linalg.solve(conductance[np.ix_(keep, keep)], drive[keep])
+    return float(voltage[0])
+
+
 def series_resistance(route, figures):
     """Metal and via resistance of a route: centre-line squares times the sheet resistance."""
     total = 0.0
@@ -184,7 +271,9 @@ def series_resistance(route, figures):
     for via in route.vias:
         if via.cuts < 1:
             raise ValueError(f"{route.name}: via with {via.cuts} cuts")
-        total += figures["Via1"] / via.cuts
+        total += figures[via.level] / via.cuts
+    for stack in route.stacks:
+        total += stack_resistance(stack, figures)
     return total
 
 
@@ -197,6 +286,16 @@ def resistances(plan, figures, kind):
     return values, max(values.values()) - min(values.values())
 
 
+def tap_split(route, figures):
+    """Crossover metal either side of a route's middle tap: left head to the tap, tap to the right head."""
+    tap = route.tap
+    if tap is None:
+        raise ValueError(f"{route.name} has no tap on its crossover")
+    middle = stack_resistance(tap.stack, figures)
+    return (series_resistance(tap.left, figures) + tap.share * middle,
+            series_resistance(tap.right, figures) + (1 - tap.share) * middle)
+
+
 # placement frame: the left side as drawn; the right side is its point reflection
 def row_y(row):
     return (row - (SECTIONS - 1) / 2) * ROW_PITCH
@@ -206,14 +305,26 @@ def reflect(point, side):
     return point if side == "left" else (-point[0], -point[1])
 
 
+def leg_width(index):
+    """Fine legs take the first half of the channel, coarse legs the second."""
+    return (FINE_LEG if index < 2 * SECTIONS else COARSE_LEG)[0]
+
+
 def leg_x(index):
-    legs = 4 * SECTIONS
-    return (index - (legs - 1) / 2) * LEG_PITCH
+    fine = min(index, 2 * SECTIONS)
+    coarse = max(index - 2 * SECTIONS, 0)
+    left = fine * FINE_LEG[1] + coarse * COARSE_LEG[1] + leg_width(index) / 2
+    return left - channel_width() / 2
+
+
+def channel_width():
+    """Outer edge to outer edge of the legs."""
+    return 2 * SECTIONS * (FINE_LEG[1] + COARSE_LEG[1]) - (COARSE_LEG[1] - COARSE_LEG[0])
 
 
 def outer_x():
     """Body start of slot 0 on the left."""
-    channel = leg_x(0) - LEG_WIDTH / 2 - CHANNEL_MARGIN
+    channel = -channel_width() / 2 - CHANNEL_MARGIN
     return channel - HEAD_METAL[1] - (COARSE_HALF - 1) * COARSE_PITCH - COARSE.length
 
 
@@ -227,7 +338,8 @@ def other(side):
 
 
 class Builder:
-    def __init__(self):
+    def __init__(self, figures):
+        self.figures = figures
         self.units, self.shapes, self.labels, self.ties = [], [], [], []
         self.routes = {}
         self.dummies = 0
@@ -241,8 +353,8 @@ class Builder:
         (x0, x1), (y0, y1) = sorted((p0[0], p1[0])), sorted((p0[1], p1[1]))
         self.shapes.append((layer, (snap(x0), snap(y0)), (snap(x1), snap(y1))))
 
-    def label(self, text, point):
-        self.labels.append((text, (snap(point[0]), snap(point[1]))))
+    def label(self, text, point, layer="Metal1.text"):
+        self.labels.append((text, (snap(point[0]), snap(point[1])), layer))
 
     def wire(self, route, layer, start, end, width):
         route.wires.append(Wire(layer, start, end, width))
@@ -291,19 +403,37 @@ class Builder:
         unit = FINE if kind == "fine" else COARSE
         pitch = FINE_PITCH if kind == "fine" else COARSE_PITCH
         offset, width = FINE_STUB if kind == "fine" else COARSE_STUB
+        layers, (rows, columns), (width_leg, _) = ((FINE_LEGS, FINE_CUTS, FINE_LEG) if kind == "fine"
+                                                   else (COARSE_LEGS, COARSE_CUTS, COARSE_LEG))
         slot = (HALF if kind == "fine" else COARSE_HALF) - 1
         legs = {"left": leg_x(2 * leg), "right": leg_x(2 * leg + 1)}
+        sides = {}
         for side in ("left", "right"):
             head = self.head(unit, pitch, slot, "inner", y_centre, side)
             y_stub = head[1] + (offset if side == "left" else -offset)
             x_leg = legs[side]
-            self.wire(route, "Metal1", head, (head[0], y_stub), HEAD_METAL_WIDTH)
-            self.wire(route, "Metal1", (head[0], y_stub), (x_leg, y_stub), width)
-            route.vias.append(Via((x_leg, y_stub)))
-            self.wire(route, "Metal2", (x_leg, y_stub), (x_leg, self.turn_y), LEG_WIDTH)
-        self.wire(route, "Metal2", (legs["left"], self.turn_y), (legs["right"], self.turn_y), LEG_WIDTH)
+            sides[side] = Route(side)
+            self.wire(sides[side], "Metal1", head, (head[0], y_stub), HEAD_METAL_WIDTH)
+            self.wire(sides[side], "Metal1", (head[0], y_stub), (x_leg, y_stub), width)
+            sides[side].vias.append(Via((x_leg, y_stub), rows * columns, "Via1", columns, width_leg))
+        path = [sides["left"].vias[0].centre, (legs["left"], self.turn_y), (legs["right"], self.turn_y),
+                sides["right"].vias[0].centre]
+        stack = Stack(layers, path, width_leg, rows * columns, columns)
+        for side in ("left", "right"):
+            route.wires += sides[side].wires
+            route.vias += sides[side].vias
+        route.stacks.append(stack)
+
+        # the middle tap at the electrical middle of the crossover, so that its metal splits over two steps
         if label:
-            self.label(label, self.head(unit, pitch, slot, "inner", y_centre, "left"))
+            left = series_resistance(sides["left"], self.figures)
+            right = series_resistance(sides["right"], self.figures)
+            middle = stack_resistance(stack, self.figures)
+            share = (middle + right - left) / (2 * middle)
+            if not 0 < share < 1:
+                raise ValueError(f"{label}: the middle of the crossover lies outside its legs")
+            self.label(label, stack.point(share), "Metal2.text")
+            route.tap = Tap(label, share, sides["left"], sides["right"], stack)
 
     def edge(self, route, side, y0, y1):
         """Metal1 along the column of outer heads."""
@@ -331,9 +461,9 @@ def coarse_names(resistor, side):
     return [f"rc{resistor}_{i}" for i in range(COARSE_UNITS - 1, COARSE_HALF - 1, -1)]
 
 
-def plan():
-    """Place every unit and draw every wire; geometry only."""
-    build = Builder()
+def plan(figures=None):
+    """Place every unit and draw every wire; the typical kit figures place the middle taps."""
+    build = Builder(figures or typical_resistance())
     fine_size = (FINE.length, FINE.width)
     coarse_size = (COARSE.length, COARSE.width)
     short_size = (FINE.length, COARSE.width)
@@ -390,7 +520,7 @@ def plan():
     # ring outline around the implants and the turn of the crossovers
     x_edge = column - IMPLANT_END - RING_GAP
     y_edge = row_y(SECTIONS) + FINE.width / 2 + SALICIDE_SIDE + RING_GAP
-    y_edge = max(y_edge, build.turn_y + LEG_WIDTH / 2 + RING_GAP)
+    y_edge = max(y_edge, build.turn_y + FINE_LEG[0] / 2 + RING_GAP)
     inner = (snap(x_edge), snap(-y_edge), snap(-x_edge), snap(y_edge))
     outer = (inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
     for p0, p1 in (((outer[0], outer[1]), (outer[2], inner[1])), ((outer[0], inner[3]), (outer[2], outer[3])),
@@ -456,16 +586,47 @@ def tie_cell(library):
     return cell
 
 
+def column(level, centre, cuts, columns, width):
+    """Cuts of one via level in columns along y, and the landing they need on the metals either side."""
+    rows = cuts // columns
+    if rows < 1 or rows * columns != cuts:
+        raise ValueError(f"{cuts} cuts do not fill {columns} columns")
+    x, y = centre
+    span = (rows - 1) * VIA_PITCH + VIA_SIZE
+    pad = span / 2 + VIA_LANDING
+    if (columns - 1) * VIA_PITCH + VIA_SIZE > width - 2 * VIA_END:
+        raise ValueError(f"{columns} columns of cuts do not fit a {width} um leg")
+    lower = METALS[VIAS.index(level)]
+    upper = METALS[VIAS.index(level) + 1]
+    shapes = [(metal, (x - width / 2, y - pad), (x + width / 2, y + pad)) for metal in (lower, upper)]
+    for i in range(rows):
+        for j in range(columns):
+            x_cut = x + (j - (columns - 1) / 2) * VIA_PITCH
+            y_cut = y + (i - (rows - 1) / 2) * VIA_PITCH
+            shapes.append((level, (x_cut - VIA_SIZE / 2, y_cut - VIA_SIZE / 2),
+                           (x_cut + VIA_SIZE / 2, y_cut + VIA_SIZE / 2)))
+    return shapes
+
+
 def via_shapes(via):
-    """Metal1 landing and cuts of one via; the leg's Metal2 is its own wire."""
-    if via.cuts not in (1, 2):
-        raise ValueError(f"a landing holds one or two cuts, not {via.cuts}")
-    x, y = via.centre
-    shapes = [("Metal1", (x - LEG_WIDTH / 2, y - VIA_PAD / 2), (x + LEG_WIDTH / 2, y + VIA_PAD / 2)),
-              ("Metal2", (x - LEG_WIDTH / 2, y - VIA_PAD / 2), (x + LEG_WIDTH / 2, y))]
-    offsets = [0.0] if via.cuts == 1 else [-VIA_OFFSET, VIA_OFFSET]
-    for dy in offsets:
-        shapes.append(("Via1", (x - VIA_SIZE / 2, y + dy - VIA_SIZE / 2), (x + VIA_SIZE / 2, y + dy + VIA_SIZE / 2)))
+    """Metal1 landing and cuts of one via; the leg above is its stack."""
+    if via.cuts < 1:
+        raise ValueError(f"a landing needs a cut, not {via.cuts}")
+    return column(via.level, via.centre, via.cuts, via.columns, via.width)
+
+
+def stack_shapes(stack):
+    """Every metal of a stack along its centre line, and the via columns that join them at both ends."""
+    half = stack.width / 2
+    shapes = []
+    for layer in stack.layers:
+        for a, b in zip(stack.path, stack.path[1:]):
+            (x0, x1), (y0, y1) = sorted((a[0], b[0])), sorted((a[1], b[1]))
+            shapes.append((layer, (x0 - half, y0 - half), (x1 + half, y1 + half)))
+    for lower in stack.layers[:-1]:
+        level = VIAS[METALS.index(lower)]
+        for end in (stack.path[0], stack.path[-1]):
+            shapes += column(level, end, stack.cuts, stack.columns, stack.width)
     return shapes
 
 
@@ -492,11 +653,13 @@ def draw(layout_plan):
             shapes.append((wire.layer, *wire.corners()))
         for via in route.vias:
             shapes += via_shapes(via)
+        for stack in route.stacks:
+            shapes += stack_shapes(stack)
     for key, p0, p1 in shapes:
         top.add(gdstk.rectangle((snap(p0[0]), snap(p0[1])), (snap(p1[0]), snap(p1[1])), **layer[key]))
 
-    for text, point in layout_plan.labels:
-        top.add(gdstk.Label(text, point, **{"layer": LAYERS["Metal1.text"][0], "texttype": LAYERS["Metal1.text"][1]}))
+    for text, point, key in layout_plan.labels:
+        top.add(gdstk.Label(text, point, layer=LAYERS[key][0], texttype=LAYERS[key][1]))
     for point in layout_plan.ties:
         top.add(gdstk.Reference(tie, (snap(point[0]), snap(point[1]))))
     return library
@@ -505,7 +668,7 @@ def draw(layout_plan):
 def report(layout_plan, out=sys.stdout):
     """Print the series metal of every route at the typical and the high-resistance corner."""
     tables = {"typical": typical_resistance(), "high": high_resistance()}
-    print(f"series metal and Via1 (typical: {TYPICAL_TABLE.name}; high: {CORNER_TABLE.name}, hrhc)", file=out)
+    print(f"series metal and vias (typical: {TYPICAL_TABLE.name}; high: {CORNER_TABLE.name}, hrhc)", file=out)
     spreads = {}
     for kind in ("fine", "coarse", "junction"):
         rows = {}
@@ -518,6 +681,13 @@ def report(layout_plan, out=sys.stdout):
             print(f"  {name:11s} {value['typical']:8.3f} ohm typical {value['high']:8.3f} ohm high", file=out)
         print(f"  {kind} spread {spreads[(kind, 'typical')]:.4f} ohm typical, "
               f"{spreads[(kind, 'high')]:.4f} ohm high", file=out)
+    print("crossover metal either side of the middle tap", file=out)
+    for name, route in layout_plan.routes.items():
+        if route.tap is None:
+            continue
+        typical, high = (tap_split(route, tables[corner]) for corner in ("typical", "high"))
+        print(f"  {name:11s} {route.tap.name:5s} {typical[0]:7.3f} + {typical[1]:7.3f} ohm typical "
+              f"{high[0]:7.3f} + {high[1]:7.3f} ohm high", file=out)
     bottom = layout_plan.routes["bottom"]
     print(f"  VREFL strap {series_resistance(bottom, tables['typical']):8.3f} ohm typical "
           f"{series_resistance(bottom, tables['high']):8.3f} ohm high", file=out)
@@ -525,7 +695,7 @@ def report(layout_plan, out=sys.stdout):
 
 
 def plot(gds, target):
-    """Resistor bodies, Metal1 and Metal2 of the written GDS, flattened, as a small PNG."""
+    """Resistor bodies, metal and the middle taps of the written GDS, flattened, as a small PNG."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -534,15 +704,23 @@ def plot(gds, target):
     top = next(cell for cell in gdstk.read_gds(gds).top_level() if cell.name == "ladder")
     polygons = top.get_polygons()
     figure, axes = plt.subplots(figsize=(7.5, 6.0), dpi=110)
-    for key, colour, alpha in (("PolyRes", "tab:red", 0.9), ("Metal1", "tab:blue", 0.35), ("Metal2", "tab:green", 0.5)):
+    for key, colour, alpha in (("PolyRes", "tab:red", 0.9), ("Metal1", "tab:blue", 0.35),
+                               ("Metal2", "tab:green", 0.5), ("Metal5", "tab:purple", 0.6)):
         layer, datatype = LAYERS[key]
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=key))
+
+    # mark the labels on Metal2, the middle taps
+    layer, texttype = LAYERS["Metal2.text"]
+    taps = [label.origin for label in top.labels if label.layer == layer and label.texttype == texttype]
+    if taps:
+        axes.plot(*zip(*taps), "k.", markersize=4)
     axes.autoscale()
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("ladder: rppd bodies (red), Metal1 (blue), Metal2 (green)", fontsize=9)
+    axes.set_title("ladder: rppd bodies (red), Metal1 (blue), Metal2 (green), Metal2 to Metal5 legs (purple),\n"
+                   f"middle taps (black dots); drawn layout {gds.name}", fontsize=9)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
@@ -563,8 +741,9 @@ def main():
     print(f"ladder: {fine} fine, {coarse} coarse and {dummies} dummy units, "
           f"{x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
     spreads = report(layout_plan)
-    if spreads[("fine", "high")] >= 2.0:
-        print("ladder: fine-string spread is 2 ohm or more")
+    wide = [f"{kind} {corner}" for (kind, corner), spread in spreads.items() if spread >= 2.0]
+    if wide:
+        print(f"ladder: series metal spread is 2 ohm or more ({', '.join(wide)})")
         return 1
 
     options.output.parent.mkdir(parents=True, exist_ok=True)

@@ -4,7 +4,7 @@ layout/gradient.py reads the centre of every unit from the drawn array (the cent
 
 Command: `make gradient` (that is, `python3 -m layout.gradient build/gds/ladder.gds --percent 1`), then `python3 -m layout.gradient build/gds/ladder.gds --axes x` and `--axes y`
 
-Date: Fri Dec 25 00:15 UTC 2026, on build/gds/ladder.gds as `make layout` had written it at 00:13 UTC (MD5 5644271dbf175bbe8d742f868ec87893, 256 fine, 64 coarse and 106 dummy units, unit centres spanning 142.59 x 110.50 um, bodies 4 x 3.71 um and 0.5 x 20.06 um as in the allocation)
+Date: Fri Dec 25 00:49 UTC 2026, on build/gds/ladder.gds as `python3 -m layout.ladder --plot` had written it at 00:45 UTC (MD5 e99439a01ce576cacbf6842843a9940b, 256 fine, 64 coarse and 106 dummy units, unit centres spanning 142.59 x 110.50 um, bodies 4 x 3.71 um and 0.5 x 20.06 um as in the allocation). In this drawing the crossovers run on stacked Metal2 to Metal5 legs, while every unit sits where it did before, so each figure below is the same as on the previous drawing.
 
 ## Maps and placements
 
@@ -60,12 +60,18 @@ Neither placement helps against a central quadratic map along y (0.17 LSB at 1 %
 | Rule | Shapes checked | Worst | Violations |
 |---|---|---|---|
 | LU.b | no N+ area, 12 ties | no N+ area | 0 |
-| M1.e | 338 Metal1 shapes, 321 wider than 0.3 um | 0.360 um at (63.900, 54.010) | 0 |
+| M1.e | 338 Metal1 shapes, 321 wider than 0.3 um | 0.260 um at (-9.600, 42.250) | 0 |
 | M1.f | 338 Metal1 shapes, none wider than 10 um | no wide part | 0 |
-| M2.e | 32 Metal2 shapes, all wider than 0.39 um | 0.300 um at (13.600, 26.397) | 0 |
+| M2.e | 32 Metal2 shapes, 16 wider than 0.39 um | 0.300 um at (0.400, 44.595) | 0 |
 | M2.f | 32 Metal2 shapes, none wider than 10 um | no wide part | 0 |
+| M3.e | 16 Metal3 shapes, all wider than 0.39 um | 0.300 um at (0.400, 44.595) | 0 |
+| M3.f | 16 Metal3 shapes, none wider than 10 um | no wide part | 0 |
+| M4.e | 16 Metal4 shapes, all wider than 0.39 um | 0.300 um at (0.400, 44.595) | 0 |
+| M4.f | 16 Metal4 shapes, none wider than 10 um | no wide part | 0 |
+| M5.e | 16 Metal5 shapes, all wider than 0.39 um | 0.300 um at (0.400, 44.595) | 0 |
+| M5.f | 16 Metal5 shapes, none wider than 10 um | no wide part | 0 |
 
-Metal3 to Metal5 and TopMetal2 are not drawn, so their rules had nothing to check. LU.b passes with no N+ area, because it bounds the distance from N+ in the substrate to a tie, and the array (rppd units and ties alone) has no N+ that could inject into the substrate.
+TopMetal2 is not drawn, so its rule had nothing to check. LU.b passes with no N+ area, because it bounds the distance from N+ in the substrate to a tie, and the array (rppd units and ties alone) has no N+ that could inject into the substrate.
 
 ## Not run
 

@@ -39,7 +39,9 @@ that covers it in this project. Where a run is named, its record is in ``runs/``
      - Kind models runs no DRC, LVS or extraction, so a drawn array would never be checked.
      - high
      - The drawn array gets its own configuration of kind analog.
-     - Not built yet. The array is release 0.2 work and stands in ``signoff/pending``.
+     - ``signoff/ladder.toml``: DRC, LVS, extraction and the tap_inl row of the drawn array at its three corners
+       with 12 samples, and the planted layout fault ``tests/faults/ladder_narrow_unit.patch``, which LVS must
+       catch. Recorded in ``runs/array.md``.
    * - R5
      - The loop could not be opened because the buffer closed VOUT to its inverting input inside the cell.
      - high
@@ -62,14 +64,14 @@ that covers it in this project. Where a run is named, its record is in ``runs/``
      - A single fine unit 10 % off moves the INL by less than 0.1 LSB and would not be caught.
      - medium
      - Plant one whole fine string drawn 10 % long instead.
-     - Not built yet. The fault belongs to the drawn array and the model (release 0.3) and stands in
-       ``signoff/pending``.
+     - Not built yet. The fault moves a figure of the model and belongs to release 0.3, listed as model-fault in
+       ``signoff/pending``. The layout fault of release 0.2 narrows one fine unit, which LVS catches.
    * - R9
      - The ladder listed T0 and VREFL as ports of one node.
      - low
      - T0 left the ladder's ports, and the top level ties the tree's T0 to VREFL.
-     - ``circuits/leyladder.spice`` and the ladder's port list, run in every bench that includes the top level.
-       LVS of the drawn array is release 0.2 work.
+     - ``circuits/leyladder.spice`` and the ladder's port list, run in every bench that includes the top level,
+       and LVS of the drawn array in ``signoff/ladder.toml``, which matches 258 ports.
    * - R10
      - Slewing budgeted at the typical current, while the bias gives about 0.6 times it at ss_cold.
      - low
@@ -79,9 +81,8 @@ that covers it in this project. Where a run is named, its record is in ``runs/``
      - The INL items added to 0.26 LSB, above the 0.25 LSB stretch bar.
      - low
      - Buffer item 0.06 LSB, gradient 0.02 LSB, total 0.23 LSB.
-     - Linearity bench at every corner with mismatch (inl and inl_stretch rows). The bench splits the DAC at the
-       switch gates and at the buffer input (``doc/notes/linearity-dc-convergence.md``), which stays listed in
-       ``signoff/pending``.
+     - Linearity bench at every corner with mismatch (inl and inl_stretch rows), on the extracted array. The
+       gradient item is checked on the drawn placement by ``make gradient`` (``runs/gradient.md``).
    * - R12
      - The same twelve mismatch draws are used at each of the four corners.
      - low
@@ -97,4 +98,61 @@ that covers it in this project. Where a run is named, its record is in ``runs/``
      - low
      - The probe was run again with the string powered.
      - CPU time of the linearity bench, recorded in ``runs/linearity.md``. A sweep of the whole top level took
-       1.6 to 2.2 s a code in gmin stepping, so the bench is split as the R11 entry says.
+       1.6 to 2.2 s a code in gmin stepping, so the bench is split as the N2 entry says.
+
+Review of the first cut
+-----------------------
+
+The first cut (release 0.1) was reviewed against the requirements once it had landed. The findings N1 to N5 follow,
+in the same form. Findings N3 to N5 belong to the model and the datasheet, which come with release 0.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - N1
+     - Series metal in the fine strings was invisible to every bench, and a crossover strap of one string could
+       differ from another's by about 20 ohm, worth 0.11 to 0.13 LSB of INL.
+     - medium
+     - Every fine string and every coarse resistor carries the same series metal and cut count by construction.
+       The layout script computes each one's metal from its geometry and the kit's sheet and cut resistance, prints
+       the spread and refuses a spread of 2 ohm or more. The array's wire resistance is extracted (parasitics
+       "rc") into every bench.
+     - ``tests/test_layout_straps.py`` plants one long strap in a copy of the placement and sees the spread exceed
+       2 ohm. The spread of the drawn array (0 ohm) and the tap INL and DNL of the extracted array are recorded in
+       ``runs/array.md``. Extraction showed the crossover metal in one step of every string, a DNL of 0.148 LSB,
+       now split over two steps (``doc/notes/layout-crossover-step.md``).
+   * - N2
+     - The linearity bench drove the switch gates and the buffer input from bench sources, so bench sources stood
+       between blocks.
+     - medium
+     - The code pins, through a source resistance, drive the drivers and the tree in one DC sweep, and the buffer's
+       own DC transfer curve, swept in the same deck, gives VOUT at each code's tree output. At DC this equals the
+       whole circuit, because the buffer's input is a MOS gate.
+     - The linearity bench itself, at every corner with mismatch. Its agreement with the whole top level, solved
+       alone at single codes at every corner, and its CPU time a sample are recorded in ``runs/linearity.md``
+       (``make linearity-check``).
+   * - N3
+     - No row covers the glitch at the 127 to 128 carry, which reaches several millivolts at ff_cold.
+     - low
+     - The datasheet gives the carry glitch and its time to settle to 2.3 mV at every corner.
+     - Not built yet. A recorded carry run is release 0.3 work, with the datasheet (listed in ``signoff/pending``).
+   * - N4
+     - Some model tests pass on a wrong model.
+     - low
+     - Add the reference document's off-diagonal cells of the 4 + 6 string, a coarse resolution other than 4 bits
+       and a known-answer test of the endpoint fit.
+     - Not built yet. The model's tests are release 0.3 work, with the model comparison (listed in
+       ``signoff/pending``).
+   * - N5
+     - One area factor quoted without its case misleads, because the reference document's gain depends on the
+       allocation it is compared with.
+     - low
+     - The datasheet gives the area factor of each named allocation, from the model, beside the reference
+       document's own figures.
+     - Not built yet. The area comparison is release 0.3 work, with the datasheet (listed in ``signoff/pending``).

@@ -54,7 +54,8 @@ def main(argv=None):
     out = ROOT / "build" / "sim" / "table.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     text = "\n".join([
-        f"Schematic figures at {args.corner}, made by `signoff sim` on each bench ({when}); not a sign-off.",
+        f"Figures at {args.corner}, made by `signoff sim {args.config}` on each bench ({when}); not a sign-off.",
+        "Cells that the configuration gives a layout are simulated as extracted, the others as schematics.",
         "",
         "| Bench " + HEADER,
         "|---" + "|---" * 8 + "|",

@@ -16,25 +16,36 @@ The string uses the optimal allocation of area and impedance ("Optimal Area and 
 
 ## Results
 
-All figures below are schematic figures (no layout is extracted yet), from `signoff run signoff/leyladder.toml` started Thu Dec 24 22:28 UTC 2026, which ended in SIGNOFF OPEN. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them.
+Every row of the specification except the model comparison is met with the drawn resistor array extracted into every bench. The drivers, tree, buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them.
 
-| Row | Limit | Worst | Where | Status |
+- Extracted: `signoff run signoff/leyladder.toml`, started Fri Dec 25 01:23 UTC 2026, the ladder extracted from build/gds/ladder.gds with wire resistance and capacitance. It ended in SIGNOFF OPEN, with only the model row open.
+- Schematic: `make schematic-run`, started Fri Dec 25 01:36 UTC 2026, the same run with the ladder's schematic. Its configuration has another name, so signoff/pending does not apply to it and its last line is SIGNOFF FAIL, on the model row alone.
+
+| Row | Limit | Schematic, worst (where) | Extracted array, worst (where) | Status |
 |---|---|---|---|---|
-| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | 0.103 LSB | ss_hot sample 4 | met, stretch met |
-| DNL at VOUT | at most 0.25 LSB | 0.014 LSB | ss_hot sample 7 | met |
-| smallest step (monotonic) | at least 0 LSB | 0.987 LSB | ss_hot sample 8 | met |
-| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 2.10 mV | ss_hot sample 2 | met, stretch met |
-| settling, code 64 to 128 and back, to 2.3 mV into 10 pF | at most 1.5 us | 0.40 us | ss_cold | met |
-| phase margin with 10 pF | at least 55 degrees | 70.6 degrees | ff_cold | met |
-| start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.70 us | ss_hot | met |
-| VDD plus reference current | at most 120 uA | 90.1 uA | tt | met |
-| whole DAC function at tt | at most 2 LSB | 0.086 LSB | tt | met |
-| whole DAC function at every corner | at most 2 LSB | 0.100 LSB | ss_hot | met |
+| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | 0.103 LSB (ss_hot sample 4) | 0.085 LSB (ff_cold sample 4) | met, stretch met |
+| DNL at VOUT | at most 0.25 LSB | 0.014 LSB (ss_hot sample 7) | 0.031 LSB (ff_cold sample 8) | met |
+| smallest step (monotonic) | at least 0 LSB | 0.987 LSB (ss_hot sample 8) | 0.983 LSB (ff_cold sample 8) | met |
+| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 2.10 mV (ss_hot sample 2) | 2.10 mV (ss_hot sample 2) | met, stretch met |
+| settling, code 64 to 128 and back, to 2.3 mV into 10 pF | at most 1.5 us | 0.40 us (ss_cold) | 0.40 us (ss_cold) | met |
+| phase margin with 10 pF | at least 55 degrees | 70.9 degrees (ff_cold) | 70.9 degrees (ff_cold) | met |
+| start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.70 us (ss_hot) | 0.70 us (ss_hot) | met |
+| VDD plus reference current | at most 120 uA | 90.1 uA (tt) | 90.0 uA (tt) | met |
+| whole DAC function at tt | at most 2 LSB | 0.086 LSB (tt) | 0.083 LSB (tt) | met |
+| whole DAC function at every corner | at most 2 LSB | 0.100 LSB (ss_hot) | 0.097 LSB (ss_hot) | met |
 | model against transistors | at most 1 mV | | | not measured: no model bench yet |
 
-The planted fault (the Miller capacitor returned to the mirror node) fails the phase-margin row, as it must. Open items, such as the model bench and the drawn array, are listed in signoff/pending with their reasons, and CI prints that list. The linearity rows come from a bench that drives the switch gates and the buffer input from bench sources (doc/notes/linearity-dc-convergence.md), which is one of those open items.
+The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 
-Other recorded runs: the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md) and the linearity bench's CPU time (runs/linearity.md).
+The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). The planted fault (the Miller capacitor returned to the mirror node) fails the phase-margin row, as it must.
+
+### The drawn array
+
+The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² as LVS measures it. Each coarse resistor is split into four units placed symmetrically about the array's centre, and each fine string into two halves placed by point reflection, so a linear gradient in either direction leaves every section's total unchanged. Every fine string carries the same series metal (11.7 ohm typical) and every coarse resistor the same (57.0 ohm), and the script refuses to write the layout when either spread reaches 2 ohm. Its own configuration, `signoff run signoff/ladder.toml` started Fri Dec 25 01:42 UTC 2026, ended in SIGNOFF PASS: no DRC violation, 320 devices and 258 ports matched, a tap INL of 0.038 to 0.084 LSB over 12 samples at each of its three corners (limit 0.5 LSB, extracted), and the planted layout fault caught by LVS.
+
+![drawn array](doc/plots/ladder_layout.png)
+
+Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md) and the start-up run with the start-up path removed (runs/startup_removed.md). Open items are listed in signoff/pending with their reasons, and CI prints that list.
 
 ## Ports
 
@@ -50,13 +61,13 @@ Other recorded runs: the string's Monte Carlo (runs/string_mc.md), the buffer's 
 | Block | File | Ports |
 |---|---|---|
 | leyladder (top, generated) | circuits/leyladder.spice | VDD VSS VREFH VREFL D7..D0 VOUT |
-| ladder (generated) | circuits/ladder.spice | VREFH VREFL T1..T255 VSS |
+| ladder (generated) | circuits/ladder.spice, layout from layout/ladder.py | VREFH VREFL T1..T255 VSS |
 | drivers | circuits/drivers.spice | VDD VSS D7..D0 B7..B0 B7N..B0N |
 | tree (generated) | circuits/tree.spice | T0..T255 B7..B0 B7N..B0N OUT VSS |
 | buffer | circuits/buffer.spice | VDD VSS INP INN VOUT VBP VBPC |
 | bias | circuits/bias.spice | VDD VSS VBP VBPC |
 
-The ladder, tree and top level are regular netlists typed out by the scripts beside them (generate_ladder.py, generate_tree.py, generate_top.py), as are the stability and linearity benches (benches/generate_stability.py, benches/generate_linearity.py). The drivers, buffer and bias are hand-written. Each transistor's size carries its reason, from the project's gm/ID tables, beside the device.
+The ladder, tree and top level are regular netlists typed out by the scripts beside them (generate_ladder.py, generate_tree.py, generate_top.py), as are the stability and linearity benches (benches/generate_stability.py, benches/generate_linearity.py) and the array's tap bench (benches/taps.sp, by generate_ladder.py). The array's layout is typed out by layout/ladder.py from the same sizes, which it imports from circuits/generate_ladder.py, so the schematic and the layout cannot disagree. The drivers, buffer and bias are hand-written. Each transistor's size carries its reason, from the project's gm/ID tables, beside the device.
 
 There is no digital logic in the DAC. The code pins drive the switch gates through inverters alone, so there is no synthesised block, and the logic checks (self-checking bench, reset test, OpenROAD flow, logic fault) have nothing to judge.
 
@@ -67,23 +78,24 @@ You need:
 | Tool | Used for |
 |---|---|
 | ngspice 45 with OSDI | every simulation |
-| the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | models |
-| `signoff` | the project's sign-off: it runs every bench at every corner and judges each row of the specification |
-| Python 3.11 with the packages in requirements.txt | the variance model, gm/ID tables, measurements and tests |
-| make, patch | the flow and the planted fault |
+| the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | models, layers, DRC and LVS decks, interconnect figures |
+| `signoff` | the project's sign-off: it runs every bench at every corner, DRC, LVS and extraction of the array, and judges each row of the specification |
+| Magic, Netgen and KLayout | extraction, LVS and DRC, run by `signoff` |
+| Python 3.11 with the packages in requirements.txt (NumPy, SciPy, Matplotlib, pytest, gdstk, KLayout's Python module) | the variance model, gm/ID tables, the layout script, the rule and gradient scripts, measurements and tests |
+| make, patch | the flow and the planted faults |
 
 `signoff run` prints one verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is the list of what is not done yet.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine:
+Two commands do the set-up on a fresh machine that has the tools above; each installs the Python packages of requirements.txt before its first Python step:
 
 | Command | What it does |
 |---|---|
-| `make sim` | simulates the whole DAC at tt with every bench (`signoff sim` at tt, with the mismatch samples where a row has them) and prints the results table |
-| `make test` | what CI runs: netlists, gm/ID tables, the Python tests, `signoff run` on each configuration in signoff/, and signoff/pending |
+| `make sim` | draws the array, then simulates the whole DAC at tt with every bench (`signoff sim` at tt, with the extracted array and the mismatch samples where a row has them) and prints the results table |
+| `make test` | what CI runs: netlists, gm/ID tables, the array's layout, the project's rule scripts on it, the Python tests, `signoff run` on each configuration in signoff/ (the array's and the whole DAC's), and signoff/pending |
 
-`.ci/run` installs the packages, then calls `make test`. Other targets record longer runs:
+`.ci/run` installs make and patch, checks the tools, then calls `make test`. Other targets record longer runs:
 
 | Target | Run |
 |---|---|
@@ -91,6 +103,12 @@ Two commands do all the set-up on a fresh machine:
 | `make string-mc` | ngspice Monte Carlo of the string alone, 200 samples (runs/string_mc.md) |
 | `make tree-ron`, `make tree-leakage` | path resistance of the tree and the leakage error of its off switches (runs/tree.md) |
 | `make linearity-tt` | the transfer curve at tt with 12 mismatch samples |
+| `make layout`, `make layout-plot` | the array's layout in build/gds/ladder.gds, and its picture in doc/plots/ |
+| `make layout-rules` | the kit's rules LU.b and wide-line spacing, checked on the drawn array by layout/rules.py (also in `make test`) |
+| `make gradient` | linear, quadratic and central-quadratic gradient maps on the drawn and on a plain placement (runs/gradient.md) |
+| `make linearity-check` | the linearity bench against the whole top level at single codes, every corner (runs/linearity.md) |
+| `make crossings` | every bench once at the corner crossings that the specification's ranges allow (runs/crossings.md) |
+| `make schematic-run` | the whole sign-off run with the ladder's schematic in place of its extraction, for the table above |
 
 ## Documents
 

@@ -4,45 +4,79 @@ import pathlib
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from measure import waveform
 from measure.waveform import MeasureError
 
-FILE = "linearity.txt"
+TREE_FILE = "linearity_tree.txt"
+BUFFER_FILE = "linearity_buffer.txt"
 FIRST, LAST = 32, 255
-# benches/generate_linearity.py sweeps each code at an integer plus this offset, so that floor() in its bit sources is never on an edge
+LSB = 1.2 / 256
+# benches/generate_linearity.py records each code at an integer plus CODE_OFFSET and changes code at an integer
+# plus DIP_OFFSET, with the reference at 0 V, so that floor() in its bit sources is never on an edge
 CODE_OFFSET = 0.25
-SANITY_CODES = (32, 128, 255)
+DIP_OFFSET = 0.75
+SANITY_CODES = (32, 64, 127, 128, 200, 255)
+# A spline through every other point of the buffer sweep must predict the points left out within this,
+# which bounds the error of the spline through all points far below it.
+INTERPOLATION_LIMIT_LSB = 1e-3
 
 
-def read(path):
-    """Codes, buffer output, tree output and buffer input from the deck's wrdata file."""
-    _, (raw, vout, tree, vin) = waveform.read(path, 4)
-    codes = np.rint(raw - CODE_OFFSET)
-    if np.abs(raw - CODE_OFFSET - codes).max() > 0.01:
-        raise MeasureError(f"{path}: code column is not integer + {CODE_OFFSET}")
-    return codes.astype(int), vout, tree, vin
+def read_tree(path):
+    """Recorded codes and their tree output from the code sweep's wrdata file, without the points between codes."""
+    _, (raw, tree) = waveform.read(path, 2)
+    recorded = np.abs(raw - CODE_OFFSET - np.rint(raw - CODE_OFFSET)) < 0.01
+    between = np.abs(raw - DIP_OFFSET - np.rint(raw - DIP_OFFSET)) < 0.01
+    if not np.all(recorded | between):
+        raise MeasureError(f"{path}: code column is not integer + {CODE_OFFSET} or integer + {DIP_OFFSET}")
+    return np.rint(raw[recorded] - CODE_OFFSET).astype(int), tree[recorded]
 
 
-def compose(codes, vout, tree, vin):
-    """VOUT that the buffer gives when its input is the tree output.
+def read_buffer(path):
+    """Buffer input and output from the input sweep's wrdata file."""
+    _, (vin, vout) = waveform.read(path, 2)
+    return vin, vout
 
-    The bench drives the buffer with vin and records the tree output beside it. To first order,
-    VOUT(tree) = VOUT(vin) + g (tree - vin), with g = dVOUT/dvin taken from neighbouring codes.
+
+def buffer_curve(vin, vout):
+    """The buffer's DC transfer curve as a cubic spline through the swept points, checked for its grid."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.shape != vout.shape or vin.ndim != 1:
+        raise MeasureError("buffer input and output differ in length")
+    if vin.size < 9:
+        raise MeasureError(f"the buffer sweep has {vin.size} points, too few to check its interpolation")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the buffer input does not rise through its sweep")
+
+    # predict the odd points from the even ones
+    coarse = CubicSpline(vin[::2], vout[::2])
+    inner = slice(1, vin.size - 1, 2)
+    error = float(np.abs(coarse(vin[inner]) - vout[inner]).max()) / LSB
+    if error > INTERPOLATION_LIMIT_LSB:
+        raise MeasureError(f"the buffer sweep is too coarse: a spline through every other point misses the rest "
+                           f"by {error:.2g} LSB (limit {INTERPOLATION_LIMIT_LSB} LSB)")
+    return CubicSpline(vin, vout), error
+
+
+def compose(codes, tree, vin, vout):
+    """VOUT at each code: the buffer's own transfer curve read at that code's tree output.
+
+    The buffer's input is a MOS gate, so at DC the tree output is the same with the buffer on it or not.
     """
     codes = np.asarray(codes, dtype=int)
-    arrays = [np.asarray(a, dtype=float) for a in (vout, tree, vin)]
-    if any(a.shape != codes.shape for a in arrays):
-        raise MeasureError("codes, vout, tree output and buffer input differ in length")
-    order = np.argsort(codes)
-    codes = codes[order]
-    vout, tree, vin = (a[order] for a in arrays)
-    if codes.size < 3 or np.any(np.diff(codes) != 1):
-        raise MeasureError("the buffer's gain needs consecutive codes, each once")
-    if np.any(np.diff(vin) <= 0):
-        raise MeasureError("the buffer input does not rise with the code")
-    gain = np.gradient(vout, vin)
-    return codes, vout + gain * (tree - vin), gain
+    tree = np.asarray(tree, dtype=float)
+    if codes.shape != tree.shape:
+        raise MeasureError("codes and tree output differ in length")
+    curve, error = buffer_curve(vin, vout)
+    low, high = curve.x[0], curve.x[-1]
+    outside = (tree < low) | (tree > high)
+    if np.any(outside):
+        code = codes[np.argmax(outside)]
+        raise MeasureError(f"tree output at code {code} ({tree[np.argmax(outside)]:.6g} V) lies outside "
+                           f"the buffer sweep ({low:.6g} V to {high:.6g} V)")
+    return codes, curve(tree), error
 
 
 def transfer(codes, vout):
@@ -85,21 +119,36 @@ def figures(codes, vout):
     }
 
 
+def measure(folder):
+    """Figures of one run folder, with the composed curve and the buffer curve's grid check."""
+    folder = pathlib.Path(folder)
+    codes, tree = read_tree(folder / TREE_FILE)
+    vin, vout = read_buffer(folder / BUFFER_FILE)
+    codes, curve, error = compose(codes, tree, vin, vout)
+    result = figures(codes, curve)
+    result["interpolation_lsb"] = error
+    result["buffer_range_v"] = (float(vin[0]), float(vin[-1]))
+    result["tree_range_v"] = (float(tree.min()), float(tree.max()))
+    result["offset_mv"] = float(1e3 * (vout - vin).min()), float(1e3 * (vout - vin).max())
+    return result
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    path = pathlib.Path(argv[0]) if argv else waveform.run_folder() / FILE
-    codes, vout, tree, vin = read(path)
-    codes, curve, gain = compose(codes, vout, tree, vin)
-    result = figures(codes, curve)
-    print(f"linearity: buffer gain {gain.min():.6f} to {gain.max():.6f}, "
-          f"tree output minus buffer input {1e3 * (tree - vin).min():+.4f} to {1e3 * (tree - vin).max():+.4f} mV")
-    print(f"linearity: {len(codes)} codes read, fitted LSB {result['lsb_mv']:.4f} mV, "
+    folder = pathlib.Path(argv[0]) if argv else waveform.run_folder()
+    result = measure(folder)
+    low, high = result["tree_range_v"]
+    print(f"linearity: tree output {low:.6f} V to {high:.6f} V, buffer swept {result['buffer_range_v'][0]:.6f} V "
+          f"to {result['buffer_range_v'][1]:.6f} V, VOUT minus input {result['offset_mv'][0]:+.4f} to "
+          f"{result['offset_mv'][1]:+.4f} mV")
+    print(f"linearity: spline through every other buffer point misses the rest by {result['interpolation_lsb']:.2g} LSB")
+    print(f"linearity: fitted LSB {result['lsb_mv']:.4f} mV, "
           f"worst INL at code {result['inl_code']}, worst DNL at code {result['dnl_code']}")
     print(f"inl_lsb = {result['inl_lsb']:.5f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.5f}")
     print(f"min_step_lsb = {result['min_step_lsb']:.5f}")
     for code, value in result["vout_mv"].items():
-        print(f"vout_code{code}_mv = {value:.4f}")
+        print(f"vout_code{code}_mv = {value:.5f}")
     return 0
 
 

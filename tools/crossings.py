@@ -27,6 +27,7 @@ CROSSINGS = [
     ("sf_3v0_hot_bcs", "sf", 3.0, 125, "bcs"),
 ]
 
+MISSED = re.compile(r"^row \S+, missed ", re.MULTILINE)
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+?)(?:,|$)")
 
 
@@ -83,22 +84,37 @@ def configuration(data):
     return "\n".join(lines)
 
 
-def limits():
-    """Limit text of each figure, from the specification's rows."""
+def rows():
+    """The specification's rows as (name, bench, figure, min, max, unit, kind), kind binding, stretch or typical."""
     data = tomllib.loads((ROOT / LIMITS).read_text())
-    found = {}
+    found = []
     for row in data.get("spec", []):
         bench, figure = row["figure"].split(".", 1)
-        parts = []
-        if "min" in row:
-            parts.append(f"at least {row['min']}")
-        if "max" in row:
-            parts.append(f"at most {row['max']}")
-        text = " and ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
         if row.get("stretch"):
-            text = f"stretch {text}"
-        found.setdefault((bench, figure), []).append(text)
-    return {key: ", ".join(texts) for key, texts in found.items()}
+            kind = "stretch"
+        elif row.get("corners") == ["tt"]:
+            kind = "typical"
+        else:
+            kind = "binding"
+        found.append((row["name"], bench, figure, row.get("min"), row.get("max"), row.get("unit", ""), kind))
+    return found
+
+
+def bar(low, high, unit):
+    parts = ([f"at least {low}"] if low is not None else []) + ([f"at most {high}"] if high is not None else [])
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def verdict(value, low, high, kind):
+    """Verdict of one row on one printed figure; a figure that is no number fails."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        return "no figure"
+    held = (low is None or number >= low) and (high is None or number <= high)
+    if held:
+        return "pass"
+    return {"binding": "MISS", "stretch": "stretch miss", "typical": "over (typical-only row)"}[kind]
 
 
 def simulate(config, bench, corner, signoff):
@@ -115,7 +131,7 @@ def simulate(config, bench, corner, signoff):
         if line.startswith(prefix):
             for name, value in FIGURE.findall(line[len(prefix):].strip()):
                 figures[name] = value
-    return bench, corner, run.returncode, seconds, figures, " ".join(command)
+    return bench, corner, run.returncode, seconds, figures, " ".join(command), run.stdout + run.stderr
 
 
 def main(argv=None):
@@ -152,41 +168,61 @@ def main(argv=None):
 
     # run each bench at each crossing
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    bars = limits()
-    failed = 0
-    lines = []
+    specification = [row for row in rows() if row[1] in benches]
+    failed, figure_lines, results, output = 0, [], {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = [pool.submit(simulate, config, bench, corner, args.signoff) for bench in benches for corner in corners]
         for job in concurrent.futures.as_completed(jobs):
-            bench, corner, code, seconds, figures, command = job.result()
-            if code != 0 or not figures:
+            bench, corner, code, seconds, figures, command, text = job.result()
+            output[(bench, corner)] = text
+            wanted = {row[2] for row in specification if row[1] == bench}
+            absent = sorted(wanted - set(figures))
+            # signoff sim also exits 1 when a row misses its bar, which the verdicts below show
+            explained = code == 1 and MISSED.search(output[(bench, corner)]) is not None
+            if (code != 0 and not explained) or not figures or absent:
                 failed += 1
                 print(f"crossings: {bench} at {corner} FAILED (exit {code}, {len(figures)} figures, "
-                      f"log in {FOLDER}/runs/{bench}.{corner}/sim.out)", flush=True)
+                      f"missing {', '.join(absent) or 'none'}; log in {FOLDER}/runs/{bench}.{corner}/sim.out)", flush=True)
             else:
                 print(f"crossings: {bench} at {corner} done in {seconds:.0f} s", flush=True)
-            for name, value in figures.items():
-                limit = bars.get((bench, name), "")
-                lines.append(f"| {bench} | {corner} | {name} | {value} | {limit} | {seconds:.0f} |")
-            if code != 0 or not figures:
-                lines.append(f"| {bench} | {corner} | (no figure, exit {code}) | | | {seconds:.0f} |")
+            results[(bench, corner)] = figures
+            shown = ", ".join(f"{name} {value}" for name, value in figures.items()) or f"none (exit {code})"
+            figure_lines.append(f"| {bench} | {corner} | {shown} | {seconds:.0f} |")
 
-    # print the table
-    table = [
-        f"Schematic figures, no mismatch, `python3 -m tools.crossings` started {started}; not a sign-off.",
+    # judge each row at each crossing
+    verdict_lines, misses = [], []
+    for name, bench, figure, low, high, unit, kind in specification:
+        cells = []
+        for corner in corners:
+            value = results.get((bench, corner), {}).get(figure)
+            outcome = verdict(value, low, high, kind)
+            cells.append(f"{value if value is not None else '-'} {outcome}")
+            if outcome in ("MISS", "no figure"):
+                misses.append(f"leyladder:crossing:{corner}:{name} {value if value is not None else 'no figure'}")
+        verdict_lines.append(f"| {name} | {bar(low, high, unit)} | {kind} | " + " | ".join(cells) + " |")
+
+    # print the tables
+    text = "\n".join([
+        f"Schematic cells, no mismatch, `{' '.join(['python3 -m tools.crossings', *(argv if argv is not None else sys.argv[1:])])}` "
+        f"started {started}; not a sign-off.",
         "",
-        "| Bench | Crossing | Figure | Value | Limit of the specification | Wall s |",
-        "|---|---|---|---|---|---|",
-        *sorted(lines),
+        "| Row | Limit of the specification | Kind | " + " | ".join(corners) + " |",
+        "|---|---|---|" + "---|" * len(corners),
+        *verdict_lines,
         "",
-    ]
+        "| Bench | Crossing | Figures | Wall s |",
+        "|---|---|---|---|",
+        *sorted(figure_lines),
+        "",
+    ])
     out = ROOT / FOLDER / "table.md"
-    with out.open("a") as handle:
-        handle.write("\n".join(table) + "\n")
-    print("\n".join(table))
-    print(f"crossings: table appended to {FOLDER}/table.md")
-    if failed:
-        print(f"crossings: {failed} runs failed", file=sys.stderr)
+    out.write_text(text + "\n")
+    print(text)
+    print(f"crossings: tables in {FOLDER}/table.md")
+    for miss in misses:
+        print(f"crossings: miss {miss}", file=sys.stderr)
+    if failed or misses:
+        print(f"crossings: {failed} runs failed, {len(misses)} binding rows missed", file=sys.stderr)
         return 1
     return 0
 

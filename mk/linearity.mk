@@ -1,0 +1,8 @@
+# linearity bench against the whole top level
+
+.PHONY: linearity-check
+
+# the whole top level alone at single codes, every corner, no mismatch; outside `make test`
+linearity-check: netlists build/gds/ladder.gds
+	$(PYTHON) -m tools.linearity_check
+linearity-check: | $(REQUIREMENTS)

@@ -40,3 +40,7 @@ The whole top level, without `rshunt`, was solved alone at single codes (schemat
 | ff_cold | 40, 128, 200, 250 | -1.9, -4.8, -4.0, -0.6 uV |
 
 The difference is a bow of 5 uV at most (0.001 LSB), which `rshunt` puts on the string through its 256 taps.
+
+## Later change
+
+The split described above has been replaced. The bench now drives the code pins through the drivers and the tree in one sweep and sweeps the buffer's own input in a second sweep of the same deck, so no bench source stands between two blocks. The note "Linearity bench with the drivers in the sweep" gives the route, each attempt with its CPU time, and the check against the whole top level.

@@ -136,7 +136,7 @@ in the same form. Findings N3 to N5 belong to the model and the datasheet, which
        whole circuit, because the buffer's input is a MOS gate.
      - The linearity bench itself, at every corner with mismatch. Its agreement with the whole top level, solved
        alone at single codes at every corner, and its CPU time a sample are recorded in ``runs/linearity.md``
-       (``make linearity-check``).
+       (``make linearity-check``), and the attempts in ``doc/notes/linearity-split-drivers.md``.
    * - N3
      - No row covers the glitch at the 127 to 128 carry, which reaches several millivolts at ff_cold.
      - low

@@ -9,6 +9,7 @@ import sys
 import time
 import tomllib
 
+from circuits import generate_top as top
 from measure import linearity
 from tools.crossings import quote
 
@@ -29,14 +30,7 @@ def whole_top_deck(codes, rshunt):
     lines = [
         "whole DAC top level, one operating point a code",
         "* Written by tools/linearity_check.py; not committed, written again on every run.",
-        ".include $ROOT/circuits/leyladder.spice",
-        ".param vdd=3.3 vref=1.2",
-        "",
-        "* supply and reference through 10 ohms",
-        "vdd VDD 0 {vdd}",
-        "vref ref 0 {vref}",
-        "rref ref VREFH 10",
-        "",
+        *top.bench_preamble(["leyladder"]),
         "xdut VDD 0 VREFH 0 D7 D6 D5 D4 D3 D2 D1 D0 VOUT leyladder",
         "cload VOUT 0 10p",
         "",

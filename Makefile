@@ -25,7 +25,7 @@ circuits/leyladder.spice: circuits/generate_top.py
 benches/stability.sp: benches/generate_stability.py circuits/generate_top.py
 	$(PYTHON) -m benches.generate_stability
 
-benches/linearity.sp: benches/generate_linearity.py circuits/generate_top.py
+benches/linearity.sp: benches/generate_linearity.py circuits/generate_top.py measure/linearity.py
 	$(PYTHON) -m benches.generate_linearity
 
 # gm/ID tables of the hv devices

@@ -4,13 +4,10 @@ import pathlib
 import sys
 
 from circuits import generate_top as top
+# codes recorded at an integer plus CODE_OFFSET, changed at an integer plus DIP_OFFSET with the reference at 0 V
+from measure.linearity import CODE_OFFSET, DIP_OFFSET, FIRST, LAST
 
 HERE = pathlib.Path(__file__).resolve().parent
-
-FIRST, LAST = 32, 255
-CODE_OFFSET = 0.25
-# sweep points between codes, where the code changes with the reference at 0 V
-DIP_OFFSET = 0.75
 
 # buffer input sweep, with room for the tree output of codes 32 and 255 at every corner and sample
 BUFFER_START, BUFFER_STOP, BUFFER_STEP = 0.13, 1.21, 0.02

@@ -13,8 +13,8 @@ TREE_FILE = "linearity_tree.txt"
 BUFFER_FILE = "linearity_buffer.txt"
 FIRST, LAST = 32, 255
 LSB = 1.2 / 256
-# benches/generate_linearity.py records each code at an integer plus CODE_OFFSET and changes code at an integer
-# plus DIP_OFFSET, with the reference at 0 V, so that floor() in its bit sources is never on an edge
+# benches/generate_linearity.py takes these: it records each code at an integer plus CODE_OFFSET and changes
+# code at an integer plus DIP_OFFSET, with the reference at 0 V, so that floor() in its bit sources is never on an edge
 CODE_OFFSET = 0.25
 DIP_OFFSET = 0.75
 SANITY_CODES = (32, 64, 127, 128, 200, 255)
@@ -92,8 +92,7 @@ def transfer(codes, vout):
     missing = np.setdiff1d(wanted, codes)
     if missing.size:
         raise MeasureError(f"{missing.size} codes of {FIRST} to {LAST} are missing (first {missing[0]})")
-    order = np.argsort(codes)
-    curve = dict(zip(codes[order], vout[order]))
+    curve = dict(zip(codes, vout))
     return np.array([curve[code] for code in wanted])
 
 

@@ -2,9 +2,10 @@
 
 .PHONY: ladder ladder-op string-mc
 
-netlists: circuits/ladder.spice
+netlists: circuits/ladder.spice benches/taps.sp
 
-circuits/ladder.spice: circuits/generate_ladder.py model/allocation.py model/variance.py
+# the ladder and the array's own tap bench, typed out together
+circuits/ladder.spice benches/taps.sp &: circuits/generate_ladder.py model/allocation.py model/variance.py
 	$(PYTHON) -m circuits.generate_ladder
 
 ladder: circuits/ladder.spice

@@ -5,4 +5,3 @@
 # the whole top level alone at single codes, every corner, no mismatch; outside `make test`
 linearity-check: netlists build/gds/ladder.gds
 	$(PYTHON) -m tools.linearity_check
-linearity-check: | $(REQUIREMENTS)

@@ -28,6 +28,8 @@ CROSSINGS = [
 ]
 
 MISSED = re.compile(r"^row \S+, missed ", re.MULTILINE)
+# signoff sim's own verdict of each row it judges, e.g. "row settle, met on the schematic: ... at CORNER"
+JUDGED = re.compile(r"^row (\S+), (met|missed) ", re.MULTILINE)
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+?)(?:,|$)")
 
 
@@ -105,14 +107,11 @@ def bar(low, high, unit):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
-def verdict(value, low, high, kind):
-    """Verdict of one row on one printed figure; a figure that is no number fails."""
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        return "no figure"
-    held = (low is None or number >= low) and (high is None or number <= high)
-    if held:
+def verdict(judged, kind):
+    """Outcome of one row at one crossing from signoff sim's own verdict; rows it left unjudged say so."""
+    if judged is None:
+        return "not judged"
+    if judged == "met":
         return "pass"
     return {"binding": "MISS", "stretch": "stretch miss", "typical": "over (typical-only row)"}[kind]
 
@@ -131,7 +130,8 @@ def simulate(config, bench, corner, signoff):
         if line.startswith(prefix):
             for name, value in FIGURE.findall(line[len(prefix):].strip()):
                 figures[name] = value
-    return bench, corner, run.returncode, seconds, figures, " ".join(command), run.stdout + run.stderr
+    judged = dict(JUDGED.findall(run.stdout))
+    return bench, corner, run.returncode, seconds, figures, judged, " ".join(command), run.stdout + run.stderr
 
 
 def main(argv=None):
@@ -169,11 +169,11 @@ def main(argv=None):
     # run each bench at each crossing
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     specification = [row for row in rows() if row[1] in benches]
-    failed, figure_lines, results, output = 0, [], {}, {}
+    failed, figure_lines, results, verdicts, output = 0, [], {}, {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = [pool.submit(simulate, config, bench, corner, args.signoff) for bench in benches for corner in corners]
         for job in concurrent.futures.as_completed(jobs):
-            bench, corner, code, seconds, figures, command, text = job.result()
+            bench, corner, code, seconds, figures, judged, command, text = job.result()
             output[(bench, corner)] = text
             wanted = {row[2] for row in specification if row[1] == bench}
             absent = sorted(wanted - set(figures))
@@ -186,6 +186,7 @@ def main(argv=None):
             else:
                 print(f"crossings: {bench} at {corner} done in {seconds:.0f} s", flush=True)
             results[(bench, corner)] = figures
+            verdicts[(bench, corner)] = judged
             shown = ", ".join(f"{name} {value}" for name, value in figures.items()) or f"none (exit {code})"
             figure_lines.append(f"| {bench} | {corner} | {shown} | {seconds:.0f} |")
 
@@ -195,7 +196,9 @@ def main(argv=None):
         cells = []
         for corner in corners:
             value = results.get((bench, corner), {}).get(figure)
-            outcome = verdict(value, low, high, kind)
+            outcome = verdict(verdicts.get((bench, corner), {}).get(name), kind)
+            if value is None:
+                outcome = "no figure"
             cells.append(f"{value if value is not None else '-'} {outcome}")
             if outcome in ("MISS", "no figure"):
                 misses.append(f"leyladder:crossing:{corner}:{name} {value if value is not None else 'no figure'}")
@@ -205,6 +208,8 @@ def main(argv=None):
     text = "\n".join([
         f"Schematic cells, no mismatch, `{' '.join(['python3 -m tools.crossings', *(argv if argv is not None else sys.argv[1:])])}` "
         f"started {started}; not a sign-off.",
+        "Each verdict is signoff sim's own. Rows that it judges only over mismatch samples are not judged with",
+        "--samples 0, so their figures stand without a verdict.",
         "",
         "| Row | Limit of the specification | Kind | " + " | ".join(corners) + " |",
         "|---|---|---|" + "---|" * len(corners),

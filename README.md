@@ -37,7 +37,7 @@ Every row of the specification except the model comparison is met with the drawn
 
 The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 
-The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). The planted fault (the Miller capacitor returned to the mirror node) fails the phase-margin row, as it must. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row held; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
+The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). The planted fault (the Miller capacitor returned to the mirror node) fails the phase-margin row, as it must. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
 
 ### The drawn array
 

@@ -222,3 +222,103 @@ def test_string_log_with_a_missing_tap_fails():
         string_mc.inl_of(np.append(ideal[:-1], np.nan))
     with pytest.raises(ValueError, match="257 finite tap voltages"):
         string_mc.inl_of(ideal[:200])
+
+
+# off-diagonal cells of Table II
+@pytest.mark.parametrize("x, z, printed, bits_lost", [(0.95, 0.5, 1271.16, 1.31), (0.5, 0.95, 690.24, 0.431)])
+def test_inl_variance_reproduces_table_two_off_diagonal(x, z, printed, bits_lost):
+    normalized = worst_inl_sigma(x, z, 4, 6) * math.sqrt(AREA) / SHEET_MISMATCH
+    swapped = worst_inl_sigma(z, x, 4, 6) * math.sqrt(AREA) / SHEET_MISMATCH
+    lost = math.log2(normalized / (worst_inl_sigma(0.01, 0.01, 4, 6) * math.sqrt(AREA) / SHEET_MISMATCH))
+    print(f"x {x} z {z}: {normalized:.2f} against {printed}, {lost:.3f} bits lost against {bits_lost}, "
+          f"x and z swapped {swapped:.2f}")
+    assert normalized == pytest.approx(printed, rel=2e-4)
+    assert lost == pytest.approx(bits_lost, abs=0.005)
+    assert abs(swapped / normalized - 1.0) > 0.2
+
+
+# coarse resolutions other than 4 bits
+SPLITS = [(3, 5), (5, 3), (4, 6)]
+SHARE, IMPEDANCE = 0.2, 0.4
+
+
+def paper_strings(coarse_bits, fine_bits, trials, seed):
+    """Resistors with the sheet term alone, x = SHARE and z = IMPEDANCE over AREA, section resistance 1."""
+    sections, units = 2**coarse_bits, 2**fine_bits
+    generator = np.random.default_rng(seed)
+    coarse_sigma = SHEET_MISMATCH / math.sqrt(SHARE * AREA / sections)
+    fine_sigma = SHEET_MISMATCH / math.sqrt((1.0 - SHARE) * AREA / (sections * units))
+    coarse = (1.0 + coarse_sigma * generator.standard_normal((trials, sections))) / IMPEDANCE
+    fine = (1.0 + fine_sigma * generator.standard_normal((trials, sections, units))) / ((1.0 - IMPEDANCE) * units)
+    return coarse, fine
+
+
+def sampled_sigma(coarse_bits, fine_bits, fit, trials=10_000, chunk=2_000):
+    # fit the samples here, apart from the model's endpoint_fit
+    total = np.zeros(2 ** (coarse_bits + fine_bits) + 1)
+    for seed in range(trials // chunk):
+        inl = tap_inl(*paper_strings(coarse_bits, fine_bits, chunk, seed + 7))
+        if fit is not None:
+            first, last = fit
+            codes = np.arange(inl.shape[1])
+            line = inl[:, [first]] + (inl[:, [last]] - inl[:, [first]]) * (codes - first) / (last - first)
+            inl = inl - line
+        total += np.sum(inl**2, axis=0)
+    return np.sqrt(total / trials)
+
+
+@pytest.mark.parametrize("coarse_bits, fine_bits, fit", [
+    (3, 5, None), (3, 5, FIT), (5, 3, None), (5, 3, FIT), (4, 6, None), (4, 6, (128, 1023)),
+])
+def test_inl_variance_matches_monte_carlo_at_other_splits(coarse_bits, fine_bits, fit):
+    predicted = np.sqrt(inl_variance(SHARE, IMPEDANCE, AREA, coarse_bits, fine_bits, fit))
+    sampled = sampled_sigma(coarse_bits, fine_bits, fit)
+    codes = np.arange(fit[0] + 1, fit[1]) if fit else np.arange(1, predicted.size - 1)
+    ratio = sampled[codes] / predicted[codes]
+    worst_predicted, worst_sampled = worst(predicted[codes], codes), worst(sampled[codes], codes)
+    print(f"{coarse_bits} + {fine_bits} fit {fit}: model {worst_predicted[1]:.4f} LSB at code {worst_predicted[0]}, "
+          f"Monte Carlo {worst_sampled[1]:.4f} LSB at code {worst_sampled[0]}, ratio {ratio.min():.3f} to "
+          f"{ratio.max():.3f}")
+    assert worst_sampled[1] == pytest.approx(worst_predicted[1], rel=0.03)
+    assert np.all(np.abs(ratio - 1.0) < 0.05)
+    if fit is not None:
+        assert np.all(predicted[list(fit)] < 1e-12)
+
+
+# Hand sums at one tap m = p 2^n2 + q, no fit, x 0.2 and z 0.4, in units of a^2/A_TOT. With s = m 2^-n1 the
+# coarse weights are 2^n2 - s (p sections), q - s (section p + 1) and -s (the rest), the fine weights sum
+# to q (2^n2 - q) / 2^n2 in squares. Equation (5) gives 2^n1 (0.16/0.2 + 0.36/0.8) = 1.25 2^n1 a section,
+# and a fine unit carries 2^n / 0.8.
+#   3 + 5, tap 104 (p 3, q 8, s 13): 3 * 19^2 + 5^2 + 4 * 13^2 = 1784, so 10 * 1784 + 320 * 6 = 19760
+#   5 + 3, tap 100 (p 12, q 4, s 3.125): 471.5, so 40 * 471.5 + 320 * 2 = 19500
+#   4 + 6, tap 336 (p 5, q 16, s 21): 5 * 43^2 + 5^2 + 10 * 21^2 = 13680, so 20 * 13680 + 1280 * 12 = 288960
+@pytest.mark.parametrize("coarse_bits, fine_bits, tap, units_of_variance", [
+    (3, 5, 104, 19760.0), (5, 3, 100, 19500.0), (4, 6, 336, 288960.0),
+])
+def test_inl_variance_has_known_answer_at_one_tap(coarse_bits, fine_bits, tap, units_of_variance):
+    value = inl_variance(SHARE, IMPEDANCE, AREA, coarse_bits, fine_bits)[tap]
+    expected = units_of_variance * SHEET_MISMATCH**2 / AREA
+    print(f"{coarse_bits} + {fine_bits} tap {tap}: {value:.6e} LSB^2 against {expected:.6e} by hand")
+    assert value == pytest.approx(expected, rel=1e-12)
+
+
+# endpoint fit by hand
+def test_endpoint_fit_has_known_answer():
+    # rising line k with +2 at the last tap, falling line 8 - k with +3 at the first tap, fit through 2 and 6
+    codes = np.arange(9.0)
+    weights = np.stack([codes, 8.0 - codes], axis=1)
+    weights[6, 0] += 2.0
+    weights[2, 1] += 3.0
+    rising = [1.0, 0.5, 0.0, -0.5, -1.0, -1.5, 0.0, -2.5, -3.0]
+    falling = [-4.5, -3.75, 0.0, -2.25, -1.5, -0.75, 0.0, 0.75, 1.5]
+    fitted = endpoint_fit(weights, 2, 6)
+    print("rising", fitted[:, 0].tolist())
+    print("falling", fitted[:, 1].tolist())
+    np.testing.assert_allclose(fitted[:, 0], rising, rtol=0, atol=1e-12)
+    np.testing.assert_allclose(fitted[:, 1], falling, rtol=0, atol=1e-12)
+
+    # a fit through the array's own ends leaves other values, so the answer above tells them apart
+    ends = weights - weights[[0]] - (weights[[8]] - weights[[0]]) * codes[:, None] / 8.0
+    print("through the ends", ends[:, 0].tolist())
+    assert np.abs(ends[:, 0] - rising).max() > 0.5
+    assert np.abs(ends[:, 1] - falling).max() > 0.5

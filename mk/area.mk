@@ -1,0 +1,6 @@
+# area of named allocations against the chosen one
+
+.PHONY: area
+
+area:
+	$(PYTHON) -m model.area

@@ -1,0 +1,7 @@
+# datasheet plots
+
+.PHONY: plots
+
+# INL and DNL, settling and loop gain at tt, extracted array, four mismatch samples over the nominal curve
+plots: netlists build/gds/ladder.gds
+	$(PYTHON) -m tools.plots --samples 4

@@ -1,0 +1,128 @@
+"""Carry glitch measurement"""
+
+import numpy as np
+import pytest
+
+from measure import carry
+from measure.waveform import MeasureError
+
+LSB = carry.LSB_V
+LOW = 0.595
+
+
+def glitch(volts, time, edge, before, final, amplitude, top_ns, end_ns):
+    """From the level before the edge to final + amplitude at top_ns, then a straight line back to final at end_ns."""
+    after = time >= edge
+    points = np.array([0.0, top_ns, end_ns, 1e6]) * 1e-9
+    offsets = np.array([before - final, amplitude, 0.0, 0.0])
+    volts[after] = final + np.interp(time[after] - edge, points, offsets)
+
+
+def carry_wave(up, down, path=None):
+    """Code 127 to 128 at 1 us and back at 5 us; up and down are (amplitude V, top ns, end ns) of each glitch."""
+    time = np.linspace(0, 9e-6, 18001)
+    volts = np.full_like(time, LOW)
+    glitch(volts, time, 1e-6, LOW, LOW + LSB, *up)
+    glitch(volts, time, 5e-6, LOW + LSB, LOW, *down)
+    if path is not None:
+        np.savetxt(path, np.column_stack([time, volts]))
+    return time, volts
+
+
+def settle_ns(amplitude, top_ns, end_ns):
+    """Crossing of the 2.3 mV band on a glitch's straight tail."""
+    return end_ns - (end_ns - top_ns) * carry.TOLERANCE_V / abs(amplitude)
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def run(tmp_path, monkeypatch, capsys, up, down):
+    carry_wave(up, down, path=tmp_path / "carry.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert carry.main([]) == 0
+    return printed(capsys)
+
+
+def test_known_glitches(tmp_path, monkeypatch, capsys):
+    print("up +6 mV, down -10 mV")
+    up, down = (6e-3, 20, 320), (-10e-3, 30, 430)
+    figures = run(tmp_path, monkeypatch, capsys, up, down)
+    assert figures["up_peak_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures["down_peak_mv"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["up_overshoot_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures["down_overshoot_mv"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["up_settle_us"] == pytest.approx(settle_ns(*up) / 1e3, abs=1e-3)
+    assert figures["down_settle_us"] == pytest.approx(settle_ns(*down) / 1e3, abs=1e-3)
+    assert figures["up_step_mv"] == pytest.approx(LSB * 1e3, abs=1e-3)
+    assert figures["down_step_mv"] == pytest.approx(-LSB * 1e3, abs=1e-3)
+
+
+def test_small_overshoot_leaves_the_step_as_peak():
+    print("up glitch of +2 mV, smaller than the step")
+    time, volts = carry_wave((2e-3, 20, 320), (-10e-3, 30, 430))
+    assert carry.peak(time, volts, 1e-6, 5e-6) == pytest.approx(-LSB, abs=1e-5)
+    assert carry.overshoot(time, volts, 1e-6, 5e-6) == pytest.approx(2e-3, abs=1e-5)
+    # the step alone leaves the band where it crosses -2.3 mV on its way up
+    crossing = 20e-9 * (LSB - carry.TOLERANCE_V) / (LSB + 2e-3)
+    assert carry.measure_edges(time, volts)[0][2] == pytest.approx(crossing, abs=1e-10)
+
+
+def test_glitch_against_the_step():
+    print("up edge that dips below the old level first")
+    time, volts = carry_wave((-LSB - 3e-3, 20, 320), (-10e-3, 30, 430))
+    assert carry.peak(time, volts, 1e-6, 5e-6) == pytest.approx(-LSB - 3e-3, abs=1e-5)
+    assert carry.overshoot(time, volts, 1e-6, 5e-6) == pytest.approx(-3e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("order", ["up worse", "down worse"])
+def test_worst_edge_in_both_orders(tmp_path, monkeypatch, capsys, order):
+    print(order)
+    small, large = (6e-3, 20, 220), (-10e-3, 30, 530)
+    up, down = (large, small) if order == "up worse" else (small, large)
+    up = (abs(up[0]), *up[1:])
+    down = (-abs(down[0]), *down[1:])
+    figures = run(tmp_path, monkeypatch, capsys, up, down)
+    assert figures["peak_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(settle_ns(*large) / 1e3, abs=1e-3)
+
+
+def test_dead_output_fails(tmp_path, monkeypatch):
+    print("flat output")
+    time = np.linspace(0, 9e-6, 1001)
+    np.savetxt(tmp_path / "carry.txt", np.column_stack([time, np.full_like(time, LOW)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert carry.main([]) == 1
+
+
+def test_swapped_edges_fail(tmp_path, monkeypatch):
+    print("down first, then up")
+    time, volts = carry_wave((6e-3, 20, 320), (-10e-3, 30, 430))
+    np.savetxt(tmp_path / "carry.txt", np.column_stack([time, 2 * LOW + LSB - volts]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert carry.main([]) == 1
+
+
+def test_short_run_fails():
+    print("run that ends before the second window")
+    time, volts = carry_wave((6e-3, 20, 320), (-10e-3, 30, 430))
+    keep = time < 7e-6
+    with pytest.raises(MeasureError):
+        carry.measure_edges(time[keep], volts[keep])
+
+
+@pytest.mark.parametrize("text", [None, "", "1 2 3\n4 5 6\n", "0 0.6\n1e-6 nan\n", "time vout\n"])
+def test_missing_or_garbled_file_fails(tmp_path, monkeypatch, text):
+    print(f"file {text!r}")
+    if text is not None:
+        (tmp_path / "carry.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert carry.main([]) == 1
+
+
+def test_no_run_folder_fails(monkeypatch):
+    print("SIGNOFF_DIR unset")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert carry.main([]) == 1

@@ -1,0 +1,241 @@
+"""Yield estimate tests"""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import yield_estimate as estimate
+from model.allocation import CHOSEN
+from model.dac import CODES, BufferCurve, linearity
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+KIT = CASES / "yield_kit_mismatch.lib"
+BUFFER = CASES / "yield_buffer.spice"
+VREF = 1.2
+LSB = VREF / CODES
+GRID = np.linspace(0.0, 1.25, 251)
+BARS = {"inl": 0.5, "inl_stretch": 0.25, "dnl": 0.25, "monotonic": 0.0, "offset": 4.7, "offset_stretch": 2.3}
+
+# pair at gm/ID 20, load at 12
+OPERATING = {"xmp1": (60e-6, 3e-6), "xmp2": (60e-6, 3e-6), "xmn1": (36e-6, 3e-6), "xmn2": (36e-6, 3e-6)}
+
+
+def follower(offset=0.0):
+    return BufferCurve(GRID, GRID + offset)
+
+
+def bowed_taps(peak_lsb):
+    """Taps with a half-sine bow of the given height in LSB."""
+    codes = np.arange(CODES)
+    return codes * LSB + peak_lsb * LSB * np.sin(np.pi * codes / CODES)
+
+
+# a string with no mismatch
+def test_no_mismatch_gives_the_nominal_inl_and_full_yield():
+    taps = bowed_taps(0.12)
+    inl, dnl = linearity(taps)
+    samples = 50
+    results = estimate.figures(taps, VREF, follower(-0.2e-3), np.zeros((samples, CODES)), np.zeros(samples))
+    print(f"nominal worst INL {np.abs(inl).max():.5f} LSB, samples {results['inl'][:3]}")
+    assert results["inl"] == pytest.approx(np.full(samples, np.abs(inl).max()), abs=1e-9)
+    assert results["dnl"] == pytest.approx(np.full(samples, np.abs(dnl[1:]).max()), abs=1e-9)
+    assert results["offset"] == pytest.approx(np.full(samples, 0.2e-3), abs=1e-12)
+    for label, passed, total in estimate.yields(results, BARS):
+        print(f"{label}: {passed} of {total}")
+        assert passed == total
+
+
+def test_a_tap_error_moves_inl_by_its_size_and_a_fall_is_not_monotonic():
+    taps = np.arange(CODES) * LSB
+    errors = np.zeros((2, CODES))
+    errors[0, 128] = 0.3
+    errors[1, 100] = 1.2
+    results = estimate.figures(taps, VREF, follower(), errors, np.zeros(2))
+    print(f"worst INL {results['inl']}, smallest step {results['step']}")
+    assert results["inl"] == pytest.approx([0.3, 1.2], abs=1e-6)
+    assert results["step"] == pytest.approx([0.7, -0.2], abs=1e-6)
+    assert estimate.passing(results["step"], minimum=0.0) == 1
+
+
+def test_string_draws_have_mean_zero_and_the_model_sigma():
+    errors = estimate.string_errors(2000, 7)
+    expected = CHOSEN.inl_sigma()[128]
+    sigma = errors[:, 128].std(ddof=1)
+    print(f"code 128: mean {errors[:, 128].mean():+.5f} LSB, sigma {sigma:.5f} against {expected:.5f} LSB")
+    # standard error of the sigma is 1.6 % at 2000 samples, of the mean 2.2 % of a sigma
+    assert sigma == pytest.approx(expected, rel=0.05)
+    assert abs(errors[:, 128].mean()) < 0.1 * expected
+    assert np.array_equal(errors, estimate.string_errors(2000, 7))
+
+
+# buffer offset
+def test_offset_sigma_is_the_hand_pelgrom_sum():
+    devices = estimate.buffer_devices(BUFFER)
+    kit = estimate.kit_mismatch(KIT)
+    terms = estimate.offset_terms(devices, kit, OPERATING)
+
+    # pair, 40 x 4 um: VT 4.5 mV um, current factor 0.4 % um with 3 nm of width and of length, ID/gm 1/20
+    pair = (4.5e-3 / math.sqrt(160)) ** 2 + (((0.004 / math.sqrt(160)) ** 2 + (3e-9 / 40e-6) ** 2
+                                              + (3e-9 / 4e-6) ** 2) ** 0.5 / 20) ** 2
+    # load, 20 x 10 um: VT 7 mV um times gm ratio 0.6, current factor 0.5 % um, ID over the pair's gm 1/20
+    load = (7e-3 / math.sqrt(200) * 0.6) ** 2 + (((0.005 / math.sqrt(200)) ** 2 + (3e-9 / 20e-6) ** 2
+                                                  + (3e-9 / 10e-6) ** 2) ** 0.5 / 20) ** 2
+    hand = math.sqrt(2 * pair + 2 * load)
+    sigma = estimate.offset_sigma(terms)
+    print(f"offset sigma {sigma * 1e3:.5f} mV, by hand {hand * 1e3:.5f} mV")
+    assert sigma == pytest.approx(hand, rel=1e-9)
+    assert sigma == pytest.approx(0.6588e-3, abs=1e-6)
+
+    draws = estimate.offset_draws(terms, 20000, 3)
+    print(f"drawn sigma {draws.std(ddof=1) * 1e3:.4f} mV over 20000 draws")
+    assert draws.std(ddof=1) == pytest.approx(hand, rel=0.03)
+
+
+def test_the_kit_gives_the_figures_of_the_case_file():
+    kit = estimate.kit_mismatch()
+    print(f"kit: {kit}")
+    assert kit == estimate.kit_mismatch(KIT)
+
+
+def test_offset_draws_are_apart_from_the_string_draws():
+    terms = [("a", "threshold", 1.0)]
+    draws = estimate.offset_draws(terms, 2000, 5)
+    errors = estimate.string_errors(2000, 5)
+    correlation = np.corrcoef(draws, errors[:, 128])[0, 1]
+    print(f"correlation of offset and code-128 error {correlation:+.4f}")
+    assert abs(correlation) < 0.1
+
+
+# yield counts
+@pytest.mark.parametrize("order", [1, -1])
+def test_yield_count_on_known_samples_in_either_order(order):
+    inl = np.array([0.10, 0.49, 0.50, 0.51, 0.26, 0.24, 0.90])[::order]
+    steps = np.array([0.8, -0.01, 0.0, 1.2, 0.5, 0.9, 1.0])[::order]
+    print(f"INL {inl}, steps {steps}")
+    assert estimate.passing(inl, maximum=0.5) == 5
+    assert estimate.passing(inl, maximum=0.25) == 2
+    assert estimate.passing(steps, minimum=0.0) == 6
+
+
+def test_full_yield_of_2000_bounds_the_miss_near_0_15_percent():
+    bound = estimate.miss_bound(2000, 2000)
+    print(f"2000 of 2000: at most {100 * bound:.4f} % missed at 95 % confidence")
+    assert bound == pytest.approx(1 - 0.05 ** (1 / 2000), rel=1e-9)
+    assert 0.0014 < bound < 0.0016
+    assert estimate.miss_bound(1990, 2000) > 10 / 2000
+
+
+def test_agreement_in_standard_errors():
+    samples = np.arange(1.0, 13.0)
+    model = np.array([6.5 + samples.std(ddof=1) / math.sqrt(12), 6.5 - samples.std(ddof=1) / math.sqrt(12)])
+    found = estimate.agreement(model, samples)
+    print(f"mean z {found['mean_z']:.4f}, transistor sigma {found['sigma']:.4f}")
+    assert found["mean"] == pytest.approx(6.5)
+    assert found["mean_z"] == pytest.approx(0.0, abs=1e-12)
+    assert found["sigma_error"] == pytest.approx(samples.std(ddof=1) / math.sqrt(22))
+
+
+# missing or garbled inputs
+def test_missing_limits_and_a_missing_row_fail(tmp_path):
+    with pytest.raises(estimate.YieldError, match="missing"):
+        estimate.rows(tmp_path / "none.toml")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[spec]]\nname = "inl"\nmax = 0.5\n')
+    with pytest.raises(estimate.YieldError, match="inl_stretch"):
+        estimate.rows(garbled)
+    print("limits: missing file and missing row refused")
+    assert estimate.rows()["offset"] == 4.7
+
+
+def test_missing_or_garbled_kit_figures_fail(tmp_path):
+    with pytest.raises(estimate.YieldError, match="missing"):
+        estimate.kit_mismatch(tmp_path / "none.lib")
+    garbled = tmp_path / "kit.lib"
+    garbled.write_text(KIT.read_text().replace("sg13g2_hv_pmos_delvto_mm  = 0.0045", "sg13g2_hv_pmos_delvto_mm"))
+    with pytest.raises(estimate.YieldError, match="delvto"):
+        estimate.kit_mismatch(garbled)
+    print("kit: missing file and garbled threshold refused")
+
+
+def test_missing_or_garbled_buffer_devices_fail(tmp_path):
+    without_load = tmp_path / "buffer.spice"
+    without_load.write_text("\n".join(line for line in BUFFER.read_text().splitlines() if "xmn2" not in line))
+    with pytest.raises(estimate.YieldError, match="xmn2"):
+        estimate.buffer_devices(without_load)
+    no_length = tmp_path / "short.spice"
+    no_length.write_text(BUFFER.read_text().replace("w=40u l=4u", "w=40u"))
+    with pytest.raises(estimate.YieldError, match="width and length"):
+        estimate.buffer_devices(no_length)
+    print("buffer: missing device and missing length refused")
+
+
+def test_operating_point_without_every_device_fails():
+    log = "gm_xmp1 = 6.0e-05\nid_xmp1 = 3.0e-06\ngm_xmp2 = 6.0e-05\nid_xmp2 = 3.0e-06\ngm_xmn1 = 3.6e-05\n"
+    with pytest.raises(estimate.YieldError, match="xmn1"):
+        estimate.read_operating(log)
+    whole = log + "id_xmn1 = 3.0e-06\ngm_xmn2 = 3.6e-05\nid_xmn2 = 3.0e-06\n"
+    assert estimate.read_operating(whole)["xmn2"] == (3.6e-05, 3.0e-06)
+    print("operating point: missing ID refused")
+
+
+def test_a_zero_gm_fails():
+    operating = dict(OPERATING, xmn1=(0.0, 3e-6))
+    with pytest.raises(estimate.YieldError, match="xmn1"):
+        estimate.offset_terms(estimate.buffer_devices(BUFFER), estimate.kit_mismatch(KIT), operating)
+    print("offset terms: zero gm refused")
+
+
+def test_samples_of_the_wrong_shape_fail():
+    taps = np.arange(CODES) * LSB
+    with pytest.raises(estimate.YieldError):
+        estimate.figures(taps, VREF, follower(), np.zeros((3, CODES)), np.zeros(2))
+    with pytest.raises(estimate.YieldError):
+        estimate.figures(taps[:-1], VREF, follower(), np.zeros((2, CODES)), np.zeros(2))
+    with pytest.raises(estimate.YieldError):
+        estimate.passing([0.1, float("nan")], maximum=0.5)
+    print("figures: mismatched shapes and a NaN refused")
+
+
+def test_missing_or_garbled_transistor_logs_fail(tmp_path):
+    with pytest.raises(estimate.YieldError, match="missing"):
+        estimate.read_transistor_samples(tmp_path, "linearity", "tt", "inl_lsb")
+    for sample in range(1, 13):
+        folder = tmp_path / "spec" / "linearity" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"inl_lsb = {0.01 * sample:.5f}\ndnl_lsb = 0.01\n")
+    values = estimate.read_transistor_samples(tmp_path, "linearity", "tt", "inl_lsb")
+    assert values == pytest.approx(0.01 * np.arange(1, 13))
+    seventh = tmp_path / "spec" / "linearity" / "tt_sample_7"
+    (seventh / "post.log").write_text("inl_lsb = 0.2\n")
+    with pytest.raises(estimate.YieldError, match="tt_sample_7"):
+        estimate.read_transistor_samples(tmp_path, "linearity", "tt", "inl_lsb")
+    (seventh / "post.log").unlink()
+    (seventh / "run.log").write_text("inl_lsb = 0.0x7\n")
+    with pytest.raises(estimate.YieldError, match="tt_sample_7"):
+        estimate.read_transistor_samples(tmp_path, "linearity", "tt", "inl_lsb")
+    print("transistor logs: missing folder and garbled figure refused")
+
+
+def test_a_missing_extraction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(estimate, "EXTRACTED", tmp_path / "ladder.spice")
+    with pytest.raises(estimate.YieldError, match="signoff extract"):
+        estimate.netlist(tmp_path)
+    print("netlist: missing extraction refused")
+
+
+def test_main_fails_on_a_missing_limits_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(estimate, "LIMITS", tmp_path / "none.toml")
+    assert estimate.main(["--samples", "10"]) == 1
+    error = capsys.readouterr().err
+    print(f"main: {error.strip()}")
+    assert "none.toml is missing" in error
+
+
+def test_missing_sweeps_of_the_transistor_runs_fail(tmp_path):
+    with pytest.raises(estimate.MeasureError, match="missing"):
+        estimate.transistor_inl(tmp_path, "tt")
+    with pytest.raises(estimate.MeasureError, match="missing"):
+        estimate.array_inl(tmp_path, "tt", 12)
+    print("transistor sweeps and array taps: missing files refused")

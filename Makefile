@@ -17,7 +17,7 @@ $(REQUIREMENTS): requirements.txt
 	@mkdir -p $(@D) && touch $@
 
 # generated netlists and bench decks
-netlists: circuits/leyladder.spice benches/stability.sp benches/linearity.sp
+netlists: circuits/leyladder.spice benches/stability.sp benches/linearity.sp benches/model_dac.sp benches/model_tree.sp
 
 circuits/leyladder.spice: circuits/generate_top.py
 	$(PYTHON) -m circuits.generate_top
@@ -27,6 +27,9 @@ benches/stability.sp: benches/generate_stability.py circuits/generate_top.py
 
 benches/linearity.sp: benches/generate_linearity.py circuits/generate_top.py measure/linearity.py
 	$(PYTHON) -m benches.generate_linearity
+
+benches/model_dac.sp benches/model_tree.sp &: benches/generate_model.py benches/generate_linearity.py circuits/generate_top.py
+	$(PYTHON) -m benches.generate_model
 
 # gm/ID tables of the hv devices
 gmid: build/gmid/sg13_hv_nmos_tt.csv
@@ -41,7 +44,7 @@ include $(sort $(wildcard mk/*.mk))
 PYTHON_TARGETS := circuits/leyladder.spice benches/stability.sp benches/linearity.sp circuits/ladder.spice \
 	circuits/tree.spice build/gmid/sg13_hv_nmos_tt.csv sim pytest signoff ladder string-mc ladder-op tree-ron tree-leakage \
 	benches/taps.sp build/gds/ladder.gds layout layout-plot gradient layout-rules crossings schematic-run \
-	linearity-tt linearity-check
+	linearity-tt linearity-check benches/model_dac.sp area carry plots yield model-fault
 $(PYTHON_TARGETS): | $(REQUIREMENTS)
 
 # whole DAC at typical

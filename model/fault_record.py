@@ -1,0 +1,86 @@
+"""Model figures of the buffer with and without the planted mirror fault"""
+
+import argparse
+import datetime
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from model import bench
+from tools import spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PATCH = ROOT / "tests" / "faults" / "mirror_half_length.patch"
+FOLDER = ROOT / "build" / "model-fault"
+RECORD = ROOT / "runs" / "model_fault.md"
+CELLS = ("bias", "buffer")
+
+
+def netlist(folder, patched):
+    """The bias and buffer schematics, the buffer patched in a copy when asked."""
+    copy = folder / "circuits"
+    copy.mkdir(parents=True, exist_ok=True)
+    for cell in CELLS:
+        shutil.copy(ROOT / "circuits" / f"{cell}.spice", copy / f"{cell}.spice")
+    if patched:
+        done = subprocess.run(["patch", "-s", "-p1", "-i", str(PATCH)], cwd=folder, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise bench.BenchError(f"the fault's patch does not apply: {done.stdout}{done.stderr}")
+    path = folder / "cells.spice"
+    path.write_text("".join((copy / f"{cell}.spice").read_text() for cell in CELLS))
+    return path
+
+
+def figures(folder, corner, patched):
+    header = folder / "header.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(spice.header(corner))
+    run = bench.simulate("model_buffer", header, netlist(folder, patched), folder, 5)
+    curve, response = bench.read_buffer(run)
+    return {"offset at 0.6 V (mV)": curve.offset() * 1e3, "gain, 0.15 to 1.195 V": curve.gain(0.15, 1.195),
+            "VOUT at code 0 (mV)": float(curve(0.0)) * 1e3,
+            "closed-loop bandwidth (MHz)": response.bandwidth / 1e6,
+            "slew up (V/us)": response.slew_up / 1e6, "slew down (V/us)": response.slew_down / 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    options = parser.parse_args(argv)
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%a %b %d %H:%M UTC %Y")
+    try:
+        clean = figures(FOLDER / "clean", options.corner, False)
+        fault = figures(FOLDER / "fault", options.corner, True)
+    except (bench.BenchError, bench.MeasureError, bench.ModelError, spice.SimulationError) as error:
+        print(f"model-fault: error: {error}", file=sys.stderr)
+        return 1
+
+    rows = [f"| {name} | {clean[name]:.4g} | {fault[name]:.4g} |" for name in clean]
+    for row in rows:
+        print(f"model-fault: {row}")
+    RECORD.write_text("\n".join([
+        "# Planted mirror fault in the model",
+        "",
+        "The planted fault mirror_half_length (tests/faults/mirror_half_length.patch) draws the output-side device "
+        "of the buffer's mirror load at half its length. signoff's own fault run must see it fail the offset row. "
+        "This record shows that the model, which takes the buffer's DC transfer curve and response from the same "
+        "block simulation that the model bench runs (benches/model_buffer.sp), moves with it.",
+        "",
+        f"Corner {options.corner}, bias and buffer schematic, no mismatch. The figures are read by model/bench.py "
+        "from the buffer runs, as the model bench reads them.",
+        "",
+        "| Figure | Design | With the fault |",
+        "|---|---|---|",
+        *rows,
+        "",
+        f"Command: `make model-fault` (`python3 -m model.fault_record --corner {options.corner}`), run {started}.",
+        "This page is written by model/fault_record.py on every run.",
+        "",
+    ]))
+    print(f"model-fault: wrote {RECORD.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

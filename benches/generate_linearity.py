@@ -25,6 +25,15 @@ def dip_phase():
     return "(v(CODE) + 0.5 - floor(v(CODE) + 0.5))"
 
 
+def code_pins():
+    """Code pins through 1 kohm from bit sources of the code voltage, each code read half a step early."""
+    lines = []
+    for k in top.BITS:
+        lines.append(f"bd{k} D{k}_SOURCE 0 v = {{vdd}} * {bit(k, '(v(CODE) + 0.5)')}")
+        lines.append(f"rd{k} D{k}_SOURCE D{k} 1k")
+    return lines
+
+
 def deck():
     lines = [
         f"DAC transfer curve, codes {FIRST} to {LAST} from the code pins, and the buffer's own DC transfer curve",
@@ -67,9 +76,7 @@ def deck():
         "* so floor() never falls on an edge.",
         f"vcode CODE 0 {FIRST + CODE_OFFSET}",
     ]
-    for k in top.BITS:
-        lines.append(f"bd{k} D{k}_SOURCE 0 v = {{vdd}} * {bit(k, '(v(CODE) + 0.5)')}")
-        lines.append(f"rd{k} D{k}_SOURCE D{k} 1k")
+    lines += code_pins()
     lines += [
         "",
         "* KLU solves the extracted string's matrix about seven times faster than the default solver.",

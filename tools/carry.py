@@ -9,7 +9,8 @@ import sys
 import time
 import tomllib
 
-from tools.linearity_check import table
+from tools.crossings import write_configuration
+from tools.linearity_check import project_configuration, table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/leyladder.toml"
@@ -29,17 +30,7 @@ def corners():
 
 def configuration(data):
     """A throw-away configuration: the project's cells and layouts, its [spice] options and the carry bench alone."""
-    lines = [
-        "# Written by tools/carry.py; not committed, written again on every run.",
-        f'include = "{LIMITS}"',
-        'name = "carry"',
-        "",
-        *table("library", data["library"]),
-    ]
-    for cell in data.get("cell", []):
-        lines += table("[cell]", cell)
-    if "spice" in data:
-        lines += table("spice", data["spice"])
+    lines = project_configuration(data, "carry", "carry")
     lines += table("[bench]", {"name": "carry", "deck": DECK, "post": POST})
     return "\n".join(lines)
 
@@ -100,13 +91,8 @@ def main(argv=None):
 
     # write the configuration
     data = tomllib.loads((ROOT / CONFIG).read_text())
-    (ROOT / FOLDER).mkdir(parents=True, exist_ok=True)
     config = FOLDER / "carry.toml"
-    (ROOT / config).write_text(configuration(data))
-    check = subprocess.run([args.signoff, "validate", str(config)], cwd=ROOT, capture_output=True, text=True)
-    if check.returncode != 0:
-        print(check.stdout + check.stderr, file=sys.stderr)
-        print(f"carry: signoff does not accept {config}", file=sys.stderr)
+    if not write_configuration(config, configuration(data), args.signoff, "carry"):
         return 1
     layouts = []
     for cell in data.get("cell", []):

@@ -47,6 +47,18 @@ def quote(value):
     return str(value)
 
 
+def write_configuration(config, text, signoff, tool):
+    """Write a throw-away configuration and have signoff read it; False, with its complaint printed, if it refuses."""
+    (ROOT / config).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / config).write_text(text)
+    check = subprocess.run([signoff, "validate", str(config)], cwd=ROOT, capture_output=True, text=True)
+    if check.returncode != 0:
+        print(check.stdout + check.stderr, file=sys.stderr)
+        print(f"{tool}: signoff does not accept {config}", file=sys.stderr)
+        return False
+    return True
+
+
 def configuration(data):
     """A throw-away configuration: the project's benches, schematics only, the crossings as corners."""
     vref = 1.2
@@ -157,12 +169,7 @@ def main(argv=None):
 
     # write the configuration
     config = FOLDER / "crossings.toml"
-    (ROOT / FOLDER).mkdir(parents=True, exist_ok=True)
-    (ROOT / config).write_text(configuration(data))
-    check = subprocess.run([args.signoff, "validate", str(config)], cwd=ROOT, capture_output=True, text=True)
-    if check.returncode != 0:
-        print(check.stdout + check.stderr, file=sys.stderr)
-        print(f"crossings: signoff does not accept {config}", file=sys.stderr)
+    if not write_configuration(config, configuration(data), args.signoff, "crossings"):
         return 1
     print(f"crossings: wrote {config}, {len(benches)} benches at {len(corners)} crossings, {args.jobs} at once", flush=True)
 

@@ -11,7 +11,7 @@ import tomllib
 
 from circuits import generate_top as top
 from measure import linearity
-from tools.crossings import quote
+from tools.crossings import quote, write_configuration
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/leyladder.toml"
@@ -77,12 +77,12 @@ def table(name, entries):
     return lines + [""]
 
 
-def configuration(data, deck):
-    """A throw-away configuration: the project's cells, layouts included, its linearity bench and the whole-top deck."""
+def project_configuration(data, tool, name):
+    """Head of a throw-away configuration: the project's cells, layouts included, and its [spice] options."""
     lines = [
-        "# Written by tools/linearity_check.py; not committed, written again on every run.",
+        f"# Written by tools/{tool}.py; not committed, written again on every run.",
         f'include = "{LIMITS}"',
-        'name = "linearity-check"',
+        f'name = "{name}"',
         "",
         *table("library", data["library"]),
     ]
@@ -90,6 +90,12 @@ def configuration(data, deck):
         lines += table("[cell]", cell)
     if "spice" in data:
         lines += table("spice", data["spice"])
+    return lines
+
+
+def configuration(data, deck):
+    """A throw-away configuration: the project's cells, layouts included, its linearity bench and the whole-top deck."""
+    lines = project_configuration(data, "linearity_check", "linearity-check")
     benches = [bench for bench in data.get("bench", []) if bench["name"] == "linearity"]
     if len(benches) != 1:
         raise SystemExit(f"linearity_check: {CONFIG} must define exactly one bench named linearity")
@@ -159,11 +165,7 @@ def main(argv=None):
     deck = FOLDER / "whole_top.sp"
     (ROOT / deck).write_text(whole_top_deck(args.codes, rshunt))
     config = FOLDER / "linearity-check.toml"
-    (ROOT / config).write_text(configuration(data, deck))
-    check = subprocess.run([args.signoff, "validate", str(config)], cwd=ROOT, capture_output=True, text=True)
-    if check.returncode != 0:
-        print(check.stdout + check.stderr, file=sys.stderr)
-        print(f"linearity_check: signoff does not accept {config}", file=sys.stderr)
+    if not write_configuration(config, configuration(data, deck), args.signoff, "linearity_check"):
         return 1
     layouts = [cell.get("layout") for cell in data.get("cell", []) if cell.get("layout")]
     for layout in layouts:

@@ -52,7 +52,11 @@ that covers it in this project. Where a run is named, its record is in ``runs/``
      - The model misses near code 0, where the output device is in triode and VOUT stays a few millivolts up.
      - high
      - The model takes the buffer's DC transfer curve as a table.
-     - Not built yet. The model bench is release 0.3 work and stands in ``signoff/pending``.
+     - The model bench (``model/bench.py``) simulates the whole DAC on transistors at every code and holds the
+       model to it on the model row. Code 0 comes from the staircase's operating point and codes 1 to 7 are held
+       20 to 40 us, because the output settles slowly near ground
+       (``doc/notes/model-staircase-low-codes.md``). ``tests/test_dac_model.py`` gives the model a buffer curve
+       that flattens near ground and checks codes 0 and 1 against it.
    * - R7
      - A failed operating point silently becomes a 10 us transient operating point.
      - medium
@@ -64,8 +68,10 @@ that covers it in this project. Where a run is named, its record is in ``runs/``
      - A single fine unit 10 % off moves the INL by less than 0.1 LSB and would not be caught.
      - medium
      - Plant one whole fine string drawn 10 % long instead.
-     - Not built yet. The fault moves a figure of the model and belongs to release 0.3, listed as model-fault in
-       ``signoff/pending``. The layout fault of release 0.2 narrows one fine unit, which LVS catches.
+     - ``[[fault]]`` slim_string in ``signoff/ladder.toml``: every unit of fine string 7 drawn 3.64 um wide, about
+       10 % of the string's resistance, which gave a tap INL of 0.75 to 0.84 LSB at tt over 12 samples. It is
+       aimed at the array's own tap_inl row, because a fault reruns its row at every corner and the whole DAC's
+       inl row costs about 35 s of CPU a sample. The same taps feed the linearity bench and the model.
    * - R9
      - The ladder listed T0 and VREFL as ports of one node.
      - low
@@ -87,7 +93,9 @@ that covers it in this project. Where a run is named, its record is in ``runs/``
      - The same twelve mismatch draws are used at each of the four corners.
      - low
      - Stated in the plan, and the yield estimate on the model gives the statistics.
-     - Not built yet. The 2,000-sample yield estimate is release 0.3 work and stands in ``signoff/pending``.
+     - ``make yield`` (``runs/yield.md``): 2,000 samples on the model at every corner, and the 12 transistor
+       samples at every corner against it. 200 samples of the array alone show that the twelve seeds explain the
+       spread of the whole-DAC samples.
    * - R13
      - A 150 um² pair with a low-VGS NMOS load gives an offset sigma near 0.95 mV, above the 0.6 mV wanted.
      - low
@@ -104,7 +112,7 @@ Review of the first cut
 -----------------------
 
 The first cut (release 0.1) was reviewed against the requirements once it had landed. The findings N1 to N5 follow,
-in the same form. Findings N3 to N5 belong to the model and the datasheet, which come with release 0.3.
+in the same form. Findings N3 to N5 belong to the model and the datasheet of release 0.3.
 
 .. list-table::
    :header-rows: 1
@@ -141,18 +149,21 @@ in the same form. Findings N3 to N5 belong to the model and the datasheet, which
      - No row covers the glitch at the 127 to 128 carry, which reaches several millivolts at ff_cold.
      - low
      - The datasheet gives the carry glitch and its time to settle to 2.3 mV at every corner.
-     - Not built yet. A recorded carry run is release 0.3 work, with the datasheet (listed in ``signoff/pending``).
+     - ``make carry`` (``runs/carry.md``) at every corner on the extracted array, quoted in ``doc/datasheet.md``.
    * - N4
      - Some model tests pass on a wrong model.
      - low
      - Add the reference document's off-diagonal cells of the 4 + 6 string, a coarse resolution other than 4 bits
        and a known-answer test of the endpoint fit.
-     - Not built yet. The model's tests are release 0.3 work, with the model comparison (listed in
-       ``signoff/pending``).
+     - ``tests/test_variance.py``: both off-diagonal cells of the reference document's INL table of the 4 + 6 string, 3 + 5, 5 + 3 and 4 + 6 strings against a
+       Monte Carlo and a value derived by hand, and a known-answer endpoint fit. Each fails on a patched copy of
+       the model with 16 written for 2^n1, a fit through the wrong taps, a doubled term or x and z swapped.
    * - N5
      - One area factor quoted without its case misleads, because the reference document's gain depends on the
        allocation it is compared with.
      - low
      - The datasheet gives the area factor of each named allocation, from the model, beside the reference
        document's own figures.
-     - Not built yet. The area comparison is release 0.3 work, with the datasheet (listed in ``signoff/pending``).
+     - ``make area`` (``runs/area.md``), quoted case by case in ``doc/datasheet.md``. With the endpoint fit over
+       codes 32 to 255 the large, low-value coarse array needs 1.80 times the area of the chosen design (1.66
+       times without the fit), and the small one 7.42 times.

@@ -50,7 +50,8 @@ def simulate(name, header, netlist, folder, minutes):
     print(f"model: running {name}", flush=True)
     log = spice.run(deck, folder / name, minutes=minutes)
     cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
-    print(f"model: {name} done, analysis {', '.join(cpu) or 'time not printed'} s", flush=True)
+    spent = f"analysis {', '.join(cpu)} s" if cpu else "no analysis time printed"
+    print(f"model: {name} done, {spent}", flush=True)
     return folder / name
 
 

@@ -14,38 +14,42 @@ The string uses the optimal allocation of area and impedance ("Optimal Area and 
  TREE_OUT ─> buffer INP (PMOS pair, Miller) ─> VOUT ─> 10 pF, VOUT wired back to INN
 ```
 
+The datasheet (doc/datasheet.md) presents the IP to a user: pins, operating conditions, electrical characteristics over the corners and samples, the model's agreement with the transistors, the yield, the carry glitch, the area against other allocations, and what was not measured.
+
 ## Results
 
-Every row of the specification except the model comparison is met with the drawn resistor array extracted into every bench. The drivers, tree, buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them.
+Every row of the specification is met with the drawn resistor array extracted into every bench that holds it (the offset row's bench holds the buffer and bias alone). The drivers, tree, buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. Release 0.3 was signed off on both configurations (runs/release.md).
 
-- Extracted: `signoff run signoff/leyladder.toml`, started Fri Dec 25 01:23 UTC 2026, the ladder extracted from build/gds/ladder.gds with wire resistance and capacitance. It ended in SIGNOFF OPEN, with only the model row open.
-- Schematic: `make schematic-run`, started Fri Dec 25 01:36 UTC 2026, the same run with the ladder's schematic. Its configuration has another name, so signoff/pending does not apply to it and its last line is SIGNOFF FAIL, on the model row alone.
+- Extracted: `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 04:29 UTC 2026, the ladder extracted from build/gds/ladder.gds with wire resistance and capacitance. It ended in SIGNOFF PASS, with both planted faults caught.
+- Schematic: `make schematic-run`, started Fri Dec 25 04:48 UTC 2026, the same run with the ladder's schematic. Its configuration has another name, so it signs nothing off; it ended in SIGNOFF PASS, with both planted faults caught.
 
 | Row | Limit | Schematic, worst (where) | Extracted array, worst (where) | Status |
 |---|---|---|---|---|
 | INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | 0.103 LSB (ss_hot sample 4) | 0.085 LSB (ff_cold sample 4) | met, stretch met |
 | DNL at VOUT | at most 0.25 LSB | 0.014 LSB (ss_hot sample 7) | 0.031 LSB (ff_cold sample 8) | met |
 | smallest step (monotonic) | at least 0 LSB | 0.987 LSB (ss_hot sample 8) | 0.983 LSB (ff_cold sample 8) | met |
-| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 2.10 mV (ss_hot sample 2) | 2.10 mV (ss_hot sample 2) | met, stretch met |
+| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 2.10 mV (ss_hot sample 2) | 2.10 mV (ss_hot sample 2), buffer and bias alone | met, stretch met |
 | settling, code 64 to 128 and back, to 2.3 mV into 10 pF | at most 1.5 us | 0.40 us (ss_cold) | 0.40 us (ss_cold) | met |
 | phase margin with 10 pF | at least 55 degrees | 70.9 degrees (ff_cold) | 70.9 degrees (ff_cold) | met |
 | start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.70 us (ss_hot) | 0.70 us (ss_hot) | met |
 | VDD plus reference current | at most 120 uA | 90.1 uA (tt) | 90.0 uA (tt) | met |
 | whole DAC function at tt | at most 2 LSB | 0.086 LSB (tt) | 0.083 LSB (tt) | met |
 | whole DAC function at every corner | at most 2 LSB | 0.100 LSB (ss_hot) | 0.097 LSB (ss_hot) | met |
-| model against transistors | at most 1 mV | | | not measured: no model bench yet |
+| model against transistors, worst of 256 codes | at most 1 mV | 0.0117 mV (tt, code 1) | 0.0115 mV (tt, code 1) | met |
 
 The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 
-The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). The planted fault (the Miller capacitor returned to the mirror node) fails the phase-margin row, as it must. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
+The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Two planted faults are run by `signoff run` on copies: the Miller capacitor returned to the mirror node fails the phase-margin row, and one mirror device of the buffer drawn at half its length fails the offset row. The second also moves a figure that the model takes: the model's offset goes from -0.21 mV to +57.0 mV with it (`make model-fault`, runs/model_fault.md).
+
+The model row holds the Python model (model/dac.py), fed by block simulations at the same corner, to the whole DAC on transistors over all 256 codes at tt. The worst difference is 0.0115 mV at code 1, where the buffer's output device leaves saturation, and 0.05 uV over codes 32 to 255. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
 
 ### The drawn array
 
-The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² as LVS measures it. Each coarse resistor is split into four units placed symmetrically about the array's centre, and each fine string into two halves placed by point reflection, so a linear gradient in either direction leaves every section's total unchanged. Every fine string carries the same series metal (11.7 ohm typical) and every coarse resistor the same (57.0 ohm), and the script refuses to write the layout when either spread reaches 2 ohm. Its own configuration, `signoff run signoff/ladder.toml` started Fri Dec 25 01:42 UTC 2026, ended in SIGNOFF PASS: no DRC violation, 320 devices and 258 ports matched, a tap INL of 0.038 to 0.084 LSB over 12 samples at each of its three corners (limit 0.5 LSB, extracted), and the planted layout fault caught by LVS.
+The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² as LVS measures it. Each coarse resistor is split into four units placed symmetrically about the array's centre, and each fine string into two halves placed by point reflection, so a linear gradient in either direction leaves every section's total unchanged. Every fine string carries the same series metal (11.7 ohm typical) and every coarse resistor the same (57.0 ohm), and the script refuses to write the layout when either spread reaches 2 ohm. Its own configuration, `signoff run signoff/ladder.toml --release` started Fri Dec 25 04:29 UTC 2026, ended in SIGNOFF PASS: no DRC violation, LVS circuits matching uniquely (netgen's final result), a tap INL of 0.038 to 0.084 LSB over 12 samples (limit 0.5 LSB, extracted), with the resistors typical at each of its three corners, and both planted layout faults caught: one fine unit drawn narrow by LVS, and one whole fine string drawn about 10 % high in resistance by the tap INL row (0.75 to 0.84 LSB).
 
 ![drawn array](doc/plots/ladder_layout.png)
 
-Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md) and the start-up run with the start-up path removed (runs/startup_removed.md). Open items are listed in signoff/pending with their reasons, and CI prints that list.
+Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the 2,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md) and the release runs of both configurations (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it is empty at this release.
 
 ## Ports
 
@@ -109,11 +113,17 @@ Two commands do the set-up on a fresh machine that has the tools above; each ins
 | `make linearity-check` | the linearity bench against the whole top level at single codes, every corner (runs/linearity.md) |
 | `make crossings` | every bench once at the corner crossings that the specification's ranges allow (runs/crossings.md) |
 | `make schematic-run` | the whole sign-off run with the ladder's schematic in place of its extraction, for the table above |
+| `make yield` | 2,000 parts on the model at every corner, fed by block simulations, and the 12 transistor samples against it (runs/yield.md) |
+| `make area` | the area of the named allocations against the chosen one, from the model (runs/area.md) |
+| `make carry` | the carry from code 127 to 128 and back at every corner, extracted array (runs/carry.md) |
+| `make plots` | the datasheet's INL and DNL, settling and loop-gain plots at tt, extracted array |
+| `make model-fault` | the buffer's model figures with and without the planted mirror fault (runs/model_fault.md) |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.md | the IP as a user sees it, every figure with its run |
 | doc/design_review.rst | faults found in the plan, each with its fix and the test or run that covers it |
 | doc/notes/ | design failures met, each with its cause and fix |
 | runs/ | records of runs too long or too special for CI, each with its command |

@@ -1,0 +1,145 @@
+# leyladder datasheet
+
+leyladder is an 8-bit reference DAC for IHP SG13G2 that sets the output voltage of a buck converter. A 1.2 V reference drives a dual resistor string of rppd units, a binary tree of hv NMOS switches selects the tap of the code D[7:0], and a unity-gain buffer drives the converter's error amplifier. The output is code x VREFH / 256, so one LSB is 4.69 mV and full scale is 1.195 V. The block has no clock and no digital logic. The code pins drive the switch gates through inverters, and above code 8 the output settles to a new code within half a microsecond.
+
+The string follows the optimal allocation of area and impedance ("Optimal Area and Impedance Allocation for Dual-String DACs", sections II and III). The coarse share of the matching area equals the impedance ratio z = (RC || RFS) / RC, and both are small (0.091), so long, narrow, high-value coarse resistors carry a small share of the current. The same INL sigma takes 1.8 to 7.4 times the area with the usual low-value coarse resistors (see Area).
+
+```
+ VREF 1.2 V ─ 10 ohm ─ VREFH ──┬─ coarse R15 ══ fine string 15 (16 units) ── T255..T240
+                               │      ...                                       ...
+                               └─ coarse R0  ══ fine string 0  (16 units) ── T15..T1
+                       VREFL ──┘                                                 │ 255 taps, T0 = VREFL
+ D[7:0] ─> drivers (16 hv inverters) ─> B, BN ─> tree (510 hv NMOS, 8 levels) ─> TREE_OUT
+ bias (self-biased cascoded mirror, start-up) ─> VBP, VBPC ─> buffer
+ TREE_OUT ─> buffer INP (PMOS pair, Miller) ─> VOUT ─> 10 pF, VOUT wired back to INN
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | supply | ground, also the substrate of the string |
+| VREFH | input | 1.2 V reference, from a source behind up to 10 ohm; carries the string current of about 20 uA |
+| VREFL | input | bottom of the string, 0 V |
+| D7..D0 | input | code, 3.3 V CMOS, high at VDD; D7 is the most significant bit |
+| VOUT | output | code x VREFH / 256 into 10 pF |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference VREFH | | 1.2 | | V |
+| Reference source resistance | | 10 | | ohm |
+| Load on VOUT | | 10 | | pF |
+| Code pin source resistance and edges (as simulated) | | 1 kohm, 2 ns | | |
+
+Every figure below holds at the four corners of the sign-off: tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, wcs resistors and capacitors), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_cold (ff, 3.6 V, -40 C, bcs).
+
+## Electrical characteristics
+
+The table is typed out by `python3 -m tools.datasheet` from the values of the release sign-off run, `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 04:29 UTC 2026, which ended in SIGNOFF PASS (runs/release.md). Every figure comes from ngspice on transistors. The column From says whether the bench held the resistor array extracted from its layout (wire resistance and capacitance) or its schematic. The drivers, tree, buffer and bias are always simulated from their schematics, with estimated route loads. The model row compares the Python model with the same circuit. Min and max are taken over the four corners and, where the row has them, over 12 mismatch samples at each corner (seeds 1 to 12, the same at every corner). Typ is the tt figure, or the median of the 12 tt samples; Min at and Max at say where the extremes fall.
+
+<!-- electrical characteristics: written by tools/datasheet.py, do not edit by hand -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Min at | Max at | From |
+|---|---|---|---|---|---|---|---|---|---|
+| Integral nonlinearity, endpoint, codes 32 to 255 | 12 mismatch samples a corner | 0.0372 | 0.0639 | 0.0848 | LSB | at most 0.5 | ss_cold sample 5 | ff_cold sample 4 | transistors, array extracted |
+| Differential nonlinearity, codes 32 to 255 | 12 mismatch samples a corner | 0.0222 | 0.0258 | 0.0313 | LSB | at most 0.25 | ss_hot sample 11 | ff_cold sample 8 | transistors, array extracted |
+| Smallest code step, codes 32 to 255 | 12 mismatch samples a corner | 0.983 | 0.986 | 0.987 | LSB | at least 0 | ff_cold sample 8 | ss_cold sample 1 | transistors, array extracted |
+| Buffer offset, untrimmed, magnitude | 0.6 V in, 12 mismatch samples a corner | 0.00175 | 0.664 | 2.1 | mV | at most 4.7 | tt sample 11 | ss_hot sample 2 | transistors, schematic |
+| Settling to 2.3 mV, code 64 to 128 and back | 10 pF load | 0.365 | 0.375 | 0.402 | us | at most 1.5 | ff_cold | ss_cold | transistors, array extracted |
+| Buffer phase margin | 10 pF load, codes 32, 128 and 255 | 70.9 | 74 | 76.5 | deg | at least 55 | ff_cold | ss_cold | transistors, array extracted |
+| Start-up, ramp end to VOUT settled | code 192, VDD ramps of 1 us and 100 us | 0.149 | 0.331 | 0.703 | us | at most 20 | ff_cold | ss_hot | transistors, array extracted |
+| VDD plus reference current | 3.3 V, 27 C | 90 | 90 | 90 | uA | at most 120 | tt | tt | transistors, array extracted |
+| Output error against code x VREF/256 | codes 32, 85, 128, 170 and 255 | 0.0667 | 0.0829 | 0.0974 | LSB | at most 2 | ss_cold | ss_hot | transistors, array extracted |
+| Model against transistors, worst over 256 codes | typical corner | 0.0115 | 0.0115 | 0.0115 | mV | at most 1 | tt | tt | model against transistors, array extracted |
+<!-- end of electrical characteristics -->
+
+The current is specified and simulated at tt only. At the corner crossings of the supply and temperature ranges, with no mismatch and every block from its schematic, it reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md, `make crossings` of Dec 25 02:36 UTC).
+
+### Model against the transistors
+
+The Python model (model/dac.py) predicts VOUT at every code from block simulations at the same corner: the extracted string's taps, the tree's path resistance and leakage, and the buffer's DC transfer curve, bandwidth and slew rate. The model bench (model/bench.py) runs these blocks and the whole DAC on transistors over all 256 codes, and prints the model's figures beside the transistors'. From the release run at tt (Fri Dec 25 04:29 UTC 2026), extracted array, no mismatch:
+
+| Figure | Model | Transistors |
+|---|---|---|
+| worst \|model - transistors\| over codes 0 to 255 | 0.0115 mV (code 1) | |
+| worst \|model - transistors\| over codes 32 to 255 | 0.05 uV | |
+| endpoint INL, codes 32 to 255 | 0.0191 LSB | 0.0191 LSB |
+| DNL, codes 32 to 255 | 0.0176 LSB | 0.0176 LSB |
+| buffer offset at code 128 | -0.210 mV | -0.210 mV |
+| settling to 2.3 mV, code 64 to 128 and back | 0.348 us | 0.416 us |
+
+The model's settling comes from a single pole at the closed-loop bandwidth (2.43 MHz) and the slew rates of the buffer alone (2.15 V/us up, 2.02 V/us down). It leaves out the switching of the tree and the second pole, and reads 16 % fast.
+
+## Yield
+
+`make yield` builds 2,000 parts on the model at each corner (runs/yield.md, Dec 25 03:54 UTC, seed 2000). Each part adds to the extracted array's systematic taps a random string drawn unit by unit from the kit's rppd mismatch, and a random buffer offset from the kit's threshold and current-factor mismatch of the input pair and mirror load. These are model figures.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| INL | 0.5 LSB | 100 % | 100 % | 100 % | 100 % |
+| INL, stretch | 0.25 LSB | 100 % | 100 % | 100 % | 100 % |
+| DNL | 0.25 LSB | 100 % | 100 % | 100 % | 100 % |
+| monotonic | | 100 % | 100 % | 100 % | 100 % |
+| offset | 4.7 mV | 100 % | 100 % | 100 % | 100 % |
+| offset, stretch | 2.3 mV | 99.65 % | 99.55 % | 99.75 % | 99.75 % |
+
+A yield of 100 % from 2,000 parts means that at most 0.15 % miss, at 95 % confidence. At tt the worst |INL| of a part has a mean of 0.060 LSB and a 99th percentile of 0.101 LSB, and the offset sigma is 0.78 mV. The model's worst-INL mean and sigma and its offset sigma lie within one standard error of the 12 transistor samples at every corner. The INL sigma at the model's worst code (163) does not: the 12 transistor samples lie 1.2 to 1.3 of their standard errors above the model, which 4 to 7 % of the model's own groups of 12 parts also do (runs/yield.md).
+
+![Worst INL and offset of 2,000 parts at tt, model, `make yield` of Dec 25 03:54 UTC](plots/yield.png)
+
+## Dynamic behaviour
+
+The step from code 64 to 128 and back settles to 2.3 mV within 0.40 us at every corner (electrical characteristics). At the carry from code 127 to 128 every switch level changes at once, and gate feedthrough of the drivers kicks the taps and the tree output. `make carry` (runs/carry.md, Dec 25 03:41 UTC, extracted array, no mismatch) gives:
+
+| Corner | Glitch on 127 to 128 (mV) | Glitch on 128 to 127 (mV) | Settled to 2.3 mV, up (us) | Settled to 2.3 mV, down (us) |
+|---|---|---|---|---|
+| tt | +2.68 | -8.10 | 0.151 | 0.218 |
+| ss_hot | +3.29 | -8.51 | 0.202 | 0.261 |
+| ss_cold | +1.90 | -6.19 | 0.025 | 0.227 |
+| ff_cold | +2.34 | -8.99 | 0.108 | 0.190 |
+
+The glitch is the excursion beyond the levels before and after the edge. A converter that samples its reference within about 0.3 us of a carry sees it.
+
+Near ground the buffer's output device leaves saturation and the output settles slowly. After a step to code 1 the last millivolts settle with a time constant of about 4 us, and at code 0 of about 14 us, against tens of nanoseconds above code 8 (doc/notes/model-staircase-low-codes.md, model bench at tt). At code 0 the output rests at 1.19 mV (buffer DC sweep of the model bench at tt, runs/model_fault.md).
+
+![Settling of the 64 to 128 step at tt, extracted array, `make plots` of Dec 25 05:02 UTC](plots/settling.png)
+
+![Loop gain of the buffer at tt, extracted array, `make plots` of Dec 25 05:02 UTC](plots/loop_gain.png)
+
+## Linearity
+
+![INL and DNL at tt, extracted array, nominal and four mismatch samples, `make plots` of Dec 25 05:02 UTC](plots/inl_dnl.png)
+
+The nominal INL (0.019 LSB) and DNL (0.018 LSB), from the model bench's whole-DAC staircase in the release run at tt, come from the extracted array itself, where each fine string's crossover metal sits in its two middle steps. Mismatch of the units sets the rest. Codes 0 to 31 are outside the specified range, and there the output follows the buffer's own transfer curve, which the model takes as a table.
+
+## Area
+
+The resistor array is drawn (layout/ladder.py): 152.5 um x 119.9 um, 18,303 um² as the array's release run measures it (ladder.area_um2, runs/release.md), with 256 fine, 64 coarse and 106 dummy units. The drivers, tree, buffer and bias are not drawn yet, so the area of the whole block is not known.
+
+![Drawn resistor array, `make layout-plot` of Dec 25 05:02 UTC](plots/ladder_layout.png)
+
+The area that other allocations need for the same worst INL sigma over codes 32 to 255 comes from the model (`make area`, runs/area.md, Dec 25 03:17 UTC). The reference document compares each case with x = z at the same x, on its 10-bit 4 + 6 string without an endpoint fit.
+
+| Case | x | z | Area against this design | Against x = z at the same x | Reference document, same comparison |
+|---|---|---|---|---|---|
+| this design, x = z | 0.091 | 0.091 | 1.00 | 1.00 | |
+| small, low-value coarse resistors | 0.127 | 0.975 | 7.42 | 7.40 (7.44 on the 4 + 6 string) | 7 |
+| large, low-value coarse resistors | 0.909 | 0.975 | 1.80 | 1.03 (1.03 on the 4 + 6 string) | 1.05 |
+| equal areas, low-value coarse resistors | 0.5 | 0.975 | 1.90 | 1.78 | |
+| equal areas, x = z | 0.5 | 0.5 | 1.07 | 1.00 | |
+
+Most of the 1.80 against large coarse resistors (1.75 of it) comes from the fine string's share of the area, not from the impedance ratio. Without the endpoint fit the same case gives 1.66.
+
+## Not measured
+
+- Noise. ngspice's transistors are silent in transient, and no .noise run was made.
+- Power-supply and reference rejection, and the output's response to a load step.
+- The layout of the drivers, tree, buffer and bias, so their routes are estimated loads and the block's area is unknown.
+- The extracted array's metal at 125 C. Extraction gives typical metal at every corner with no temperature coefficient, and runs/array.md estimates the effect by hand (DNL near 0.02 to 0.03 LSB at ss_hot).
+- Mismatch beyond 12 samples a corner on transistors. The 2,000-part yield is a model figure, and the same 12 seeds serve every corner.
+- The carry glitch under mismatch, and the dynamic figures at the corner crossings other than the sign-off corners.
+- A linear gradient of 1 % across the array leaves 0.027 LSB of INL on the drawn placement (runs/gradient.md). No gradient is simulated on transistors.

@@ -1,0 +1,73 @@
+# Release 0.3 sign-off
+
+Both configurations of the project were run with `--release` on the same checkout, one after the other starting two seconds apart, on 8 cores, after `make layout netlists gmid` had drawn build/gds/ladder.gds and written the netlists and gm/ID tables. Both ended in SIGNOFF PASS. signoff/pending was empty.
+
+An earlier start of both, at 04:25 UTC on a freshly booted machine, ended in SIGNOFF FAIL within a minute because build/gds/ladder.gds had not been drawn yet (every item that needs the layout reported that the file was missing). `make test` draws the array before it calls `signoff run`; the two release commands were then started again from the same checkout.
+
+## The whole DAC
+
+Command: `signoff run signoff/leyladder.toml --release`, signoff 1.6c, started 2026-12-25 04:29:10 UTC, ended 04:44:59 UTC.
+
+Last line: `SIGNOFF PASS leyladder: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+
+| Check | Result |
+|---|---|
+| lock | pass, 2 of 2 items |
+| spec | pass, 11 of 11 items, 885 s |
+| faults | pass, 2 of 2 items, 63 s |
+| logic, liberty, arcs, reference | not applicable: no Liberty view, the rows are judged on ngspice benches and the Python model |
+| rebuilt, goals | not applicable: no [[rebuilt]] view, no [[goal]] with a bound |
+
+Rows, as the run printed them. The ladder is extracted from build/gds/ladder.gds with wire resistance and capacitance in every bench that holds it; the drivers, tree, buffer and bias are simulated from their schematics.
+
+| Row | Worst value (where) | Limit | Values |
+|---|---|---|---|
+| inl | 0.08485 LSB (ff_cold sample 4) | at most 0.5 | 48, from 0.03722 |
+| inl_stretch | 0.08485 LSB (ff_cold sample 4) | at most 0.25 | 48 |
+| dnl | 0.03127 LSB (ff_cold sample 8) | at most 0.25 | 48, from 0.02217 |
+| monotonic | 0.98313 LSB (ff_cold sample 8) | at least 0 | 48, up to 0.98699 |
+| offset | 2.096451 mV (ss_hot sample 2) | at most 4.7 | 48, from 0.0017544; buffer and bias alone, schematic |
+| offset_stretch | 2.096451 mV (ss_hot sample 2) | at most 2.3 | 48 |
+| settle | 0.402127 us (ss_cold) | at most 1.5 | 4, from 0.36479 |
+| phase_margin | 70.8693 deg (ff_cold) | at least 55 | 4, up to 76.543 |
+| startup | 0.702601 us (ss_hot) | at most 20 | 4, from 0.14861 |
+| current | 90.01292 uA (tt) | at most 120 | 1, stated at tt only |
+| function_typ | 0.08288 LSB (tt) | at most 2 | 1 |
+| function | 0.09738667 LSB (ss_hot) | at most 2 | 4, from 0.066667 |
+| model | 0.0114607 mV (tt) | at most 1 | 1, at tt only |
+
+The model bench (model/bench.py) printed at tt: |model - transistors| from 0.0000 to 0.0115 mV over codes 0 to 255, worst at code 1 (model 4.8433 mV, transistors 4.8318 mV), and 0.052 uV over codes 32 to 255; model INL 0.0191353 LSB against 0.0191397 simulated, DNL 0.0176375 against 0.0176401, offset -0.210207 mV against -0.210188, settling 0.348021 us against 0.415726 us; staircase drift over the last third of a window at most 6.22 uV. Its simulations took 522 s (whole DAC, 256 codes), 111 s (tree), 1.1 s (buffer) of ngspice analysis time.
+
+Planted faults, each applied by signoff to a copy:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| mirror_half_length | output-side mirror device of the buffer drawn at half its length | spec:offset, 74.90 mV at ss_hot sample 3; all 48 values outside, from 43.489 |
+| miller_wrong_node | Miller capacitor returned to the mirror node | spec:phase_margin, 20.26 deg at ss_cold; all 4 values outside |
+
+## The drawn array
+
+Command: `signoff run signoff/ladder.toml --release`, signoff 1.6c, started 2026-12-25 04:29:12 UTC, ended 04:30:50 UTC.
+
+Last line: `SIGNOFF PASS ladder: 6 passed; not applicable: lef, rebuilt, goals`
+
+| Check | Result |
+|---|---|
+| lock | pass, 2 of 2 items |
+| drc | pass, 1 of 1, 17 s; density rules run only on cells with density = true (none here), antenna rules are not run |
+| lvs | pass, 1 of 1, 2 s |
+| pex | pass, 1 of 1, 6 s |
+| spec | pass, 2 of 2, 48 s: tap_inl 0.08429 LSB (at most 0.5) at tt sample 4, 12 values from 0.03806; corners tt, ss_hot, ff_cold. Resistors were typical in every run, since no corner of this configuration sets them |
+| faults | pass, 2 of 2, 50 s |
+| lef, rebuilt, goals | not applicable |
+
+Figure printed: ladder.area_um2 = 18303.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| narrow_unit | one fine unit (xrf7_3) drawn 3.8 um wide instead of 4 um | lvs: W=4 in the schematic, W=3.8 in the layout |
+| slim_string | every unit of fine string 7 drawn 3.64 um wide | spec:tap_inl, 0.83579 LSB at tt sample 3; all 12 values outside, from 0.75094 |
+
+## Schematic run
+
+`make schematic-run`, the whole DAC's run with the ladder's schematic in place of its extraction, gives the README's schematic column. It is not a sign-off of the release: its configuration has another name, and it is recorded in the README with its own start time.

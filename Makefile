@@ -44,7 +44,7 @@ include $(sort $(wildcard mk/*.mk))
 PYTHON_TARGETS := circuits/leyladder.spice benches/stability.sp benches/linearity.sp circuits/ladder.spice \
 	circuits/tree.spice build/gmid/sg13_hv_nmos_tt.csv sim pytest signoff ladder string-mc ladder-op tree-ron tree-leakage \
 	benches/taps.sp build/gds/ladder.gds layout layout-plot gradient layout-rules crossings schematic-run \
-	linearity-tt linearity-check benches/model_dac.sp area carry plots yield model-fault
+	linearity-tt linearity-check benches/model_dac.sp area carry plots yield model-fault datasheet
 $(PYTHON_TARGETS): | $(REQUIREMENTS)
 
 # whole DAC at typical

@@ -118,6 +118,7 @@ Two commands do the set-up on a fresh machine that has the tools above; each ins
 | `make carry` | the carry from code 127 to 128 and back at every corner, extracted array (runs/carry.md) |
 | `make plots` | the datasheet's INL and DNL, settling and loop-gain plots at tt, extracted array |
 | `make model-fault` | the buffer's model figures with and without the planted mirror fault (runs/model_fault.md) |
+| `make datasheet` | the datasheet's table of electrical characteristics, typed out from the values of the last `signoff run` of the whole DAC (build/signoff/leyladder/spec/values.csv) |
 
 ## Documents
 

@@ -61,6 +61,8 @@ signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff: run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
+	@test -f signoff/pending || { echo "pending: signoff/pending is missing"; exit 1; }
+	@echo "pending: $$(grep -c . signoff/pending || true) rows in signoff/pending"
 	@cat signoff/pending
 
 test: netlists gmid pytest signoff pending

@@ -158,6 +158,8 @@ def tap_weights(coarse_bits=4, fine_bits=4):
 def endpoint_fit(weights, first, last):
     """Weights of INL after an endpoint fit through taps first and last."""
     weights = np.asarray(weights, dtype=float)
+    if weights.ndim != 2:
+        raise ValueError(f"weights must be a table of taps by errors, not of {weights.ndim} dimensions")
     first = _count("first code", first, least=0)
     last = _count("last code", last, least=0)
     if not first < last < weights.shape[0]:

@@ -182,6 +182,7 @@ def test_worst_picks_the_largest_in_both_orders():
     (lambda: DualString(Unit(4.0, 3.7), "coarse", 4), TypeError, "coarse must be a Unit"),
     (lambda: DualString(Unit(4.0, 3.7), Unit(0.5, 20.0), 0), ValueError, "coarse units must be at least 1"),
     (lambda: endpoint_fit(np.zeros((257, 3)), 255, 32), ValueError, "must rise"),
+    (lambda: endpoint_fit(np.zeros(257), 32, 255), ValueError, "not of 1 dimensions"),
     (lambda: tap_inl(np.full((2, 16), 1e3), np.full((2, 15, 16), 1e2)), ValueError, "do not describe"),
     (lambda: tap_inl(np.full((2, 16), np.nan), np.full((2, 16, 16), 1e2)), ValueError, "finite and positive"),
     (lambda: worst([]), ValueError, "non-empty"),

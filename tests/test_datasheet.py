@@ -63,9 +63,14 @@ def test_table_is_written_between_its_markers_only(tmp_path):
 
 def bench_config(tmp_path, deck_text, drawn=True):
     (tmp_path / "bench.sp").write_text(deck_text)
+    # a top level that holds the array one level down
+    (tmp_path / "circuits").mkdir(exist_ok=True)
+    (tmp_path / "circuits" / "leyladder.spice").write_text(
+        ".subckt leyladder VDD VSS D0 VOUT\nxladder VREFH VSS T1\n+ T2 VSS ladder\n.ends\n")
     cells = [{"name": "ladder", "layout": "build/gds/ladder.gds"}] if drawn else []
-    return {"cell": cells, "bench": [{"name": "b", "deck": "bench.sp"},
-                                     {"name": "m", "command": "python3 -m model.bench", "cell": ["ladder", "buffer"]}]}
+    return {"library": {"schematic": "circuits/{cell}.spice"}, "cell": cells,
+            "bench": [{"name": "b", "deck": "bench.sp"},
+                      {"name": "m", "command": "python3 -m model.bench", "cell": ["ladder", "buffer"]}]}
 
 
 @pytest.mark.parametrize("deck_text, drawn, expected", [

@@ -99,17 +99,31 @@ def cells_of_deck(deck):
     return {found.group(1).lower() for card in cards if (found := INSTANCE.match(card.strip()))}
 
 
+def cells_within(names, pattern, root):
+    """The cells named and every cell that their schematics instantiate, through each level"""
+    found, waiting = set(), [name.lower() for name in names]
+    while waiting:
+        name = waiting.pop()
+        if name in found:
+            continue
+        found.add(name)
+        schematic = root / pattern.format(cell=name)
+        if schematic.is_file():
+            waiting.extend(cells_of_deck(schematic))
+    return found
+
+
 def source(spec, config, root=ROOT):
-    """Where a row's figure comes from: the extracted array when its bench holds the drawn ladder"""
+    """Where a row's figure comes from: the extracted array when its bench holds the drawn ladder at any level"""
     bench_name = spec["figure"].split(".")[0]
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
     if bench_name not in benches:
         raise DatasheetError(f"row {spec['name']} names bench {bench_name}, which the configuration lacks")
     bench = benches[bench_name]
-    cells = set(bench["cell"]) if "cell" in bench else cells_of_deck(root / bench["deck"])
+    named = bench["cell"] if "cell" in bench else cells_of_deck(root / bench["deck"])
+    cells = cells_within(named, config["library"]["schematic"], root)
     drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
-    held = {"ladder"} if "leyladder" in cells else set()
-    kind = "transistors, array extracted" if drawn & (cells | held) else "transistors, schematic"
+    kind = "transistors, array extracted" if drawn & cells else "transistors, schematic"
     return f"model against {kind}" if "command" in bench else kind
 
 

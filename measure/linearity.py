@@ -96,16 +96,20 @@ def transfer(codes, vout):
     return np.array([curve[code] for code in wanted])
 
 
+def endpoint(curve, first=FIRST):
+    """LSB, INL and code steps in LSB of consecutive codes from first, with the line through both end codes."""
+    curve = np.asarray(curve, dtype=float)
+    last = first + curve.size - 1
+    lsb = (curve[-1] - curve[0]) / (last - first)
+    if not lsb > 0:
+        raise MeasureError(f"VOUT does not rise from code {first} to {last} ({curve[0]:.6g} V to {curve[-1]:.6g} V)")
+    inl = (curve - curve[0]) / lsb - np.arange(curve.size)
+    return lsb, inl, np.diff(curve) / lsb
+
+
 def figures(codes, vout):
     curve = transfer(codes, vout)
-    lsb = (curve[-1] - curve[0]) / (LAST - FIRST)
-    if not lsb > 0:
-        raise MeasureError(f"VOUT does not rise from code {FIRST} to {LAST} ({curve[0]:.6g} V to {curve[-1]:.6g} V)")
-
-    # fit the line through both end codes
-    line = curve[0] + lsb * np.arange(LAST - FIRST + 1)
-    inl = (curve - line) / lsb
-    steps = np.diff(curve) / lsb
+    lsb, inl, steps = endpoint(curve)
     dnl = steps - 1
     return {
         "inl_lsb": float(np.abs(inl).max()),

@@ -6,6 +6,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from measure.linearity import endpoint
+from measure.waveform import MeasureError
+
 CODES = 256
 FIRST, LAST = 32, 255
 TOLERANCE = 2.3e-3
@@ -184,10 +187,8 @@ def linearity(vout, first=FIRST, last=LAST):
     vout = _vector("output", vout)
     if not 0 <= first < last < vout.size:
         raise ModelError(f"codes {first} to {last} do not lie in the {vout.size} given")
-    curve = vout[first:last + 1]
-    lsb = (curve[-1] - curve[0]) / (last - first)
-    if not lsb > 0:
-        raise ModelError(f"the output does not rise from code {first} to code {last}")
-    inl = (curve - curve[0]) / lsb - np.arange(curve.size)
-    dnl = np.concatenate([[0.0], np.diff(curve) / lsb - 1.0])
-    return inl, dnl
+    try:
+        _, inl, steps = endpoint(vout[first:last + 1], first)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    return inl, np.concatenate([[0.0], steps - 1.0])

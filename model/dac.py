@@ -78,25 +78,26 @@ class Dynamics:
     def tau(self):
         return 1.0 / (2.0 * math.pi * self.bandwidth)
 
-    def step(self, time, start, end):
-        """Output after a step from start to end at time 0: slewing, then one pole."""
-        time = np.asarray(time, dtype=float)
+    def _phases(self, start, end):
+        """Step size, slew rate, the error left when the linear response takes over, and the time slewing."""
         size = abs(end - start)
         slew = self.slew_up if end > start else self.slew_down
         # slewing until the remaining error falls to slew * tau, where the linear response takes over
         linear = min(size, slew * self.tau)
-        slewing = (size - linear) / slew
+        return size, slew, linear, (size - linear) / slew
+
+    def step(self, time, start, end):
+        """Output after a step from start to end at time 0: slewing, then one pole."""
+        time = np.asarray(time, dtype=float)
+        size, slew, linear, slewing = self._phases(start, end)
         error = np.where(time < slewing, size - slew * time, linear * np.exp(-(time - slewing) / self.tau))
         return end - math.copysign(1.0, end - start) * np.where(time < 0, size, error)
 
     def settle_time(self, start, end, tolerance=TOLERANCE):
         """Time from the step until the output stays within tolerance of its end."""
-        size = abs(end - start)
+        size, slew, linear, slewing = self._phases(start, end)
         if size <= tolerance:
             return 0.0
-        slew = self.slew_up if end > start else self.slew_down
-        linear = min(size, slew * self.tau)
-        slewing = (size - linear) / slew
         if linear <= tolerance:
             return (size - tolerance) / slew
         return slewing + self.tau * math.log(linear / tolerance)

@@ -22,24 +22,9 @@ LSB = 1.2 / TAPS
 SWITCH_W_UM = 1.0
 SWITCH_L_UM = 0.45
 
-# wire estimate as at the top level, 0.2 fF/um with coupling, across a 400 um array of 256 columns
-WIRE_FF_PER_UM = 0.2
-COLUMN_PITCH_UM = 400 / TAPS
-RISER_UM = 5.0
-
-
-
-
-
-
 def node(level, index):
     """Output node of switch pair `index` at `level`; level 7 is OUT."""
     return "OUT" if level == LEVELS - 1 else f"N{level}_{index}"
-
-
-def wire_ff(level):
-    """A level's output line runs across the 2^(level+1) columns that it collects, plus a riser."""
-    return WIRE_FF_PER_UM * (2 ** (level + 1) * COLUMN_PITCH_UM + RISER_UM)
 
 
 def tree():
@@ -65,15 +50,7 @@ def tree():
             count += 1
     assert count == 2 * TAPS - 2
 
-    lines += ["", "* estimated wire loads of the inner nodes",
-              "* Each node is a line across the columns that it collects (about 1.56 um a column at 0.2 fF/um),",
-              "* so the upper levels carry tens of femtofarads."]
-    for level in range(LEVELS - 1):
-        capacitance = wire_ff(level)
-        lines.append(f"* level {level} outputs, {capacitance:.1f} fF each")
-        for index in range(TAPS >> (level + 1)):
-            lines.append(f"cw{level}_{index} {node(level, index)} VSS {capacitance:.1f}f")
-    lines += [".ends tree", ""]
+    lines += ["", ".ends tree", ""]
     return "\n".join(lines)
 
 

@@ -15,8 +15,8 @@ from measure import taps as taps_measure
 from measure.phase_margin import read_loop
 from measure.settling import settle_time as measured_settle_time
 from measure.waveform import MeasureError, read
-from model.allocation import CHOSEN
-from model.dac import CODES, FIRST, LAST, BufferCurve, Dac, Dynamics, ModelError, Tree, linearity
+from model.dac import CODES, FIRST, LAST, MID_SCALE, Buffer, BufferCurve, Dac, Dynamics, ModelError, String, Tree, \
+    linearity
 from tools import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -24,15 +24,19 @@ BENCHES = ROOT / "benches"
 LEAVES = ("ladder", "tree", "drivers", "buffer", "bias")
 INCLUDE = re.compile(r"^\.include \$ROOT/circuits/(\w+)\.spice\s*$")
 PARAMETERS = re.compile(r"^\.param\s+(vdd|vref)\b", re.IGNORECASE)
+DEFAULT_JOBS = 4
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def command_deck(path, header, netlist):
-    """A project deck with the corner's header and netlists in place of its own leaf cells and parameters."""
-    lines = pathlib.Path(path).read_text().splitlines()
+def command_deck(path, header, netlist, text=None):
+    """A project deck with the corner's header and netlists in place of its own leaf cells and parameters.
+
+    text, when given, is the deck itself, typed out by its generator, and path only names it.
+    """
+    lines = (pathlib.Path(path).read_text() if text is None else text).splitlines()
     if not lines:
         raise BenchError(f"{path} is empty")
     body = []
@@ -44,14 +48,14 @@ def command_deck(path, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
-def simulate(name, header, netlist, folder, minutes):
+def simulate(name, header, netlist, folder, minutes, text=None):
     """Run one deck in its own folder; any ngspice error or fallback operating point raises."""
-    deck = command_deck(BENCHES / f"{name}.sp", header, netlist)
-    print(f"model: running {name}", flush=True)
+    deck = command_deck(BENCHES / f"{name}.sp", header, netlist, text)
+    print(f"model: running {name}\n", end="", flush=True)
     log = spice.run(deck, folder / name, minutes=minutes)
     cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
     spent = f"analysis {', '.join(cpu)} s" if cpu else "no analysis time printed"
-    print(f"model: {name} done, {spent}", flush=True)
+    print(f"model: {name} done, {spent}\n", end="", flush=True)
     return folder / name
 
 
@@ -74,11 +78,33 @@ def read_tree(folder, vref):
     return Tree.from_sweeps(ideal, open_circuit, loaded, generate_model.TEST_CURRENT)
 
 
+def read_string(folder, vref):
+    """The string's resistors from its two operating points, and how far the network misses the second."""
+    reference, top = taps_measure.read(folder / "model_string_taps.txt")
+    test, test_top = taps_measure.read(folder / "model_string_test.txt")
+    if not 0 < top < vref:
+        raise MeasureError(f"VREFH reads {top:.6g} V against a {vref:.6g} V reference")
+    reference = np.concatenate([[0.0], reference, [top]])
+    test = np.concatenate([[0.0], test, [test_top]])
+    string = String.from_operating_points(reference, test, generate_model.TEST_TAP, generate_model.STRING_TEST_CURRENT,
+                                          vref, generate_model.SOURCE)
+    return string, float(np.abs(string_response(string) - test).max())
+
+
+def string_response(string):
+    """Taps of the solved network with the reference at 0 V and the test currents on."""
+    drive = np.zeros(string.taps)
+    units = string.fine.shape[1]
+    drive[np.arange(string.fine.shape[0]) * units + generate_model.TEST_TAP - 1] = generate_model.STRING_TEST_CURRENT
+    return np.concatenate([[0.0], string.solve(drive)])
+
+
 def read_buffer(folder):
+    """The buffer's equations and, as a cross-check, its table, both from the DC sweep, and its dynamics."""
     _, (vin, vout) = read(folder / "model_buffer_dc.txt", 2)
     frequency, closed = read_loop(folder / "model_buffer_ac.txt")
     time, (step,) = read(folder / "model_buffer_step.txt", 1)
-    return BufferCurve(vin, vout), dynamics(frequency, closed, time, step)
+    return Buffer.from_sweep(vin, vout), BufferCurve(vin, vout), dynamics(frequency, closed, time, step)
 
 
 def dynamics(frequency, closed, time, step):
@@ -99,78 +125,121 @@ def dynamics(frequency, closed, time, step):
     return Dynamics(float(bandwidth), float(rising), float(falling))
 
 
-def read_dac(folder):
-    """VOUT and the tree output at the end of each code's staircase window, and the settling of the step windows."""
-    time, (vout, tree) = read(folder / "model_dac.txt", 2)
-    codes, starts, holds = generate_model.sequence()
+def read_piece(folder, piece, count):
+    """Level of VOUT and of the tree output at each window's sampling point, and the drift over its last third."""
+    time, (vout, tree) = read(pathlib.Path(folder) / "model_dac.txt", 2)
+    codes, starts, holds, roles = generate_model.sequence(piece, count)
     ends = np.array(starts) + np.array(holds)
+    # the deck's stop time is typed to the picosecond
+    if 0 < ends[-1] - time[-1] < 1e-12:
+        ends[-1] = time[-1]
     sample = ends - generate_model.SAMPLE_BEFORE
     if time[-1] < sample[-1]:
-        raise MeasureError(f"the staircase stops at {time[-1]:g} s, before its last window ends at {ends[-1]:g} s")
+        raise MeasureError(f"piece {piece + 1} of the staircase stops at {time[-1]:g} s, before its last window "
+                           f"ends at {ends[-1]:g} s")
     earlier = ends - np.array(holds) / 3
     level = np.interp(sample, time, vout)
     drift = np.abs(level - np.interp(earlier, time, vout))
     tree_level = np.interp(sample, time, tree)
-
-    # staircase windows in code order
-    order = np.argsort(codes[:CODES])
-    if not np.array_equal(np.asarray(codes[:CODES])[order], np.arange(CODES)):
-        raise MeasureError("the staircase does not hold every code once")
-    settle = [measured_settle_time(time, vout, starts[index], ends[index]) for index in (CODES + 1, CODES + 2)]
-    return level[order], tree_level[order], float(drift[:CODES].max()), settle
+    settle = [measured_settle_time(time, vout, starts[index], ends[index])
+              for index, role in enumerate(roles) if role == generate_model.STEP][1:]
+    return codes, roles, level, tree_level, drift, settle
 
 
-def tap_resistance():
-    return CHOSEN.tap_resistance()[:CODES]
+def read_dac(folders):
+    """VOUT and the tree output of every code, the largest drift, the settling of the step windows, and the largest
+    difference between a piece's first code and the same code measured by the piece above."""
+    count = len(folders)
+    vout, tree = np.full(CODES, np.nan), np.full(CODES, np.nan)
+    drift, settle, boundary = 0.0, [], 0.0
+    for piece, folder in enumerate(folders):
+        codes, roles, level, tree_level, piece_drift, piece_settle = read_piece(folder, piece, count)
+        settle += piece_settle
+        for code, role, value, tree_value, moved in zip(codes, roles, level, tree_level, piece_drift):
+            if role == generate_model.LEAD:
+                if np.isnan(vout[code]):
+                    raise MeasureError(f"piece {piece + 1} starts from code {code}, which the piece above never held")
+                boundary = max(boundary, abs(value - vout[code]))
+            elif role == generate_model.MEASURED:
+                if not np.isnan(vout[code]):
+                    raise MeasureError(f"the staircase measures code {code} twice")
+                vout[code], tree[code] = value, tree_value
+                drift = max(drift, moved)
+    if np.isnan(vout).any():
+        raise MeasureError(f"the staircase does not hold code {int(np.argmax(np.isnan(vout)))}")
+    if len(settle) != 2:
+        raise MeasureError(f"the staircase holds {len(settle)} settling windows, not 2")
+    return vout, tree, float(drift), settle, float(boundary)
 
 
-def run(folder, header, netlist, vref, jobs=2):
+def run(folder, header, netlist, vref, jobs=2, pieces=1):
     folder = pathlib.Path(folder)
-    names = ("taps", "model_tree", "model_buffer", "model_dac")
-    minutes = {"model_dac": 30}
+    blocks = ("model_tree", "model_string", "model_buffer")
+    staircase = [f"model_dac_{piece + 1}" if pieces > 1 else "model_dac" for piece in range(pieces)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        # the long staircase first, so that the blocks run beside it
-        futures = {name: pool.submit(simulate, name, header, netlist, folder, minutes.get(name, 5))
-                   for name in reversed(names)}
+        # the pieces of the staircase first, so that the blocks run beside them
+        futures = {name: pool.submit(simulate, name, header, netlist, folder, 30,
+                                     generate_model.dac_deck(piece, pieces))
+                   for piece, name in enumerate(staircase)}
+        futures |= {name: pool.submit(simulate, name, header, netlist, folder, 5) for name in blocks}
         folders = {name: future.result() for name, future in futures.items()}
 
-    taps = read_taps(folders["taps"], vref)
+    string, string_miss = read_string(folders["model_string"], vref)
     tree = read_tree(folders["model_tree"], vref)
-    buffer, response = read_buffer(folders["model_buffer"])
-    model = Dac(taps, tap_resistance(), tree, buffer, response)
-    simulated, tree_out, drift, settle = read_dac(folders["model_dac"])
-    return model, simulated, tree_out, drift, settle
+    buffer, table, response = read_buffer(folders["model_buffer"])
+    model = Dac.from_string(string, tree, buffer, response)
+    # the table model: the same taps and tree, the buffer replayed from its sweep
+    check = Dac(model.taps, model.tap_resistance, tree, table, response)
+    measured = read_dac([folders[name] for name in staircase])
+    return model, check, string, string_miss, measured
 
 
-def report(model, simulated, tree_out, drift, settle):
+def report(model, check, string, string_miss, measured):
+    simulated, tree_out, drift, settle, boundary = measured
     predicted = model.vout()
     error = np.abs(predicted - simulated)
     worst = int(np.argmax(error))
+    table_error = np.abs(check.vout() - simulated)
     model_inl, model_dnl = linearity(predicted)
     sim_inl, sim_dnl = linearity(simulated)
     vin = model.vin()
-    print(f"model: buffer offset {model.buffer.offset() * 1e3:+.4f} mV at 0.6 V in, gain "
-          f"{model.buffer.gain(vin[FIRST], vin[LAST]):.6f} over codes {FIRST} to {LAST}, closed-loop bandwidth "
-          f"{model.dynamics.bandwidth / 1e6:.3f} MHz, slew {model.dynamics.slew_up / 1e6:.3f} and "
-          f"{model.dynamics.slew_down / 1e6:.3f} V/us")
+    buffer = model.buffer
+    fine = string.fine.sum(axis=1)
+    print(f"model: string {string.voltages()[-1]:.6f} V at VREFH, coarse resistors {string.coarse.min() / 1e3:.3f} to "
+          f"{string.coarse.max() / 1e3:.3f} kohm, fine strings {fine.min() / 1e3:.4f} to {fine.max() / 1e3:.4f} kohm, "
+          f"mid-scale tap {model.tap_resistance[CODES // 2] / 1e3:.3f} kohm; the network misses the test operating "
+          f"point by at most {string_miss * 1e6:.3f} uV")
+    print(f"model: buffer offset {buffer.offset * 1e3:+.4f} mV at {MID_SCALE} V in, closed-loop gain "
+          f"{buffer.gain:.7f}, knee {buffer.knee * 1e3:.4f} mV, floor {buffer.floor * 1e3:.4f} mV, "
+          f"closed-loop bandwidth {model.dynamics.bandwidth / 1e6:.3f} MHz, slew {model.dynamics.slew_up / 1e6:.3f} "
+          f"and {model.dynamics.slew_down / 1e6:.3f} V/us")
     print(f"model: tree path {model.tree.path_resistance.min() / 1e3:.2f} to {model.tree.path_resistance.max() / 1e3:.2f}"
           f" kohm, leakage moves the buffer input by at most {np.abs(vin - model.taps).max() * 1e6:.4f} uV")
-    print(f"model: staircase drift over the last third of a window at most {drift * 1e6:.3f} uV")
+    print(f"model: staircase drift over the last third of a window at most {drift * 1e6:.3f} uV; a piece's first "
+          f"code differs from the piece above by at most {boundary * 1e6:.3f} uV")
     print(f"model: |model - transistors| {error.min() * 1e3:.4f} to {error.max() * 1e3:.4f} mV, worst at code {worst} "
-          f"(model {predicted[worst] * 1e3:.4f} mV, transistors {simulated[worst] * 1e3:.4f} mV)")
+          f"(model {predicted[worst] * 1e3:.4f} mV, transistors {simulated[worst] * 1e3:.4f} mV); the buffer's table "
+          f"in place of its equations misses by at most {table_error.max() * 1e3:.4f} mV "
+          f"(code {int(np.argmax(table_error))})")
     figures = {
         "error_mv": error.max() * 1e3,
         "error_code": worst,
         "error_above31_mv": error[FIRST:].max() * 1e3,
+        "table_error_mv": table_error.max() * 1e3,
         "model_inl_lsb": np.abs(model_inl).max(),
         "sim_inl_lsb": np.abs(sim_inl).max(),
         "model_dnl_lsb": np.abs(model_dnl).max(),
         "sim_dnl_lsb": np.abs(sim_dnl).max(),
         "model_offset_mv": model.offset() * 1e3,
         "sim_offset_mv": (simulated[128] - tree_out[128]) * 1e3,
+        "model_knee_mv": buffer.knee * 1e3,
+        "model_floor_mv": buffer.floor * 1e3,
+        "model_code0_mv": predicted[0] * 1e3,
+        "sim_code0_mv": simulated[0] * 1e3,
         "model_settle_us": max(model.settle_time(64, 128), model.settle_time(128, 64)) * 1e6,
         "sim_settle_us": max(settle) * 1e6,
         "drift_uv": drift * 1e6,
+        "boundary_uv": boundary * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -184,14 +253,35 @@ def environment(name):
     return value
 
 
+def pieces_for(jobs):
+    """Pieces of the staircase for this many ngspice runs at once.
+
+    From three runs up, one run is left to the block simulations (the tree's sweep alone takes about a fifth of the
+    staircase), so that they finish beside the pieces. With one or two, every run takes a piece and the blocks
+    follow.
+    """
+    return jobs - 1 if jobs >= 3 else jobs
+
+
 def main(argv=None):
+    cores = os.environ.get("JOBS") or str(DEFAULT_JOBS)
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=int(cores) if cores.isdigit() else 0,
+                        help=f"ngspice runs at once (default: $JOBS, else {DEFAULT_JOBS})")
+    parser.add_argument("--pieces", type=int, default=None,
+                        help="pieces of the staircase (default: one run fewer than --jobs from three runs up)")
     options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error(f"at least one ngspice run at a time, not {options.jobs} (JOBS={cores!r})")
+    pieces = pieces_for(options.jobs) if options.pieces is None else options.pieces
+    if not 1 <= pieces <= len(generate_model.STAIRCASE):
+        parser.error(f"the staircase splits into 1 to {len(generate_model.STAIRCASE)} pieces, not {pieces}")
+    print(f"model: {pieces} pieces of the staircase, {options.jobs} ngspice runs at once", flush=True)
     try:
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         vref = float(environment("SIGNOFF_VREF"))
-        results = run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vref, options.jobs)
+        results = run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vref, options.jobs,
+                      pieces)
         report(*results)
     except (BenchError, MeasureError, ModelError, spice.SimulationError) as error:
         print(f"model: error: {error}", file=sys.stderr)

@@ -37,9 +37,11 @@ def figures(folder, corner, patched):
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text(spice.header(corner))
     run = bench.simulate("model_buffer", header, netlist(folder, patched), folder, 5)
-    curve, response = bench.read_buffer(run)
-    return {"offset at 0.6 V (mV)": curve.offset() * 1e3, "gain, 0.15 to 1.195 V": curve.gain(0.15, 1.195),
-            "VOUT at code 0 (mV)": float(curve(0.0)) * 1e3,
+    buffer, table, response = bench.read_buffer(run)
+    return {"offset at 0.6 V (mV)": buffer.offset * 1e3, "closed-loop gain": buffer.gain,
+            "knee near ground (mV)": buffer.knee * 1e3, "output floor (mV)": buffer.floor * 1e3,
+            "VOUT at 0 V in, the equations (mV)": float(buffer(0.0)) * 1e3,
+            "VOUT at 0 V in, the sweep itself (mV)": float(table(0.0)) * 1e3,
             "closed-loop bandwidth (MHz)": response.bandwidth / 1e6,
             "slew up (V/us)": response.slew_up / 1e6, "slew down (V/us)": response.slew_down / 1e6}
 
@@ -56,7 +58,10 @@ def main(argv=None):
         print(f"model-fault: error: {error}", file=sys.stderr)
         return 1
 
-    rows = [f"| {name} | {clean[name]:.4g} | {fault[name]:.4g} |" for name in clean]
+    def cell(name, value):
+        return f"{value:.7g}" if name == "closed-loop gain" else f"{value:.4g}"
+
+    rows = [f"| {name} | {cell(name, clean[name])} | {cell(name, fault[name])} |" for name in clean]
     for row in rows:
         print(f"model-fault: {row}")
     RECORD.write_text("\n".join([
@@ -64,11 +69,16 @@ def main(argv=None):
         "",
         "The planted fault mirror_half_length (tests/faults/mirror_half_length.patch) draws the output-side device "
         "of the buffer's mirror load at half its length. signoff's own fault run must see it fail the offset row. "
-        "This record shows that the model, which takes the buffer's DC transfer curve and response from the same "
-        "block simulation that the model bench runs (benches/model_buffer.sp), moves with it.",
+        "This record shows that the model, which takes the buffer's offset, gain, knee, floor and response from the "
+        "same block simulation that the model bench runs (benches/model_buffer.sp), moves with it.",
         "",
-        f"Corner {options.corner}, bias and buffer schematic, no mismatch. The figures are read by model/bench.py "
-        "from the buffer runs, as the model bench reads them.",
+        f"Corner {options.corner}, bias and buffer schematic, no mismatch. The figures are the buffer's equations, "
+        "fitted by model/dac.py to the buffer runs as the model bench fits them.",
+        "",
+        "The buffer's output near ground follows (VOUT - VL) (VOUT - floor) = knee^2, VL being its straight part "
+        "(model/dac.py). With the fault the output is "
+        f"{fault['VOUT at 0 V in, the sweep itself (mV)']:.1f} mV at 0 V in and higher above it, so the short "
+        "sweep near ground shows the knee's far side alone, and the knee and floor only shape its low end.",
         "",
         "| Figure | Design | With the fault |",
         "|---|---|---|",

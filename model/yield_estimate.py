@@ -197,7 +197,7 @@ def read_operating(log):
 
 
 def blocks(corner, jobs):
-    """Nominal taps, buffer curve and buffer operating point at one corner."""
+    """Nominal taps, the buffer's equations and its operating point at one corner."""
     folder = FOLDER / corner
     folder.mkdir(parents=True, exist_ok=True)
     header_path = header(corner, folder)
@@ -207,11 +207,11 @@ def blocks(corner, jobs):
         buffer_run = pool.submit(bench.simulate, "model_buffer", header_path, netlist_path, folder, 10)
         taps_run = pool.submit(bench.simulate, "taps", header_path, netlist_path, folder, 10)
         taps = bench.read_taps(taps_run.result(), vref)
-        curve, _ = bench.read_buffer(buffer_run.result())
+        buffer, _, _ = bench.read_buffer(buffer_run.result())
     print(f"yield: {corner}: buffer operating point", flush=True)
     log = spice.run(operating_deck(header_path, netlist_path), folder / "operating", minutes=5)
     top = taps_measure.read(folder / "taps" / taps_measure.FILE)[1]
-    return taps, top, curve, read_operating(log)
+    return taps, top, buffer, read_operating(log)
 
 
 # samples
@@ -228,7 +228,7 @@ def offset_draws(terms, samples, seed):
     return generator.standard_normal((samples, sigmas.size)) @ sigmas
 
 
-def figures(taps, top, curve, errors, offsets):
+def figures(taps, top, buffer, errors, offsets):
     """Worst |INL| and |DNL|, smallest step (LSB), |offset| (V) and INL at every judged code of each sample."""
     taps = np.asarray(taps, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -237,17 +237,17 @@ def figures(taps, top, curve, errors, offsets):
         raise YieldError(f"nominal taps must be {CODES} numbers, got shape {taps.shape}")
     if errors.ndim != 2 or errors.shape[1] != CODES or errors.shape[0] != offsets.size:
         raise YieldError(f"tap errors {errors.shape} and offsets {offsets.shape} do not describe the same samples")
-    # codes under FIRST are never judged, and code 0 with a negative offset would leave the buffer's table
+    # codes under FIRST are never judged
     vin = (taps[None, :] + errors * top / CODES + offsets[:, None])[:, FIRST:LAST + 1]
-    vout = curve(vin)
+    vout = buffer(vin)
     codes = np.empty(vout.shape)
     dnl = np.empty(len(vout))
     step = np.empty(len(vout))
-    for index, curve_out in enumerate(vout):
-        codes[index], sample_dnl = linearity(curve_out, 0, LAST - FIRST)
+    for index, sample_out in enumerate(vout):
+        codes[index], sample_dnl = linearity(sample_out, 0, LAST - FIRST)
         dnl[index] = np.abs(sample_dnl[1:]).max()
         step[index] = (sample_dnl[1:] + 1.0).min()
-    offset = np.abs(curve(MID_SCALE + offsets) - MID_SCALE)
+    offset = np.abs(buffer(MID_SCALE + offsets) - MID_SCALE)
     return {"inl": np.abs(codes).max(axis=1), "dnl": dnl, "step": step, "offset": offset, "inl_codes": codes}
 
 
@@ -451,13 +451,14 @@ def plot(results, bars, corner, seed, path=PLOT):
     print(f"yield: wrote {path.relative_to(ROOT)} ({size} bytes)")
 
 
-def report(corner, taps, top, curve, terms, results, bars):
-    nominal_inl, nominal_dnl = linearity(curve(taps))
+def report(corner, taps, top, buffer, terms, results, bars):
+    nominal_inl, nominal_dnl = linearity(buffer(taps))
     tap_only = np.abs(linearity(taps)[0]).max()
     print(f"yield: {corner}: extracted array INL {tap_only:.4f} LSB at the taps, nominal DAC INL "
           f"{np.abs(nominal_inl).max():.4f} and DNL {np.abs(nominal_dnl[1:]).max():.4f} LSB, VREFH {top:.6f} V")
-    print(f"yield: {corner}: buffer offset {curve.offset(MID_SCALE) * 1e3:+.4f} mV at {MID_SCALE} V, gain "
-          f"{curve.gain(taps[FIRST], taps[LAST]):.6f} over codes {FIRST} to {LAST}")
+    print(f"yield: {corner}: buffer offset {buffer.offset_at(MID_SCALE) * 1e3:+.4f} mV at {MID_SCALE} V, gain "
+          f"{buffer.gain_between(taps[FIRST], taps[LAST]):.6f} over codes {FIRST} to {LAST}, knee "
+          f"{buffer.knee * 1e3:.4f} mV, floor {buffer.floor * 1e3:.4f} mV")
     shares = ", ".join(f"{name} {kind} {sigma * 1e3:.3f}" for name, kind, sigma in terms)
     print(f"yield: {corner}: offset sigma {offset_sigma(terms) * 1e3:.3f} mV from {shares} mV")
     for label, passed, total in yields(results, bars):
@@ -498,14 +499,14 @@ def main(argv=None):
         devices = buffer_devices()
         errors = string_errors(options.samples, options.seed)
         for corner in options.corners:
-            taps, top, curve, operating = blocks(corner, options.jobs)
+            taps, top, buffer, operating = blocks(corner, options.jobs)
             terms = offset_terms(devices, kit, operating)
             print(f"yield: {corner}: gm and ID at mid-scale, "
                   + ", ".join(f"{name} {gm * 1e6:.2f} uS {current * 1e6:.3f} uA" for name, (gm, current)
                               in operating.items()), flush=True)
             offsets = offset_draws(terms, options.samples, options.seed)
-            results = figures(taps, top, curve, errors, offsets)
-            report(corner, taps, top, curve, terms, results, bars)
+            results = figures(taps, top, buffer, errors, offsets)
+            report(corner, taps, top, buffer, terms, results, bars)
             if corner == "tt":
                 plot(results, bars, corner, options.seed)
             if corner in options.compare:

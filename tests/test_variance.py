@@ -157,6 +157,35 @@ def test_chosen_allocation():
     assert CHOSEN.inl_sigma(FIT).max() < 0.045
 
 
+# tap resistance
+def equal_units(coarse_units=16):
+    """A string whose coarse resistor is coarse_units fine units in series, every unit alike."""
+    unit = Unit(0.5, 10.0)
+    return DualString(fine=unit, coarse=unit, coarse_units=coarse_units), unit.resistance
+
+
+@pytest.mark.parametrize("tap, units_of_resistance", [
+    # section 8 r (16 r across 16 r); coarse nodes see p sections below and 16 - p above
+    (16 * 8, 32.0), (16 * 4, 24.0), (16, 7.5),
+    # tap 8: 8 r to ground, and 8 r to tap 16, which sees 16 r || 120 r to ground
+    (8, 47 / 8),
+    (0, 0.0), (256, 0.0),
+])
+def test_tap_resistance_of_equal_units_has_known_answer(tap, units_of_resistance):
+    string, unit = equal_units()
+    found = string.tap_resistance()[tap] / unit
+    print(f"tap {tap}: {found:.6f} units against {units_of_resistance:.6f}")
+    assert found == pytest.approx(units_of_resistance, rel=1e-9, abs=1e-9)
+
+
+def test_tap_resistance_sees_a_halved_coarse_resistor():
+    # with 8 units a coarse resistor the section is 16/3 units, so mid-scale reads 64/3 in place of 32
+    string, unit = equal_units(coarse_units=8)
+    found = string.tap_resistance()[128] / unit
+    print(f"mid-scale with the coarse resistor halved: {found:.6f} units")
+    assert found == pytest.approx(64 / 3, rel=1e-9)
+
+
 # worst picking
 def test_worst_picks_the_largest_in_both_orders():
     codes = [40, 41, 42, 43]

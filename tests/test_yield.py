@@ -8,7 +8,7 @@ import pytest
 
 from model import yield_estimate as estimate
 from model.allocation import CHOSEN
-from model.dac import CODES, BufferCurve, linearity
+from model.dac import CODES, Buffer, BufferCurve, linearity
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 KIT = CASES / "yield_kit_mismatch.lib"
@@ -45,6 +45,19 @@ def test_no_mismatch_gives_the_nominal_inl_and_full_yield():
     for label, passed, total in estimate.yields(results, BARS):
         print(f"{label}: {passed} of {total}")
         assert passed == total
+
+
+def test_the_buffer_equations_carry_their_offset_and_gain_into_every_sample():
+    taps = np.arange(CODES) * LSB
+    samples = 3
+    offsets = np.array([0.0, 1e-3, -2e-3])
+    buffer = Buffer(offset=-0.2e-3, gain=1.001, knee=0.0, floor=1.3e-3)
+    results = estimate.figures(taps, VREF, buffer, np.zeros((samples, CODES)), offsets)
+    expected = np.abs(-0.2e-3 + 1.001 * offsets)
+    print(f"offsets {results['offset'] * 1e3} mV, worst INL {results['inl']}")
+    assert results["offset"] == pytest.approx(expected, abs=1e-12)
+    # a gain error is taken out by the endpoint fit
+    assert results["inl"] == pytest.approx(np.zeros(samples), abs=1e-9)
 
 
 def test_a_tap_error_moves_inl_by_its_size_and_a_fall_is_not_monotonic():

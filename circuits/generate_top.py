@@ -6,11 +6,14 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 BITS = range(7, -1, -1)
 
-# estimated loads of the routes not drawn yet (fF), about 0.2 fF/um of routed metal with coupling
-# The array's own wiring is not estimated here, because every bench simulates its extraction.
-TAP_LINE_FF = 20       # 100 um from a tap inside the drawn array, up to 76 um from its edge, to its tree column
-GATE_LINE_FF = 80      # a gate line spans the 256-column switch array, about 400 um
-TREE_OUT_FF = 20       # 100 um from the tree to the buffer input
+# estimated loads of the routes between blocks, not drawn until the macro (fF), about 0.2 fF/um with coupling
+# The array, the tree and the drivers are not estimated here, because every bench simulates their extraction;
+# the drivers' outputs meet the ends of the tree's gate lines, so no gate route is left between them.
+# A row tap runs up to 42 um along its row to the array's edge and 10 um across to its tree column (floorplan);
+# a crossover tap (T16k+8) leaves the array's middle channel and runs up to about 150 um.
+TAP_LINE_FF = 20
+CROSSOVER_TAP_FF = 30
+TREE_OUT_FF = 20       # 100 um from the tree's output at the left column to the buffer input
 VOUT_FF = 20           # 100 um from the buffer to the output pin
 
 
@@ -59,13 +62,9 @@ def wire_loads(ground):
         f"* estimated wire loads, {TREE_OUT_FF} fF tree output and {VOUT_FF} fF output route",
         f"cw_tree_out TREE_OUT {ground} {TREE_OUT_FF}f",
         f"cw_vout VOUT {ground} {VOUT_FF}f",
-        f"* estimated gate lines, {GATE_LINE_FF} fF each across the switch array",
     ]
-    for bit in BITS:
-        lines.append(f"cw_b{bit} B{bit} {ground} {GATE_LINE_FF}f")
-        lines.append(f"cw_b{bit}n B{bit}N {ground} {GATE_LINE_FF}f")
-    lines.append(f"* estimated tap lines, {TAP_LINE_FF} fF from each ladder tap to its tree column")
-    lines += [f"cw_t{tap} T{tap} {ground} {TAP_LINE_FF}f" for tap in range(1, 256)]
+    lines.append(f"* estimated tap lines to the tree columns, {TAP_LINE_FF} fF, {CROSSOVER_TAP_FF} fF from the crossovers")
+    lines += [f"cw_t{tap} T{tap} {ground} {CROSSOVER_TAP_FF if tap % 16 == 8 else TAP_LINE_FF}f" for tap in range(1, 256)]
     return lines
 
 

@@ -3,5 +3,5 @@
 .PHONY: carry
 
 # code 127 to 128 and back at every corner, extracted array, no mismatch
-carry: netlists build/gds/ladder.gds
+carry: netlists layout
 	$(PYTHON) -m tools.carry

@@ -1,15 +1,30 @@
-# drawn resistor array
+# drawn blocks: resistor array, switch tree and its drivers
 
 .PHONY: layout layout-plot
 
-layout: build/gds/ladder.gds
+GDS := build/gds/ladder.gds build/gds/tree.gds build/gds/drivers.gds
+
+layout: $(GDS)
 
 build/gds/ladder.gds: layout/ladder.py circuits/generate_ladder.py model/allocation.py model/variance.py
 	$(PYTHON) -m layout.ladder
+
+# the tree's columns flank the array, so the tree script reads the array's plan
+build/gds/tree.gds: layout/tree.py layout/ladder.py circuits/generate_tree.py circuits/generate_ladder.py model/allocation.py
+	$(PYTHON) -m layout.tree
+
+# the drivers sit under the ends of the tree's gate lines
+build/gds/drivers.gds: layout/drivers.py layout/tree.py layout/ladder.py circuits/drivers.spice
+	$(PYTHON) -m layout.drivers
 
 # picture of the drawn array for the docs, drawn with the array
 layout-plot:
 	$(PYTHON) -m layout.ladder --plot
 
-# every configuration and the whole-DAC benches simulate the drawn array
+# every configuration and the whole-DAC benches simulate the drawn blocks
 signoff sim: layout
+
+# the layout tests read every drawn block
+pytest: $(GDS)
+
+$(GDS): | $(REQUIREMENTS)

@@ -3,5 +3,5 @@
 .PHONY: linearity-check
 
 # the whole top level alone at single codes, every corner, no mismatch; outside `make test`
-linearity-check: netlists build/gds/ladder.gds
+linearity-check: netlists layout
 	$(PYTHON) -m tools.linearity_check

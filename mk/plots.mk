@@ -3,5 +3,5 @@
 .PHONY: plots
 
 # INL and DNL, settling and loop gain at tt, extracted array, four mismatch samples over the nominal curve
-plots: netlists build/gds/ladder.gds
+plots: netlists layout
 	$(PYTHON) -m tools.plots --samples 4

@@ -1,8 +1,8 @@
-# latch-up and wide-metal spacing on the drawn array
+# latch-up and wide-metal spacing on every drawn block
 
 .PHONY: layout-rules
 
-layout-rules: build/gds/ladder.gds
-	$(PYTHON) -m layout.rules build/gds/ladder.gds --top ladder
+layout-rules: $(GDS)
+	@for gds in $(GDS); do $(PYTHON) -m layout.rules $$gds --top $$(basename $$gds .gds) || exit 1; done
 
 test: layout-rules

@@ -9,7 +9,7 @@ circuits/tree.spice: circuits/generate_tree.py
 
 # path on-resistance, worst at ss_cold
 tree-ron: circuits/tree.spice
-	$(PYTHON) -m circuits.generate_tree --ron ss_cold tt
+	$(PYTHON) -m circuits.generate_tree --ron tt ss_hot ss_cold ff_cold ff_3v6_hot_bcs
 
 # leakage error of the off switches at 125 C
 tree-leakage: circuits/tree.spice
@@ -18,3 +18,9 @@ tree-leakage: circuits/tree.spice
 # whole DAC transfer curve at typical
 linearity-tt: netlists
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt
+
+# the tree's own DC bench, with the buffer as its load
+netlists: benches/treedc.sp
+
+benches/treedc.sp: benches/generate_treedc.py circuits/generate_top.py measure/treedc.py | $(REQUIREMENTS)
+	$(PYTHON) -m benches.generate_treedc

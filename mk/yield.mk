@@ -6,6 +6,6 @@
 YIELD_OPTIONS ?=
 
 # the block runs simulate the extracted array, so extract it from the drawn array first
-yield: netlists build/gds/ladder.gds
+yield: netlists layout
 	$(SIGNOFF) extract signoff/ladder.toml ladder
 	$(PYTHON) -m model.yield_estimate $(YIELD_OPTIONS)

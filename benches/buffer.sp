@@ -8,9 +8,11 @@ vdd vdd 0 {vdd}
 vbias vdd vddbias 0
 vbuffer vdd vddbuffer 0
 
-* input from a source behind the tree's path resistance
+* input behind the highest source resistance of the tree output, code 168 at ss_hot (make tree-ron):
+* the path through eight switches, 26.76 kohm, and the tap's own resistance in the string, 15.13 kohm
 vin in 0 0.6
-rin in inp 20k
+rpath in tap 26.76k
+rtap tap inp 15.13k
 
 xbias vddbias 0 vbp vbpc bias
 xbuffer vddbuffer 0 inp vout vout vbp vbpc buffer

@@ -18,7 +18,7 @@ LEVELS = 8
 TAPS = 2 ** LEVELS
 LSB = 1.2 / TAPS
 
-# unit switch: minimum length, and 1 um keeps the worst path near 19 kohm (runs/tree.md)
+# unit switch: minimum length, and 1 um keeps the worst path under 40 kohm (37.5 kohm at ss_hot, runs/tree.md)
 SWITCH_W_UM = 1.0
 SWITCH_L_UM = 0.45
 
@@ -36,7 +36,7 @@ def tree():
         "",
         wrap(f".subckt tree {taps} {words('B')} {words('B', 'N')} OUT VSS"),
         "",
-        f"* unit switch {size}: about 1.9 kohm at VGS 1.8 V, VSB 1.2 V, ss_cold (make tree-ron)",
+        f"* unit switch {size}: about 4.7 kohm at VGS 1.8 V, VSB 1.2 V, ss_hot, its worst corner (make tree-ron)",
         "* level k is gated by Bk and BkN, the odd input through Bk",
     ]
     count = 0
@@ -91,8 +91,48 @@ def tree_deck(corner, body, control):
     ])
 
 
+def string_taps(corner):
+    """Thevenin resistance of every tap of the string at a corner, fed through 10 ohm: 1 uA drawn out of each tap."""
+    taps = " ".join(f"T{tap}" for tap in range(1, TAPS))
+    saves = " ".join(f"v(T{tap})" for tap in range(1, TAPS))
+    deck = "\n".join([
+        f"* string taps at {corner}",
+        spice.header(corner),
+        f".include {HERE / 'ladder.spice'}",
+        "vcode code 0 0",
+        "vref REF 0 {vref}",
+        "rref REF VREFH 10",
+        wrap(f"xladder VREFH 0 {taps} 0 ladder"),
+        "vdraw draw 0 0",
+        *(f"bdraw{tap} T{tap} 0 i = v(draw) * (abs(v(code) - {tap}) < 0.5 ? 1 : 0)" for tap in range(1, TAPS)),
+        ".control",
+        "optran 1 1 1 0 1u 0",
+        wrap(f"save v(code) {saves}"),
+        "dc vcode 0 255 1",
+        wrap(f"wrdata open.txt {saves}"),
+        "alter vdraw dc = 1u",
+        "dc vcode 0 255 1",
+        wrap(f"wrdata load.txt {saves}"),
+        ".endc",
+        ".end",
+    ])
+    folder = BUILD / f"taps_{corner}"
+    spice.run(deck, folder)
+    opened = np.loadtxt(folder / "open.txt", ndmin=2)[:, 1::2]
+    loaded = np.loadtxt(folder / "load.txt", ndmin=2)[:, 1::2]
+    if opened.shape != (TAPS, TAPS - 1) or loaded.shape != opened.shape:
+        raise spice.SimulationError(f"string taps {corner}: {opened.shape} and {loaded.shape} points, wanted "
+                                    f"{TAPS} codes of {TAPS - 1} taps")
+
+    # each code's own tap; T0 is VREFL
+    codes = np.arange(1, TAPS)
+    resistance = np.zeros(TAPS)
+    resistance[1:] = (opened[codes, codes - 1] - loaded[codes, codes - 1]) / 1e-6
+    return resistance
+
+
 def check_ron(corner):
-    """Path resistance at every code: taps held by sources, 1 uA drawn out of OUT."""
+    """Path resistance at every code, taps held by sources and 1 uA drawn out of OUT, then with the tap's own added."""
     body = "\n".join([f"vt{tap} T{tap} 0 {tap * LSB:.6f}" for tap in range(TAPS)] + ["iout OUT 0 0"])
     control = "\n".join([
         "save v(code) v(out) i(vdd)",
@@ -104,19 +144,34 @@ def check_ron(corner):
     ])
     folder = BUILD / f"ron_{corner}"
     spice.run(tree_deck(corner, body, control), folder)
-    opened = np.loadtxt(folder / "open.txt")
-    loaded = np.loadtxt(folder / "load.txt")
+    opened = np.loadtxt(folder / "open.txt", ndmin=2)
+    loaded = np.loadtxt(folder / "load.txt", ndmin=2)
     codes = np.rint(opened[:, 1]).astype(int)
+    if (opened.shape != (TAPS, 6) or loaded.shape != (TAPS, 4) or not np.array_equal(codes, np.arange(TAPS))
+            or not np.array_equal(np.rint(loaded[:, 1]), codes)):
+        raise spice.SimulationError(f"tree-ron {corner}: the sweeps do not hold codes 0 to {TAPS - 1} in order")
     resistance = (opened[:, 3] - loaded[:, 3]) / 1e-6
+    if not np.all(resistance > 0):
+        raise spice.SimulationError(f"tree-ron {corner}: a path resistance is not positive")
     offset = opened[:, 3] - codes * LSB
     supply = np.abs(opened[:, 5])
     worst = int(np.argmax(resistance))
-    print(f"tree-ron {corner}: worst path {resistance[worst] / 1e3:.2f} kohm at code {codes[worst]}, "
+    print(f"tree-ron {corner}: worst path {resistance[worst] / 1e3:.2f} kohm at code {codes[worst]} "
+          f"({resistance[worst] / 8e3:.2f} kohm a switch), code 128 {resistance[128] / 1e3:.2f} kohm, "
           f"code 0 {resistance[0] / 1e3:.2f} kohm, open-circuit error {np.abs(offset).max() * 1e6:.2f} uV, "
-          f"driver supply {supply.max() * 1e9:.3f} nA")
+          f"driver supply {supply.max() * 1e9:.3f} nA", flush=True)
+
+    # source resistance at the tree output: the path plus its tap's own resistance
+    tap = string_taps(corner)
+    source = resistance + tap
+    highest = int(np.argmax(source))
+    print(f"tree-ron {corner}: path plus tap, worst {source[highest] / 1e3:.2f} kohm at code {highest} "
+          f"(tap {tap[highest] / 1e3:.2f} kohm); at code {codes[worst]} {source[worst] / 1e3:.2f} kohm "
+          f"(tap {tap[worst] / 1e3:.3f} kohm)")
     return {"corner": corner, "worst_kohm": resistance[worst] / 1e3, "worst_code": int(codes[worst]),
             "code0_kohm": resistance[0] / 1e3, "code128_kohm": resistance[128] / 1e3,
-            "per_switch_kohm": resistance[worst] / 8e3, "supply_na": supply.max() * 1e9}
+            "per_switch_kohm": resistance[worst] / 8e3, "supply_na": supply.max() * 1e9,
+            "source_kohm": source[highest] / 1e3, "source_code": highest, "source_at_worst_kohm": source[worst] / 1e3}
 
 
 def check_leakage(corner):

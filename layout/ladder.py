@@ -40,6 +40,7 @@ HEAD_POLY = 0.43
 HEAD_CONT = (0.20, 0.36)
 HEAD_METAL = (0.13, 0.43)
 CONT_INSET = 0.07
+CONT_SPACE = 0.18           # Cnt.b, the space between the cuts counted in a head's bar
 METAL_INSET = 0.02
 IMPLANT_END = 0.61
 IMPLANT_SIDE = 0.18
@@ -103,6 +104,18 @@ def typical_resistance(path=TYPICAL_TABLE):
                 raise ValueError(f"{path}: no {key} for {name}")
             figures[name] = float(found.group(1))
     return figures
+
+
+def contact_figures(path=TYPICAL_TABLE):
+    """Cut side (um) and resistance per cut (ohm) of Cont from GatPoly to Metal1 in the kit's typical table."""
+    text = pathlib.Path(path).read_text()
+    found = re.search(r"VIA\s+Cont\s*\{[^}]*FROM\s*=\s*GatPoly[^}]*AREA\s*=\s*([0-9.]+)[^}]*RPV\s*=\s*([0-9.]+)", text)
+    if not found:
+        raise ValueError(f"{path}: no Cont from GatPoly with AREA and RPV")
+    area, per_cut = float(found.group(1)), float(found.group(2))
+    if area <= 0 or per_cut <= 0:
+        raise ValueError(f"{path}: Cont AREA {area} and RPV {per_cut}")
+    return area ** 0.5, per_cut
 
 
 def high_resistance(path=CORNER_TABLE):
@@ -294,6 +307,153 @@ def tap_split(route, figures):
     middle = stack_resistance(tap.stack, figures)
     return (series_resistance(tap.left, figures) + tap.share * middle,
             series_resistance(tap.right, figures) + (1 - tap.share) * middle)
+
+
+def head_cuts(width, side):
+    """Cuts that the contact bar of a head of this width holds at the kit's cut size and space."""
+    bar = width - 2 * CONT_INSET
+    cuts = int((bar + CONT_SPACE) // (side + CONT_SPACE) + 1e-9) if bar >= side else 0
+    if cuts < 1:
+        raise ValueError(f"a head {width} um wide holds no {side} um cut")
+    return cuts
+
+
+def contact_resistance(plan, name, contact):
+    """Head contacts of one route's units in series, two heads a unit."""
+    side, per_cut = contact
+    widths = {"rppd_fine": FINE.width, "rppd_coarse": COARSE.width}
+    prefix = {"fine": "rf", "coarse": "rc"}[re.fullmatch(r"(fine|coarse)\d+", name).group(1)]
+    number = re.search(r"\d+$", name).group(0)
+    units = [unit for unit in plan.units if re.fullmatch(rf"{prefix}{number}_\d+", unit.name)]
+    if not units:
+        raise ValueError(f"{name} has no units in the plan")
+    return sum(2 * per_cut / head_cuts(widths[unit.cell], side) for unit in units)
+
+
+def lead_resistance(plan, name, figures):
+    """Metal between a route's end heads and its two tap labels, both on the junctions' edge metal.
+
+    T(16k) sits on coarse k's first head, halfway along junction k, and T(16k+16) halfway along junction k+1, so a fine
+    string carries half of each junction (VREFL strap for string 0) and a coarse resistor the upper half only. VREFH
+    sits on the last string's end head.
+    """
+    kind, number = re.fullmatch(r"(fine|coarse)(\d+)", name).groups()
+    section = int(number)
+
+    def half(junction, index):
+        wires = plan.routes[f"junction{junction}"].wires
+        if len(wires) != 2:
+            raise ValueError(f"junction{junction} has {len(wires)} wires, not two halves")
+        return series_resistance(Route("half", wires=[wires[index]]), figures)
+
+    lead = half(section + 1, 0) if section < SECTIONS - 1 else 0.0
+    if kind == "fine":
+        lead += series_resistance(plan.routes["bottom"], figures) if section == 0 else half(section, 1)
+    return lead
+
+
+def totals(plan, figures, contact):
+    """Contacts, metal, their sum and the tap-to-tap resistance of every fine string and coarse resistor."""
+    found = {}
+    for kind in ("fine", "coarse"):
+        for name, metal in resistances(plan, figures, kind)[0].items():
+            contacts = contact_resistance(plan, name, contact)
+            found[name] = {"contacts": contacts, "metal": metal, "total": contacts + metal,
+                           "port": contacts + metal + lead_resistance(plan, name, figures)}
+    return found
+
+
+# port-to-port resistance of the extracted array
+def read_extracted(path):
+    """Wire resistors and rppd bodies of an extracted ladder; every line must be one the reader knows."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no extracted netlist")
+    wires, bodies, opened, closed = [], [], False, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        try:
+            if words[0].lower() == ".subckt" and words[1] == "ladder":
+                opened = True
+            elif words[0].lower() == ".ends":
+                closed = True
+            elif words[0][0] in "Rr" and len(words) == 4:
+                wires.append((words[1], words[2], float(words[3])))
+            elif words[0][0] in "Cc" and len(words) == 4:
+                float(words[3])
+            elif words[0][0] in "Xx" and words[4] == "rppd":
+                size = dict(word.split("=", 1) for word in words[5:])
+                bodies.append((words[1], words[2], float(size["w"].rstrip("u")), float(size["l"].rstrip("u"))))
+            else:
+                raise ValueError("unknown element")
+        except (IndexError, KeyError, ValueError) as error:
+            raise ValueError(f"{path}:{number}: cannot read {line.strip()[:80]!r} ({error})") from None
+    if not (opened and closed and bodies and wires):
+        raise ValueError(f"{path}: no complete .subckt ladder with rppd bodies and wire resistors")
+    return wires, bodies
+
+
+def port_resistance(wires, bodies, first, last, short):
+    """Resistance between two nodes with the bodies of size short (w, l) closed and every other body removed."""
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for a, b, width, length in bodies:
+        if abs(width - short[0]) < 1e-6 and abs(length - short[1]) < 1e-6:
+            parent[root(a)] = root(b)
+
+    # wires between merged nodes; the 1 Tohm and larger floats to ground are left out
+    links = [(root(a), root(b), value) for a, b, value in wires if value < 1e12 and root(a) != root(b)]
+    if any(value <= 0 for _, _, value in links):
+        raise ValueError("a wire resistor is not positive")
+    start, end = root(first), root(last)
+    reach, todo = {start}, [start]
+    neighbours = {}
+    for a, b, _ in links:
+        neighbours.setdefault(a, []).append(b)
+        neighbours.setdefault(b, []).append(a)
+    while todo:
+        for other_node in neighbours.get(todo.pop(), []):
+            if other_node not in reach:
+                reach.add(other_node)
+                todo.append(other_node)
+    if end not in reach:
+        raise ValueError(f"no path from {first} to {last}")
+
+    # drive one ampere from first to last
+    index = {node: i for i, node in enumerate(sorted(reach))}
+    conductance = np.zeros((len(index), len(index)))
+    for a, b, value in links:
+        if a in index:
+            i, j = index[a], index[b]
+            conductance[i, i] += 1 / value
+            conductance[j, j] += 1 / value
+            conductance[i, j] -= 1 / value
+            conductance[j, i] -= 1 / value
+    keep = [i for i in range(len(index)) if i != index[end]]
+    drive = np.zeros(len(index))
+    drive[index[start]] = 1.0
+    voltage = np.linalg.solve(conductance[np.ix_(keep, keep)], drive[keep])
+    return float(voltage[keep.index(index[start])])
+
+
+def extracted_resistance(path):
+    """Tap-to-tap resistance of every fine string and coarse resistor of an extracted ladder, bodies closed."""
+    wires, bodies = read_extracted(path)
+    found = {}
+    for k in range(SECTIONS):
+        ends = (node(k * UNITS), node((k + 1) * UNITS))
+        found[f"fine{k}"] = port_resistance(wires, bodies, *ends, (FINE.width, FINE.length))
+        found[f"coarse{k}"] = port_resistance(wires, bodies, *ends, (COARSE.width, COARSE.length))
+    return found
 
 
 # placement frame: the left side as drawn; the right side is its point reflection
@@ -666,7 +826,7 @@ def draw(layout_plan):
 
 
 def report(layout_plan, out=sys.stdout):
-    """Print the series metal of every route at the typical and the high-resistance corner."""
+    """Print the series metal of every route at the typical and the high-resistance corner, then contacts and totals."""
     tables = {"typical": typical_resistance(), "high": high_resistance()}
     print(f"series metal and vias (typical: {TYPICAL_TABLE.name}; high: {CORNER_TABLE.name}, hrhc)", file=out)
     spreads = {}
@@ -691,7 +851,27 @@ def report(layout_plan, out=sys.stdout):
     bottom = layout_plan.routes["bottom"]
     print(f"  VREFL strap {series_resistance(bottom, tables['typical']):8.3f} ohm typical "
           f"{series_resistance(bottom, tables['high']):8.3f} ohm high", file=out)
+
+    # contacts beside the metal: the extracted rppd drop their own heads, so the benches see this total
+    contact = contact_figures()
+    cuts = (head_cuts(FINE.width, contact[0]), head_cuts(COARSE.width, contact[0]))
+    print(f"contacts, metal and total, typical (Cont {contact[1]:g} ohm a cut; {cuts[0]} cuts a fine head, {cuts[1]} "
+          f"a coarse head); tap to tap adds the junction metal up to the tap labels", file=out)
+    for name, value in totals(layout_plan, tables["typical"], contact).items():
+        print(f"  {name:11s} {value['contacts']:8.3f} + {value['metal']:7.3f} = {value['total']:8.3f} ohm, "
+              f"{value['port']:8.3f} ohm tap to tap", file=out)
     return spreads
+
+
+def compare(layout_plan, netlist, out=sys.stdout):
+    """The script's tap-to-tap totals beside those of an extracted netlist; the largest difference in ohm."""
+    own = totals(layout_plan, typical_resistance(), contact_figures())
+    extracted = extracted_resistance(netlist)
+    print(f"tap to tap, script against {netlist}", file=out)
+    for name, value in own.items():
+        print(f"  {name:11s} {value['port']:8.3f} ohm script {extracted[name]:8.3f} ohm extracted "
+              f"{value['port'] - extracted[name]:+7.3f}", file=out)
+    return max(abs(value["port"] - extracted[name]) for name, value in own.items())
 
 
 def plot(gds, target):
@@ -731,6 +911,8 @@ def main():
     parser = argparse.ArgumentParser(description="draw the resistor array")
     parser.add_argument("--output", type=pathlib.Path, default=TARGET)
     parser.add_argument("--plot", type=pathlib.Path, nargs="?", const=PLOT, help="also draw the layout as a PNG")
+    parser.add_argument("--extracted", type=pathlib.Path, metavar="NETLIST",
+                        help="also print the tap-to-tap resistance of this extracted netlist beside the script's")
     options = parser.parse_args()
 
     layout_plan = plan()
@@ -751,6 +933,8 @@ def main():
     print(f"ladder: wrote {options.output}")
     if options.plot:
         plot(options.output, options.plot)
+    if options.extracted:
+        compare(layout_plan, options.extracted)
     return 0
 
 

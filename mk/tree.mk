@@ -7,7 +7,7 @@ netlists: circuits/tree.spice
 circuits/tree.spice: circuits/generate_tree.py
 	$(PYTHON) -m circuits.generate_tree
 
-# path on-resistance, worst at ss_cold
+# path on-resistance at every corner and the hot, fast crossing, worst at ss_hot
 tree-ron: circuits/tree.spice
 	$(PYTHON) -m circuits.generate_tree --ron tt ss_hot ss_cold ff_cold ff_3v6_hot_bcs
 

@@ -31,9 +31,24 @@ def corners():
     return found
 
 
+# crossings as tools/crossings.py names them: process, supply, hot or cold, passives (ff_3v6_hot_bcs)
+CROSSING = re.compile(r"(tt|ss|ff|sf|fs)_(\d)v(\d)_(hot|cold)_(typ|wcs|bcs)")
+CROSSING_TEMPERATURES = {"hot": 125, "cold": -40}
+
+
+def crossing(name):
+    """A corner crossing from its name, or None; it keeps the parameters of tt, since vref is 1.2 V at every corner."""
+    found = CROSSING.fullmatch(name)
+    if found is None:
+        return None
+    process, volts, tenths, heat, passives = found.groups()
+    return {"name": name, "process": process, "vdd": float(f"{volts}.{tenths}"), "temp": CROSSING_TEMPERATURES[heat],
+            "res": passives, "cap": passives, "params": dict(corners()["tt"].get("params", {}))}
+
+
 def header(corner_name, mismatch=False, seed=1):
     """Model sections, temperature and the corner's parameters, as signoff writes them."""
-    corner = corners().get(corner_name)
+    corner = corners().get(corner_name) or crossing(corner_name)
     if corner is None:
         raise SimulationError(f"unknown corner {corner_name!r}")
     models = pdk_root() / "libs.tech" / "ngspice" / "models"

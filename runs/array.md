@@ -32,6 +32,21 @@ The script refuses to write the GDS when any of these spreads reaches 2 ohm at e
 
 The crossover metal on either side of each middle tap is 5.738 + 5.738 ohm typical for every fine string. At the high corner the two sides differ by 0.51 ohm at most (8.854 + 8.341 ohm for T8, 8.541 + 8.654 ohm for T248), because the tap is placed with the typical figures and Metal1 and the vias scale differently from Metal2 to Metal5. That is 0.002 LSB of a fine unit.
 
+## Contacts, metal and total
+
+The extracted rppd carry postsim=1, so the kit's model leaves out its own head resistance and the extracted netlist carries the head contacts as wire resistors. The series metal above is therefore not what the benches simulate: each string also carries the Cont cuts of its heads. The script counts the cuts of each head's contact bar at the kit's cut size and space (0.16 um and 0.18 um, 11 cuts in a 4 um head and 1 in a 0.5 um head) at 15 ohm a cut, the typical Cont figure of sg13g2_typ.itf. The tap-to-tap figure adds the junction metal between the string's end heads and its two tap labels: T(16k) and T(16k+16) sit halfway along the junctions, so a fine string carries half of each (the VREFL strap for string 0) and a coarse resistor the upper half only, and VREFH sits on the end head of string 15.
+
+Commands, on build/gds/ladder.gds as it stood at 08:45 UTC (MD5 a5c0b1cec7c606230e92852e37559ac2): `signoff extract signoff/ladder.toml ladder --to build/array_totals` at Fri Dec 25 08:45:05 UTC 2026, then `python3 -m layout.ladder --output build/array_totals/ladder_script.gds --extracted build/array_totals/ladder.spice` at 08:45:09 UTC. The extracted figure is the resistance between the two tap nodes of the extracted netlist, solved with the section's rppd bodies closed and every other body removed, and is typical metal and contacts.
+
+| Route | Contacts (script) | Metal (script) | Total (script) | Tap to tap (script) | Tap to tap (extracted) |
+|---|---|---|---|---|---|
+| fine string 0 to 14 | 43.636 ohm | 11.733 ohm | 55.369 ohm | 57.753 ohm | 57.068 ohm |
+| fine string 15 | 43.636 ohm | 11.733 ohm | 55.369 ohm | 56.561 ohm | 55.876 ohm |
+| coarse resistor 0 to 14 | 120.000 ohm | 56.975 ohm | 176.975 ohm | 178.167 ohm | 177.996 ohm |
+| coarse resistor 15 | 120.000 ohm | 56.975 ohm | 176.975 ohm | 176.975 ohm | 176.804 ohm |
+
+Every route of a row printed the same figures, and the extracted figures of a row agree within 0.001 ohm. The script lies 0.685 ohm above the extraction for each fine string and 0.171 ohm for each coarse resistor, because Magic lumps each Metal1 strap with the two head contacts on it (2.747 ohm a strap in the netlist against 2.727 ohm of cuts and about 0.05 ohm of strap in the script). tests/test_array_resistance.py draws the plan into a folder of its own, extracts it with `signoff extract` and holds every route's tap-to-tap total to the extraction within 1 ohm, which is less than one fine head's contact (1.36 ohm) or half a junction (1.19 ohm). A fine string's 57 ohm is 1.4 % of its 4.13 kohm and a coarse resistor's 178 ohm 0.43 % of its 41.3 kohm. Both are the same in every section, so the section ratios and the INL do not move.
+
 ## Tap linearity of the extracted array
 
 Command: `signoff sim signoff/ladder.toml taps --corner C --samples 0` for each corner, then `python3 -m measure.taps` on taps.txt in its run folder (build/signoff/ladder.sim.taps/spec/taps/C/). The before figures came from the same bench on the old drawing, through a copy of the configuration pointed at build/gds/trial/. No mismatch, endpoint fit over taps 32 to 255.

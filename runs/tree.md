@@ -2,22 +2,39 @@
 
 The tree and its drivers were solved in one `.dc` sweep of the code (0 to 255) at each corner, with the taps held by ideal sources for the path resistance and with the real string for the leakage. All figures are schematic figures.
 
-Command: `python3 circuits/generate_tree.py --leakage ss_hot tt --ron ss_cold tt` (the targets `make tree-leakage` and `make tree-ron` run one corner each)
-
-Date: Thu Dec 24 21:50 to 22:01 UTC 2026 (10 min 45 s for the four decks, run one after another)
-
 ## Path resistance
 
-1 uA is drawn out of the tree output and the drop is read at every code.
+Command: `make tree-ron` (`python3 -m circuits.generate_tree --ron tt ss_hot ss_cold ff_cold ff_3v6_hot_bcs`), started Fri Dec 25 08:36:33 UTC 2026 and ended 09:01:49 UTC (25 min 16 s for the five corners, run one after another on one core of a loaded machine), on the tree netlist without its estimated wire loads.
 
-| Corner | Worst path | at code | Code 0 | Output error with no load | Driver supply current |
-|---|---|---|---|---|---|
-| ss_cold (3.0 V, -40 C) | 18.60 kohm | 255 | 10.31 kohm | 0.60 uV | 1.03 nA |
-| tt (3.3 V, 27 C) | 18.92 kohm | 255 | 11.91 kohm | 0.60 uV | 1.14 nA |
+1 uA is drawn out of the tree output and the drop is read at every code. The corner ff_3v6_hot_bcs is a crossing, not one of the specification's corners: ff devices at 3.6 V and 125 C, with bcs resistors and capacitors. The resistors do not enter the path, since the taps are held by sources, and only the string's tap resistance below depends on them.
 
-The worst path is at the top of the string, where body effect raises the threshold of the eight switches in series. It adds to the tap's own resistance (up to 15 kohm at mid-scale) and sets the settling of the tree output, not its DC level.
+| Corner | Worst path | at code | A switch | Code 128 | Code 0 | Output error with no load | Driver supply current |
+|---|---|---|---|---|---|---|---|
+| tt (3.3 V, 27 C) | 18.92 kohm | 255 | 2.36 kohm | 14.15 kohm | 11.91 kohm | 0.60 uV | 1.14 nA |
+| ss_hot (3.0 V, 125 C) | 37.54 kohm | 255 | 4.69 kohm | 23.94 kohm | 18.50 kohm | 1.43 uV | 1.36 nA |
+| ss_cold (3.0 V, -40 C) | 18.60 kohm | 255 | 2.32 kohm | 12.55 kohm | 10.31 kohm | 0.60 uV | 1.03 nA |
+| ff_cold (3.6 V, -40 C) | 11.36 kohm | 255 | 1.42 kohm | 9.46 kohm | 8.47 kohm | 1.90 uV | 1.26 nA |
+| ff_3v6_hot_bcs (3.6 V, 125 C) | 21.49 kohm | 255 | 2.69 kohm | 16.92 kohm | 14.37 kohm | 3.12 uV | 5.36 nA |
+
+The worst path is at the top of the string at every corner, where body effect raises the threshold of the eight switches in series (VGS 1.8 V and VSB 1.2 V at 3.0 V). It is worst at ss_hot, where the loss of mobility at 125 C outweighs the lower threshold: twice the ss_cold figure. The unit switch's comment in the netlist gives the ss_hot figure a switch.
+
+## Source resistance of the tree output
+
+The buffer sees the path in series with the tap's own resistance in the string, which `make tree-ron` takes from a second deck of the string alone at the same corner (fed through 10 ohm, 1 uA drawn out of the tap of each code) and adds to the path at every code.
+
+| Corner | Worst path plus tap | at code | Path there | Tap there | At code 255 (tap) | Tap at code 128 |
+|---|---|---|---|---|---|---|
+| tt | 29.40 kohm | 138 | 14.39 kohm | 15.01 kohm | 19.18 kohm (0.265 kohm) | 15.01 kohm |
+| ss_hot | 41.89 kohm | 168 | 26.76 kohm | 15.13 kohm | 37.83 kohm (0.293 kohm) | 16.65 kohm |
+| ss_cold | 29.14 kohm | 138 | 12.82 kohm | 16.32 kohm | 18.89 kohm (0.288 kohm) | 16.33 kohm |
+| ff_cold | 23.12 kohm | 135 | 9.53 kohm | 13.59 kohm | 11.60 kohm (0.241 kohm) | 13.54 kohm |
+| ff_3v6_hot_bcs | 30.96 kohm | 149 | 17.48 kohm | 13.48 kohm | 21.74 kohm (0.244 kohm) | 13.78 kohm |
+
+The tap's resistance peaks near mid-scale and falls to 0.3 kohm at code 255, so the highest sum lies between them: 41.89 kohm at code 168 at ss_hot. The buffer bench places its input behind that sum, as 26.76 kohm of path and 15.13 kohm of tap. The source resistance sets the settling of the tree output, not its DC level.
 
 ## Leakage
+
+Command: `python3 circuits/generate_tree.py --leakage ss_hot tt --ron ss_cold tt` (the target `make tree-leakage` runs ss_hot), Thu Dec 24 21:50 to 22:01 UTC 2026, together with the earlier path run at ss_cold and tt, on the tree netlist of that time. It was not run again.
 
 The tree output is compared with a bare copy of the string that has no tree on its taps, so the error holds both the drop across the path and the shift of the taps by the off switches.
 

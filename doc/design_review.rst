@@ -167,3 +167,123 @@ in the same form. Findings N3 to N5 belong to the model and the datasheet of rel
      - ``make area`` (``runs/area.md``), quoted case by case in ``doc/datasheet.md``. With the endpoint fit over
        codes 32 to 255 the large, low-value coarse array needs 1.80 times the area of the chosen design (1.66
        times without the fit), and the small one 7.42 times.
+
+Review of release 0.3
+---------------------
+
+Release 0.3 was run again from a clean clone, tried from an empty Python environment and read against its records.
+The findings N6 to N11 follow. No binding row was at risk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - N6
+     - The tree's path resistance was recorded at ss_cold (18.6 kohm at code 255) and called the worst, while
+       ss_hot gives 37.5 kohm (4.7 kohm a switch); the unit's comment gave 1.9 kohm, and the buffer bench sat
+       behind 20 kohm.
+     - medium
+     - ``make tree-ron`` gives the path at every corner and at ff, 3.6 V and 125 C; the unit's comment gives the
+       ss_hot figure; the buffer bench's input sits behind the worst path plus the selected tap's own resistance
+       (41.9 kohm at code 168, ss_hot).
+     - ``runs/tree.md``; the tree's own DC row ``tree_error`` at every corner in ``signoff/tree.toml``.
+   * - N7
+     - The records quoted 11.7 ohm of series metal a fine string, while the benches simulate about 57 ohm port
+       to port, most of it in the rppd contacts.
+     - low
+     - ``layout/ladder.py`` prints contacts, metal and total for every fine string and coarse resistor.
+     - ``tests/test_array_resistance.py`` compares the script's totals with the extracted netlist's resistance,
+       tap to tap, within 1 ohm; the totals are in ``runs/array.md``.
+   * - N8
+     - The model row was met by replaying the buffer's own DC sweep as a spline.
+     - medium
+     - The model of the whole DAC is one of equations: the string solved from its resistances, the buffer as
+       offset, closed-loop gain and a triode output floor, each number from the block simulations at the same
+       corner. The table model stays beside it as a cross-check.
+     - The model bench prints both errors; the model row judges the equation model (``tests/test_dac_model.py``,
+       ``runs/model_bench.md``).
+   * - N9
+     - The settling at tt was 0.375 us in the settling bench and 0.416 us in the model bench's staircase, and
+       nothing said why.
+     - low
+     - Each settling figure names its bench, its drive and its window, and the datasheet says why the two differ.
+     - The datasheet's settling rows.
+   * - N10
+     - The tap resistance function passed every test with its coarse resistor halved.
+     - low
+     - A known-answer test of a string of equal units.
+     - ``tests/test_variance.py``.
+   * - N11
+     - Two blocks of 300 offset seeds gave 0.806 and 0.702 mV, and the record quoted the first alone.
+     - low
+     - The offset sigma is quoted from 600 samples with its standard error.
+     - ``runs/buffer_offset.md``: 0.795 ± 0.023 mV over seeds 1 to 600 at tt, schematic. Seeds 301 to 600 of
+       the present bench give 0.785 mV, not 0.702 mV; the seeds behind the second figure were not found.
+
+Review of the plan for the drawn blocks
+---------------------------------------
+
+The plan for drawing the tree, the drivers, the buffer, the bias and the whole macro was reviewed in the same way.
+P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - P1
+     - Drawing the buffer disarms both planted circuit faults of the whole DAC, because their patches change the
+       buffer's netlist while every bench would simulate the unchanged extraction.
+     - high
+     - The mirror fault gains ``build = "make layout"``; the Miller fault becomes a patch of the buffer's layout
+       script.
+     - Release 0.5, with the buffer's layout; until then both faults are caught in ``signoff run`` of the whole DAC
+       on the buffer's schematic.
+   * - P2
+     - The macro's LVS cannot use the benches' top level, which holds estimated route capacitors, and a second top
+       level written by hand could drift from it.
+     - high
+     - ``circuits/generate_top.py`` writes a bare view for LVS and the loaded view from one list of instances, with a
+       test that their instance lines are identical.
+     - Release 0.6, with the macro.
+   * - P3
+     - The tree's settling cannot be judged alone, because with the buffer present the tree output settles only as
+       fast as the buffer's input pair.
+     - high
+     - The tree's own row is its DC accuracy with the buffer and bias as its load; its settling is judged by the
+       whole DAC's settling row with the tree extracted.
+     - ``tree_error`` in ``signoff/tree.toml`` (``benches/treedc.sp``); ``settle`` in ``signoff/leyladder.toml``
+       with the tree and drivers extracted.
+   * - P4
+     - A 99.99 % offset yield cannot be shown with 2,000 model samples.
+     - medium
+     - Judge the yield from the Gaussian tail of each corner's mean and sigma, confirmed with 30,000 model samples.
+     - Release 0.5, in ``runs/yield.md``.
+   * - P5
+     - ``make sim`` under 10 minutes on 2 cores cannot be reached by splitting the staircase alone.
+     - medium
+     - Run the benches side by side, split the model bench's staircase into pieces, look at the linearity bench
+       first, and aim at 15 minutes on 2 cores.
+     - The timed ``make sim`` in the README.
+   * - P6
+     - A tree with its 256 inputs on one edge in code order is 280 um wide or more and needs 64 to 128 tracks of
+       fan-out, so the macro's budget of added block areas would not hold as a bounding box.
+     - medium
+     - The floorplan is drawn first (``layout/floorplan.py``, ``doc/plots/floorplan.png``). Levels 0 to 2 sit beside
+       the array in two columns, one group of eight inputs at the end of each row, facing the taps; levels 3 to 7
+       sit outside the left column, and only 16 routes cross under the array.
+     - The floorplan's table in the README (macro about 59,600 um² as a bounding box with the buffer and bias at
+       their budgets); the macro's own area in release 0.6.
+
+The lesser points: the project's LU.b and wide-metal script runs on every drawn GDS (``make layout-rules``); every
+cell name in the tree's and the drivers' GDS begins with its block's name (``tests/test_tree_layout.py``); the
+second-stage source ratio, the model's device names and the macro's route loads belong to releases 0.5 and 0.6.

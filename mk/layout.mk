@@ -1,6 +1,6 @@
 # drawn blocks: resistor array, switch tree and its drivers
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot floorplan
 
 GDS := build/gds/ladder.gds build/gds/tree.gds build/gds/drivers.gds
 
@@ -20,6 +20,10 @@ build/gds/drivers.gds: layout/drivers.py layout/tree.py layout/ladder.py circuit
 # picture of the drawn array for the docs, drawn with the array
 layout-plot:
 	$(PYTHON) -m layout.ladder --plot
+
+# the macro's floorplan to scale, from the drawn array, tree and drivers and the other blocks' budgets
+floorplan: | $(REQUIREMENTS)
+	$(PYTHON) -m layout.floorplan
 
 # every configuration and the whole-DAC benches simulate the drawn blocks
 signoff sim: layout

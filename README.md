@@ -45,9 +45,32 @@ The model row holds the Python model (model/dac.py), fed by block simulations at
 
 ### The drawn array
 
-The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² as LVS measures it. Each coarse resistor is split into four units placed symmetrically about the array's centre, and each fine string into two halves placed by point reflection, so a linear gradient in either direction leaves every section's total unchanged. Every fine string carries the same series metal (11.7 ohm typical) and every coarse resistor the same (57.0 ohm), and the script refuses to write the layout when either spread reaches 2 ohm. Its own configuration, `signoff run signoff/ladder.toml --release` started Fri Dec 25 04:29 UTC 2026, ended in SIGNOFF PASS: no DRC violation, LVS circuits matching uniquely (netgen's final result), a tap INL of 0.038 to 0.084 LSB over 12 samples (limit 0.5 LSB, extracted), with the resistors typical at each of its three corners, and both planted layout faults caught: one fine unit drawn narrow by LVS, and one whole fine string drawn about 10 % high in resistance by the tap INL row (0.75 to 0.84 LSB).
+The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² as LVS measures it. Each coarse resistor is split into four units placed symmetrically about the array's centre, and each fine string into two halves placed by point reflection, so a linear gradient in either direction leaves every section's total unchanged. Every fine string carries the same series metal (11.7 ohm typical) and every coarse resistor the same (57.0 ohm), and the script refuses to write the layout when either spread reaches 2 ohm. With the rppd contacts, which the extraction carries too, a fine string is 55.4 ohm and a coarse resistor 177.0 ohm (typical), and tap to tap the extracted netlist gives 57.1 and 178.0 ohm (runs/array.md). Its own configuration, `signoff run signoff/ladder.toml --release` started Fri Dec 25 04:29 UTC 2026, ended in SIGNOFF PASS: no DRC violation, LVS circuits matching uniquely (netgen's final result), a tap INL of 0.038 to 0.084 LSB over 12 samples (limit 0.5 LSB, extracted), and both planted layout faults caught: one fine unit drawn narrow by LVS, and one whole fine string drawn about 10 % high in resistance by the tap INL row (0.75 to 0.84 LSB). That tap INL row named no corners then, so its 12 samples ran at tt only, with typical resistors; it now runs at tt, ss_hot and ff_cold (TAP_INL_RUN).
 
 ![drawn array](doc/plots/ladder_layout.png)
+
+### The floorplan and the drawn tree
+
+The floorplan (layout/floorplan.py, `make floorplan`) is drawn to scale from the drawn blocks and the budgets of the blocks not drawn yet. The taps do not leave the array in code order. Each row of the array holds, on each side, the seven row taps of one group of eight (T8g+1 to T8g+7); the group's eighth tap is a coarse junction at the array's edge (T16k) or the middle of a crossover in the array's central channel (T16k+8). The three lowest levels of the tree therefore sit beside the array in two columns, one group of eight inputs at the end of each row, facing its taps, and only 16 routes cross under the array.
+
+![floorplan](doc/plots/floorplan.png)
+
+| Block | Width x height (um) | Area (um²) |
+|---|---|---|
+| array (drawn) | 152.5 x 119.9 | 18,287 |
+| tree, left column: levels 0 to 2 of the left rows' 16 groups, levels 3 to 7 outside them (drawn) | 34.4 x 145.7 | 5,007 |
+| tree, right column: levels 0 to 2 of the right rows' 16 groups (drawn) | 14.4 x 145.7 | 2,092 |
+| drivers, under the left column (drawn) | 35.0 x 10.5 | 367 |
+| tree with its routes, bounding box (drawn; the array sits inside it) | 246.2 x 175.5 | 43,221 |
+| buffer, with its 42 x 42 um Miller capacitor (budget) | 60 x 60 | 3,600 |
+| bias (budget) | 30 x 40 | 1,200 |
+| macro, bounding box with a 5 um ring (estimate) | 321 x 186 | 59,600 |
+
+The tree (layout/tree.py, `make layout`) takes its unit size, levels and node names from circuits/generate_tree.py. Every switch is the same cell, tree_unit, an hv NMOS of 1 um by 0.45 um typed out from the geometry that the kit's nmosHV PCell draws. Each level of a column is a row of units gated by two straight Metal2 lines, BkN for the even input and Bk for the odd one, with a unit whose gate, source and drain are tied to VSS at each end of the row. A pair's two sources sit under its two inputs and its output lies halfway between them, so each level joins the next on straight Metal3. Substrate ties run along both long edges of each column (worst N+ area 15.2 um from a tie, LU.b 20 um). The right column's 16 outputs run on their own Metal4 and Metal5 tracks under the array to the level-3 sources of the left column, and its gate lines join the left column's on Metal3 below the columns.
+
+The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing the array, in pairs 1.66 um apart at a pair pitch of 2.17 um (8.68 um a group). The left column holds, from the top down, the groups of the left rows 15 to 0 (T248 to T255 first, then T224 to T231, T216 to T223 and so on), with the codes rising downward in each group. The right column holds, from the bottom up, the groups of the right rows 0 to 15 (T240 to T247 first, T8 to T15 last), with the codes rising upward. A group's centre lies up to 16 um above or below its row, so the macro's tap routes spread on fixed tracks across the 10 um between the array and the columns. OUT is a Metal3 pin on the left edge, and the gate lines end in Metal2 pins under the left column, where the drivers (layout/drivers.py) meet them. The drivers take w, l and ng of every device from the device lines of circuits/drivers.spice: one inverter pair a bit, the two drains under the ends of that bit's two lines, the PMOS devices in one n-well tied to VDD.
+
+The tree's own configuration, `signoff run signoff/tree.toml` started Fri Dec 25 09:03 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
 
 Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the 2,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md) and the release runs of both configurations (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it is empty at this release.
 

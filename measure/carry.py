@@ -39,8 +39,30 @@ def overshoot(time, volts, edge, end):
     return max(above, 0.0) if above >= -below else min(below, 0.0)
 
 
+def glitch_area(time, volts, edge, end):
+    """Net and absolute integral (V s) of the output less its level at the window's end, from the edge to the end.
+
+    The output is taken as straight between samples, and the absolute area splits each interval where it crosses zero.
+    """
+    if not time[0] <= edge < end <= time[-1]:
+        raise MeasureError(f"the window {edge:g} to {end:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
+    inside = (time > edge) & (time < end)
+    points = np.concatenate([[edge], time[inside], [end]])
+    deviation = np.interp(points, time, volts) - np.interp(end, time, volts)
+
+    # split intervals at zero crossings
+    start, stop = deviation[:-1], deviation[1:]
+    width = np.diff(points)
+    crossing = start * stop < 0
+    share = np.where(crossing, np.abs(start) / np.where(crossing, np.abs(start) + np.abs(stop), 1.0), 1.0)
+    net = float(np.sum(width * (start + stop) / 2))
+    absolute = np.where(crossing, width * (share * np.abs(start) + (1 - share) * np.abs(stop)) / 2,
+                        width * (np.abs(start) + np.abs(stop)) / 2)
+    return net, float(np.sum(absolute))
+
+
 def measure_edges(time, volts, edges=EDGES, ends=ENDS):
-    """Peak (V), overshoot (V), settling time (s) and step (V) of each edge, up first."""
+    """Peak (V), overshoot (V), settling time (s), step (V), net and absolute glitch area (V s) of each edge, up first."""
     results = []
     for edge, end, sign in zip(edges, ends, (1, -1), strict=True):
         moved = step_size(time, volts, edge, end)
@@ -48,7 +70,7 @@ def measure_edges(time, volts, edges=EDGES, ends=ENDS):
             raise MeasureError(f"the step at {edge:g} s moved the output {moved * 1e3:+.3f} mV, "
                                f"expected {sign * LSB_V * 1e3:+.3f} mV")
         results.append((peak(time, volts, edge, end), overshoot(time, volts, edge, end),
-                        settle_time(time, volts, edge, end, TOLERANCE_V), moved))
+                        settle_time(time, volts, edge, end, TOLERANCE_V), moved, *glitch_area(time, volts, edge, end)))
     return results
 
 
@@ -66,13 +88,18 @@ def main(argv=None):
     except MeasureError as error:
         print(f"carry: {error}", file=sys.stderr)
         return 1
-    for name, (volts, beyond, seconds, moved) in zip(NAMES, results):
+    for name, (volts, beyond, seconds, moved, net, absolute) in zip(NAMES, results):
         print(f"{name}_peak_mv = {volts * 1e3:.6g}")
         print(f"{name}_overshoot_mv = {beyond * 1e3:.6g}")
         print(f"{name}_settle_us = {seconds * 1e6:.6g}")
         print(f"{name}_step_mv = {moved * 1e3:.6g}")
+        print(f"{name}_area_nvs = {net * 1e9:.6g}")
+        print(f"{name}_abs_area_nvs = {absolute * 1e9:.6g}")
     print(f"peak_mv = {max(abs(result[0]) for result in results) * 1e3:.6g}")
     print(f"settle_us = {max(result[2] for result in results) * 1e6:.6g}")
+    # worst net area keeps its sign
+    print(f"area_nvs = {max((result[4] for result in results), key=abs) * 1e9:.6g}")
+    print(f"abs_area_nvs = {max(result[5] for result in results) * 1e9:.6g}")
     return 0
 
 

@@ -34,6 +34,21 @@ def settle_ns(amplitude, top_ns, end_ns):
     return end_ns - (end_ns - top_ns) * carry.TOLERANCE_V / abs(amplitude)
 
 
+def segment_area(start, stop, width):
+    """Net and absolute area of a straight segment from start to stop (V) over width (s)."""
+    net = width * (start + stop) / 2
+    if start * stop < 0:
+        return net, width * (start**2 + stop**2) / (2 * (abs(start) + abs(stop)))
+    return net, abs(net)
+
+
+def glitch_area(before, amplitude, top_ns, end_ns):
+    """Net and absolute area (V s) of one glitch of carry_wave, measured from its final level."""
+    rise = segment_area(before, amplitude, top_ns * 1e-9)
+    fall = segment_area(amplitude, 0.0, (end_ns - top_ns) * 1e-9)
+    return rise[0] + fall[0], rise[1] + fall[1]
+
+
 def printed(capsys):
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
@@ -58,6 +73,59 @@ def test_known_glitches(tmp_path, monkeypatch, capsys):
     assert figures["down_settle_us"] == pytest.approx(settle_ns(*down) / 1e3, abs=1e-3)
     assert figures["up_step_mv"] == pytest.approx(LSB * 1e3, abs=1e-3)
     assert figures["down_step_mv"] == pytest.approx(-LSB * 1e3, abs=1e-3)
+
+
+def test_known_glitch_areas(tmp_path, monkeypatch, capsys):
+    print("up +6 mV over 320 ns, down -10 mV over 430 ns, each from the level before its edge")
+    up, down = (6e-3, 20, 320), (-10e-3, 30, 430)
+    figures = run(tmp_path, monkeypatch, capsys, up, down)
+    up_net, up_abs = glitch_area(-LSB, *up)
+    down_net, down_abs = glitch_area(LSB, *down)
+    print(f"expected up {up_net * 1e9:+.4f} / {up_abs * 1e9:.4f} nV s, down {down_net * 1e9:+.4f} / {down_abs * 1e9:.4f} nV s")
+    assert up_net > 0 > down_net
+    assert figures["up_area_nvs"] == pytest.approx(up_net * 1e9, rel=1e-3)
+    assert figures["up_abs_area_nvs"] == pytest.approx(up_abs * 1e9, rel=1e-3)
+    assert figures["down_area_nvs"] == pytest.approx(down_net * 1e9, rel=1e-3)
+    assert figures["down_abs_area_nvs"] == pytest.approx(down_abs * 1e9, rel=1e-3)
+
+
+def test_rectangular_pulse_area():
+    print("+5 mV for 100 ns on a flat level: 0.5 nV s")
+    time = np.linspace(0, 2e-6, 200001)
+    volts = np.full_like(time, LOW)
+    volts[(time >= 0.5e-6) & (time < 0.6e-6)] += 5e-3
+    net, absolute = carry.glitch_area(time, volts, 0.4e-6, 1.9e-6)
+    assert net == pytest.approx(0.5e-9, rel=1e-3)
+    assert absolute == pytest.approx(0.5e-9, rel=1e-3)
+
+    print("the same pulse negative: -0.5 nV s net, 0.5 nV s absolute")
+    net, absolute = carry.glitch_area(time, 2 * LOW - volts, 0.4e-6, 1.9e-6)
+    assert net == pytest.approx(-0.5e-9, rel=1e-3)
+    assert absolute == pytest.approx(0.5e-9, rel=1e-3)
+
+
+def test_doublet_cancels_in_the_net_area():
+    print("triangle of +4 mV then of -4 mV, 200 ns each: 0 net, 0.8 nV s absolute")
+    time = np.array([0, 1e-6, 1.1e-6, 1.2e-6, 1.3e-6, 1.4e-6, 3e-6])
+    volts = LOW + np.array([0, 0, 4e-3, 0, -4e-3, 0, 0])
+    net, absolute = carry.glitch_area(time, volts, 0.5e-6, 2.5e-6)
+    assert net == pytest.approx(0.0, abs=1e-15)
+    assert absolute == pytest.approx(0.8e-9, rel=1e-9)
+
+    print("crossing between samples: +4 mV to -2 mV over 30 ns, back to 0 over 30 ns: 0 net, 80 mV ns absolute")
+    time = np.array([0, 30e-9, 60e-9, 1e-6])
+    volts = LOW + np.array([4e-3, -2e-3, 0, 0])
+    net, absolute = carry.glitch_area(time, volts, 0.0, 1e-6)
+    assert net == pytest.approx(0.0, abs=1e-15)
+    # a trapezoid of the magnitude without the split gives 120 mV ns
+    assert absolute == pytest.approx(80e-12, rel=1e-9)
+
+
+def test_area_window_outside_the_run_fails():
+    print("window past the end of the run")
+    time, volts = carry_wave((6e-3, 20, 320), (-10e-3, 30, 430))
+    with pytest.raises(MeasureError):
+        carry.glitch_area(time, volts, 5e-6, 10e-6)
 
 
 def test_small_overshoot_leaves_the_step_as_peak():
@@ -87,6 +155,11 @@ def test_worst_edge_in_both_orders(tmp_path, monkeypatch, capsys, order):
     figures = run(tmp_path, monkeypatch, capsys, up, down)
     assert figures["peak_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["settle_us"] == pytest.approx(settle_ns(*large) / 1e3, abs=1e-3)
+    # the larger net area keeps its sign
+    areas = [glitch_area(-LSB, *up), glitch_area(LSB, *down)]
+    worst = max(areas, key=lambda area: abs(area[0]))
+    assert figures["area_nvs"] == pytest.approx(worst[0] * 1e9, rel=1e-3)
+    assert figures["abs_area_nvs"] == pytest.approx(max(area[1] for area in areas) * 1e9, rel=1e-3)
 
 
 def test_dead_output_fails(tmp_path, monkeypatch):

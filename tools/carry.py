@@ -19,9 +19,11 @@ FOLDER = pathlib.Path("build/carry")
 RECORD = pathlib.Path("runs/carry.md")
 DECK = "benches/carry.sp"
 POST = "python3 -m measure.carry"
-WANTED = ("up_peak_mv", "down_peak_mv", "up_settle_us", "down_settle_us", "peak_mv", "settle_us",
-          "up_overshoot_mv", "down_overshoot_mv")
+EDGES = {"up": "127 to 128", "down": "128 to 127"}
+PER_EDGE = ("peak_mv", "overshoot_mv", "settle_us", "area_nvs", "abs_area_nvs")
+WANTED = tuple(f"{edge}_{name}" for edge in EDGES for name in PER_EDGE) + ("peak_mv", "settle_us", "area_nvs")
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+?)(?:,|$)")
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$", re.MULTILINE)
 
 
 def corners():
@@ -45,7 +47,22 @@ def figures(text, corner):
     return found
 
 
-def record(rows, command, started, layouts, seconds):
+def row(corner, edge, found):
+    """One table row, the figures parsed as numbers so that a garbled one fails."""
+    value = {name: float(found[f"{edge}_{name}"]) for name in PER_EDGE}
+    return (f"| {corner} | {EDGES[edge]} | {value['peak_mv']:+.2f} | {value['overshoot_mv']:+.2f} | "
+            f"{value['settle_us']:.3f} | {value['area_nvs']:+.3f} | {value['abs_area_nvs']:.3f} |")
+
+
+def simulated_extractions(folder, corner):
+    """Cells whose extracted netlist the corner's deck included, or None when its cells file is missing."""
+    cells = ROOT / folder / "spec" / "carry" / corner / "cells.spice"
+    if not cells.is_file():
+        return None
+    return set(EXTRACTED.findall(cells.read_text()))
+
+
+def record(rows, command, started, drawn, schematic, folder, seconds):
     lines = [
         "# Carry glitch",
         "",
@@ -53,23 +70,41 @@ def record(rows, command, started, layouts, seconds):
         "changes state at once. Gate feedthrough kicks the taps and the tree output, and VOUT glitches before "
         "it settles to its new level. benches/carry.sp steps the whole DAC from code 127 to 128 at 1 us and "
         "back at 5 us, code pins D7..D0 through 1 kohm with 2 ns edges, into 10 pF, with the time step held "
-        "to 1 ns. measure/carry.py takes, for each edge, the largest deviation of VOUT from its level at the "
-        "end of the 4 us window (with its sign) and the time from the code edge until VOUT stays within 2.3 mV "
-        "of that level.",
+        "to 1 ns.",
         "",
-        "Note that the peak of the up edge holds the step itself, since VOUT starts one LSB (4.69 mV) below "
-        "its final level. The overshoot columns give the glitch alone, as the excursion beyond the span of the "
-        "levels before and after the edge.",
+        "measure/carry.py takes each edge's window of 4 us, from the start of the code edge to the next edge or "
+        "the end of the run, and the final level as VOUT at the window's end. It gives:",
         "",
-        f"Extracted array ({', '.join(layouts) or 'no layout'}); tree, drivers, buffer and bias schematic. "
-        "No mismatch.",
+        "| Figure | Definition |",
+        "|---|---|",
+        "| peak | deviation of VOUT from the final level of largest magnitude in the window, with its sign |",
+        "| overshoot | excursion beyond the span of the levels before the edge and at the window's end, with its sign |",
+        "| settled | time from the edge until VOUT stays within 2.3 mV of the final level |",
+        "| net area | integral of VOUT less the final level over the whole 4 us window, with its sign (nV s) |",
+        "| absolute area | the same integral of the magnitude (nV s) |",
         "",
-        "| Corner | Peak, up (mV) | Peak, down (mV) | Settled to 2.3 mV, up (us) | Settled to 2.3 mV, down (us) "
-        "| Overshoot, up (mV) | Overshoot, down (mV) |",
+        "Both the peak and the areas hold the code step itself, since VOUT starts one LSB (4.69 mV) from its "
+        "final level: below it on the up edge and above it on the down edge. A step of one LSB that settled "
+        "with a time constant of 10 ns would alone give a net area of 0.047 nV s, negative up and positive down. "
+        "The overshoot gives the glitch alone.",
+        "",
+        "Every drawn block is extracted as signoff/leyladder.toml gives it: " + "; ".join(drawn) + ". "
+        f"signoff writes the netlists it simulates to {folder}/netlists, and tools/carry.py checks that each "
+        "corner's deck included exactly these extractions. Schematic: " + (", ".join(schematic) or "none") + ". "
+        "The routes between blocks carry the top level's estimated loads. No mismatch.",
+        "",
+        "| Corner | Edge | Peak (mV) | Overshoot (mV) | Settled to 2.3 mV (us) | Net area (nV s) "
+        "| Absolute area (nV s) |",
         "|---|---|---|---|---|---|---|",
         *rows,
         "",
         f"Command: {command}, run {started}, {seconds:.0f} s wall, two corners at once.",
+        "",
+        "Before the tree and drivers were drawn, the run of Fri Dec 25 03:41:54 UTC 2026 (`python3 -m tools.carry`, "
+        "extracted array, tree and drivers schematic, with estimated wire loads on the tree's inner nodes and 80 fF "
+        "on each of the 16 gate lines) gave "
+        "overshoots of +1.90 to +3.29 mV up and -6.19 to -8.99 mV down, settled within 0.025 to 0.202 us up and "
+        "0.190 to 0.261 us down, and measured no area.",
         "",
         "This page is written by tools/carry.py on every run.",
         "",
@@ -94,17 +129,20 @@ def main(argv=None):
     config = FOLDER / "carry.toml"
     if not write_configuration(config, configuration(data), args.signoff, "carry"):
         return 1
-    layouts = []
+    drawn, extracted = [], set()
     for cell in data.get("cell", []):
         layout = cell.get("layout")
         if not layout:
             continue
         if not (ROOT / layout).is_file():
-            print(f"carry: {layout} is missing, so the array cannot be extracted", file=sys.stderr)
+            print(f"carry: {layout} is missing, so {cell['name']} cannot be extracted", file=sys.stderr)
             return 1
         stamp = datetime.datetime.fromtimestamp((ROOT / layout).stat().st_mtime, datetime.timezone.utc)
-        layouts.append(f"{layout} of {stamp:%Y-%m-%d %H:%M UTC}, parasitics \"{cell.get('parasitics', 'c')}\"")
-        print(f"carry: layout {layouts[-1]}", flush=True)
+        drawn.append(f"{cell['name']} from {layout} of {stamp:%Y-%m-%d %H:%M UTC}, "
+                     f"parasitics \"{cell.get('parasitics', 'c')}\"")
+        extracted.add(cell["name"])
+        print(f"carry: extracted {drawn[-1]}", flush=True)
+    schematic = [name for name in data["library"]["cells"] if name not in extracted]
     print(f"carry: wrote {config}", flush=True)
 
     # run every corner, two at once
@@ -129,9 +167,17 @@ def main(argv=None):
             print(f"carry: {corner} gave no {', '.join(missing)} (run folder {out}/spec/carry/{corner})", file=sys.stderr)
             continue
         print(f"carry: {corner} " + ", ".join(f"{name} {found[name]}" for name in WANTED), flush=True)
-        rows.append(f"| {corner} | {found['up_peak_mv']} | {found['down_peak_mv']} | "
-                    f"{found['up_settle_us']} | {found['down_settle_us']} | "
-                    f"{found['up_overshoot_mv']} | {found['down_overshoot_mv']} |")
+        used = simulated_extractions(out, corner)
+        if used != extracted:
+            failed += 1
+            print(f"carry: {corner} simulated the extraction of {', '.join(sorted(used or [])) or 'no cell'}, "
+                  f"expected {', '.join(sorted(extracted))}", file=sys.stderr)
+            continue
+        try:
+            rows += [row(corner, edge, found) for edge in EDGES]
+        except ValueError as error:
+            failed += 1
+            print(f"carry: {corner} gave a figure that is no number: {error}", file=sys.stderr)
     if run.returncode != 0 or failed:
         print(run.stdout[-3000:] + run.stderr[-3000:], file=sys.stderr)
         print(f"carry: {failed} of {len(chosen)} corners gave no figures, signoff sim exit {run.returncode}", file=sys.stderr)
@@ -141,7 +187,7 @@ def main(argv=None):
     words = argv if argv is not None else sys.argv[1:]
     command = " ".join(["python3 -m tools.carry", *words])
     shown = f"`{command}` (the recipe of `make carry`)" if not words else f"`{command}`"
-    text = record(rows, shown, started, layouts, seconds)
+    text = record(rows, shown, started, drawn, schematic, out, seconds)
     print(text)
     if not args.no_record:
         (ROOT / RECORD).write_text(text)

@@ -2,9 +2,10 @@
 
 .PHONY: tree-ron tree-leakage linearity-tt
 
-netlists: circuits/tree.spice
+netlists: circuits/tree.spice circuits/tree_loaded.spice
 
-circuits/tree.spice: circuits/generate_tree.py
+# the bare tree for LVS and extraction, and a loaded view for runs that simulate its schematic
+circuits/tree.spice circuits/tree_loaded.spice &: circuits/generate_tree.py
 	$(PYTHON) -m circuits.generate_tree
 
 # path on-resistance at every corner and the hot, fast crossing, worst at ss_hot

@@ -8,4 +8,4 @@ Without any capacitance on the tree's inner nodes and gate lines, the switches' 
 
 ## Fix
 
-circuits/generate_tree.py types out two views from one list of switches: circuits/tree.spice, bare, for LVS and extraction, and circuits/tree_loaded.spice, with the estimated wire loads that the schematic carried before the tree was drawn (inner nodes at 0.2 fF/um across the columns that they collect, 80 fF a gate line). The schematic-only configuration of `make schematic-run` gives the tree its loaded view. The start-up bench of that configuration then gave 0.33 us at tt (`signoff sim` of the startup bench, Fri Dec 25 10:10 UTC 2026).
+circuits/generate_tree.py types out two views from one list of switches: circuits/tree.spice, bare, for LVS and extraction, and circuits/tree_loaded.spice, with the estimated wire loads that the schematic carried before the tree was drawn (inner nodes at 0.2 fF/um across the columns that they collect, 80 fF a gate line). The schematic-only configuration of `make schematic-run` gives the tree its loaded view. The start-up bench of that configuration then gave 0.33 us at tt (`signoff sim` of the startup bench, Fri Dec 25 10:07 UTC 2026).

@@ -178,10 +178,11 @@ def run(folder, header, netlist, vref, jobs=2, pieces=1):
     staircase = [f"model_dac_{piece + 1}" if pieces > 1 else "model_dac" for piece in range(pieces)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         # the pieces of the staircase first, so that the blocks run beside them
-        futures = {name: pool.submit(simulate, name, header, netlist, folder, 30,
+        # No clock limit of its own: signoff limits the whole bench, and a limit in seconds fails on a loaded machine.
+        futures = {name: pool.submit(simulate, name, header, netlist, folder, None,
                                      generate_model.dac_deck(piece, pieces))
                    for piece, name in enumerate(staircase)}
-        futures |= {name: pool.submit(simulate, name, header, netlist, folder, 5) for name in blocks}
+        futures |= {name: pool.submit(simulate, name, header, netlist, folder, None) for name in blocks}
         folders = {name: future.result() for name, future in futures.items()}
 
     string, string_miss = read_string(folders["model_string"], vref)

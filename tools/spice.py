@@ -87,7 +87,7 @@ def run(deck, folder, minutes=10, strict=True):
     """Run a deck in its own folder and return the log.
 
     Any ngspice error raises, and so does an operating point that only the transient fallback found, unless strict is
-    False.
+    False. minutes=None sets no clock limit, for runs inside a bench that signoff already limits.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -97,7 +97,7 @@ def run(deck, folder, minutes=10, strict=True):
     environment = os.environ | {"SPICE_USERINIT_DIR": str(init_folder()), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
+                              text=True, timeout=None if minutes is None else minutes * 60)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

@@ -2,6 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# cores for make sim, make test and the gm/ID tables (make sim JOBS=2)
+JOBS ?= $(shell nproc)
+export JOBS
 CONFIG := signoff/leyladder.toml
 export PDK_ROOT ?= /opt/pdk
 
@@ -17,7 +20,7 @@ $(REQUIREMENTS): requirements.txt
 	@mkdir -p $(@D) && touch $@
 
 # generated netlists and bench decks
-netlists: circuits/leyladder.spice benches/stability.sp benches/linearity.sp benches/model_dac.sp benches/model_tree.sp
+netlists: circuits/leyladder.spice benches/stability.sp benches/linearity.sp benches/model_dac.sp benches/model_tree.sp benches/model_string.sp
 
 circuits/leyladder.spice: circuits/generate_top.py
 	$(PYTHON) -m circuits.generate_top
@@ -28,14 +31,14 @@ benches/stability.sp: benches/generate_stability.py circuits/generate_top.py
 benches/linearity.sp: benches/generate_linearity.py circuits/generate_top.py measure/linearity.py
 	$(PYTHON) -m benches.generate_linearity
 
-benches/model_dac.sp benches/model_tree.sp &: benches/generate_model.py benches/generate_linearity.py circuits/generate_top.py
+benches/model_dac.sp benches/model_tree.sp benches/model_string.sp &: benches/generate_model.py benches/generate_linearity.py circuits/generate_top.py
 	$(PYTHON) -m benches.generate_model
 
 # gm/ID tables of the hv devices
 gmid: build/gmid/sg13_hv_nmos_tt.csv
 
 build/gmid/sg13_hv_nmos_tt.csv: tools/gmid.py tools/spice.py
-	$(PYTHON) -m tools.gmid --jobs 8
+	$(PYTHON) -m tools.gmid --jobs $(JOBS)
 
 # block targets
 include $(sort $(wildcard mk/*.mk))
@@ -47,9 +50,9 @@ PYTHON_TARGETS := circuits/leyladder.spice benches/stability.sp benches/linearit
 	linearity-tt linearity-check benches/model_dac.sp area carry plots yield model-fault datasheet
 $(PYTHON_TARGETS): | $(REQUIREMENTS)
 
-# whole DAC at typical
+# whole DAC at typical, the benches side by side
 sim: netlists
-	$(PYTHON) -m tools.results --config $(CONFIG) --corner tt --signoff $(SIGNOFF)
+	$(PYTHON) -m tools.results --config $(CONFIG) --corner tt --signoff $(SIGNOFF) --jobs $(JOBS)
 
 pytest: netlists gmid
 	$(PYTHON) -m pytest -q tests
@@ -58,7 +61,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration, whole
 signoff: netlists
-	@for config in $(CONFIGS); do echo "signoff: run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff: run $$config"; $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 pending:
 	@test -f signoff/pending || { echo "pending: signoff/pending is missing"; exit 1; }

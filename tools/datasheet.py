@@ -22,7 +22,9 @@ ROWS = [
     ("dnl", "Differential nonlinearity, codes 32 to 255", "12 mismatch samples a corner"),
     ("monotonic", "Smallest code step, codes 32 to 255", "12 mismatch samples a corner"),
     ("offset", "Buffer offset, untrimmed, magnitude", "0.6 V in, 12 mismatch samples a corner"),
-    ("settle", "Settling to 2.3 mV, code 64 to 128 and back", "10 pF load"),
+    ("settle", "Settling to 2.3 mV, code 64 to 128 and back",
+     "settling bench, 10 pF load, code pins through 1 kohm with 2 ns edges, time step at most 5 ns, from the start "
+     "of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, slower of the two steps"),
     ("phase_margin", "Buffer phase margin", "10 pF load, codes 32, 128 and 255"),
     ("startup", "Start-up, ramp end to VOUT settled", "code 192, VDD ramps of 1 us and 100 us"),
     ("current", "VDD plus reference current", "3.3 V, 27 C"),

@@ -29,7 +29,7 @@ Every row of the specification is met with the drawn resistor array extracted in
 | DNL at VOUT | at most 0.25 LSB | 0.014 LSB (ss_hot sample 7) | 0.031 LSB (ff_cold sample 8) | met |
 | smallest step (monotonic) | at least 0 LSB | 0.987 LSB (ss_hot sample 8) | 0.983 LSB (ff_cold sample 8) | met |
 | buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 2.10 mV (ss_hot sample 2) | 2.10 mV (ss_hot sample 2), buffer and bias alone | met, stretch met |
-| settling, code 64 to 128 and back, to 2.3 mV into 10 pF | at most 1.5 us | 0.40 us (ss_cold) | 0.40 us (ss_cold) | met |
+| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | 0.40 us (ss_cold) | 0.40 us (ss_cold) | met |
 | phase margin with 10 pF | at least 55 degrees | 70.9 degrees (ff_cold) | 70.9 degrees (ff_cold) | met |
 | start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.70 us (ss_hot) | 0.70 us (ss_hot) | met |
 | VDD plus reference current | at most 120 uA | 90.1 uA (tt) | 90.0 uA (tt) | met |
@@ -119,8 +119,21 @@ Two commands do the set-up on a fresh machine that has the tools above; each ins
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the array, then simulates the whole DAC at tt with every bench (`signoff sim` at tt, with the extracted array and the mismatch samples where a row has them) and prints the results table |
-| `make test` | what CI runs: netlists, gm/ID tables, the array's layout, the project's rule scripts on it, the Python tests, `signoff run` on each configuration in signoff/ (the array's and the whole DAC's), and signoff/pending |
+| `make sim` | draws the array, then simulates the whole DAC at tt with every bench side by side (`signoff sim` at tt, with the extracted array and the mismatch samples where a row has them), prints each bench as it starts and ends with its time, and prints the results table (build/sim/table.md) |
+| `make test` | what CI runs: netlists, gm/ID tables, the array's layout, the project's rule scripts on it, the Python tests, `signoff run` on each configuration in signoff/, and signoff/pending |
+
+Both take JOBS, the number of cores to use (default all, `nproc`), for example `make sim JOBS=2`. It goes to `signoff sim -j` and `signoff run -j`, to the gm/ID tables, and to benches that split their own work, such as the model bench. `make sim` runs up to JOBS benches at once, the longest first, each in its own folder under build/signoff/, and each bench's log is in build/sim/. The model bench runs JOBS simulations of its own, so while it runs only one other bench runs beside it.
+
+`make sim` reproduces the figures at tt, which is the corner of the datasheet's Typ column (where a row has mismatch samples, its table spans the 12 tt samples whose median is Typ). It does not reproduce the worst column of Results above, which comes from `signoff run` over the four corners.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 08:57 UTC, Python packages already installed, array extracted, tree, drivers, buffer and bias from their schematics | 2, shared with other simulations (load average 3.4 at the start, 5 to 11 during the run, on 8 cores) | 13 min 20 s, of which the model bench 9 min 46 s and the linearity bench 10 min 02 s side by side; 26 CPU minutes |
+| `make sim`, Dec 25 2026 10:02 UTC, the same cells | 8, quiet machine (load average 0.3 at the start, 1.2 at the end) | 8 min 35 s, of which the model bench 3 min 26 s and the linearity bench, beside it with one core, 8 min 34 s; 34 CPU minutes |
+| `make test` | 8 | not measured here |
+
+<!-- make test wall time: to be filled in from CI -->
+**`make test` in CI on 8 cores: FILL IN wall time, CPU minutes and run date from the CI run of this release.**
 
 `.ci/run` installs make and patch, checks the tools, then calls `make test`. Other targets record longer runs:
 

@@ -1,6 +1,6 @@
 # leyladder datasheet
 
-leyladder is an 8-bit reference DAC for IHP SG13G2 that sets the output voltage of a buck converter. A 1.2 V reference drives a dual resistor string of rppd units, a binary tree of hv NMOS switches selects the tap of the code D[7:0], and a unity-gain buffer drives the converter's error amplifier. The output is code x VREFH / 256, so one LSB is 4.69 mV and full scale is 1.195 V. The block has no clock and no digital logic. The code pins drive the switch gates through inverters, and above code 8 the output settles to a new code within half a microsecond.
+leyladder is an 8-bit reference DAC for IHP SG13G2 that sets the output voltage of a buck converter, and every row of its electrical characteristics holds at the four corners of the sign-off except the supply current and the model's agreement with the transistors, which the specification states at tt only. A 1.2 V reference drives a dual resistor string of rppd units, a binary tree of hv NMOS switches selects the tap of the code D[7:0], and a unity-gain buffer drives the converter's error amplifier. The output is code x VREFH / 256, so one LSB is 4.69 mV and full scale is 1.195 V. The block has no clock and no digital logic. The code pins drive the switch gates through inverters. Within the specified codes 32 to 255, a step from code 64 to 128 and back settles to 2.3 mV within 0.40 us at every corner (settling bench, see Electrical characteristics).
 
 The string follows the optimal allocation of area and impedance ("Optimal Area and Impedance Allocation for Dual-String DACs", sections II and III). The coarse share of the matching area equals the impedance ratio z = (RC || RFS) / RC, and both are small (0.091), so long, narrow, high-value coarse resistors carry a small share of the current. The same INL sigma takes 1.8 to 7.4 times the area with the usual low-value coarse resistors (see Area).
 
@@ -36,7 +36,7 @@ The string follows the optimal allocation of area and impedance ("Optimal Area a
 | Load on VOUT | | 10 | | pF |
 | Code pin source resistance and edges (as simulated) | | 1 kohm, 2 ns | | |
 
-Every figure below holds at the four corners of the sign-off: tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, wcs resistors and capacitors), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_cold (ff, 3.6 V, -40 C, bcs).
+The four corners of the sign-off are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, wcs resistors and capacitors), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_cold (ff, 3.6 V, -40 C, bcs). Every row below holds at all four, except the current and the model row, which are judged at tt only.
 
 ## Electrical characteristics
 
@@ -49,7 +49,7 @@ The table is typed out by `python3 -m tools.datasheet` from the values of the re
 | Differential nonlinearity, codes 32 to 255 | 12 mismatch samples a corner | 0.0222 | 0.0258 | 0.0313 | LSB | at most 0.25 | ss_hot sample 11 | ff_cold sample 8 | transistors, array extracted |
 | Smallest code step, codes 32 to 255 | 12 mismatch samples a corner | 0.983 | 0.986 | 0.987 | LSB | at least 0 | ff_cold sample 8 | ss_cold sample 1 | transistors, array extracted |
 | Buffer offset, untrimmed, magnitude | 0.6 V in, 12 mismatch samples a corner | 0.00175 | 0.664 | 2.1 | mV | at most 4.7 | tt sample 11 | ss_hot sample 2 | transistors, schematic |
-| Settling to 2.3 mV, code 64 to 128 and back | 10 pF load | 0.365 | 0.375 | 0.402 | us | at most 1.5 | ff_cold | ss_cold | transistors, array extracted |
+| Settling to 2.3 mV, code 64 to 128 and back | settling bench, 10 pF load, code pins through 1 kohm with 2 ns edges, time step at most 5 ns, from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, slower of the two steps | 0.365 | 0.375 | 0.402 | us | at most 1.5 | ff_cold | ss_cold | transistors, array extracted |
 | Buffer phase margin | 10 pF load, codes 32, 128 and 255 | 70.9 | 74 | 76.5 | deg | at least 55 | ff_cold | ss_cold | transistors, array extracted |
 | Start-up, ramp end to VOUT settled | code 192, VDD ramps of 1 us and 100 us | 0.149 | 0.331 | 0.703 | us | at most 20 | ff_cold | ss_hot | transistors, array extracted |
 | VDD plus reference current | 3.3 V, 27 C | 90 | 90 | 90 | uA | at most 120 | tt | tt | transistors, array extracted |
@@ -70,9 +70,20 @@ The Python model (model/dac.py) predicts VOUT at every code from block simulatio
 | endpoint INL, codes 32 to 255 | 0.0191 LSB | 0.0191 LSB |
 | DNL, codes 32 to 255 | 0.0176 LSB | 0.0176 LSB |
 | buffer offset at code 128 | -0.210 mV | -0.210 mV |
-| settling to 2.3 mV, code 64 to 128 and back | 0.348 us | 0.416 us |
+| settling to 2.3 mV, code 64 to 128 and back, slower step (model bench's staircase, see below) | 0.348 us | 0.416 us |
 
-The model's settling comes from a single pole at the closed-loop bandwidth (2.43 MHz) and the slew rates of the buffer alone (2.15 V/us up, 2.02 V/us down). It leaves out the switching of the tree and the second pole, and reads 16 % fast.
+The model's settling comes from a single pole at the closed-loop bandwidth (2.43 MHz) and the slew rates of the buffer alone (2.15 V/us up, 2.02 V/us down). It leaves out the switching of the tree and the second pole, and reads 16 % fast against the staircase and 7 % fast against the settling bench.
+
+The transistors' settling in this table comes from the end of the model bench's staircase, not from the settling bench. After code 1, the staircase steps the whole DAC to code 64, 128 and 64 again, each held 3 us, with the code pins through 1 kohm and 2 ns edges into 10 pF. Each step is timed from the start of its code edge until VOUT stays within 2.3 mV of its level at the end of the 3 us window, as in the settling bench. The drive, load and window are the same, and the two benches differ in their time step. The staircase runs for 544 us and lets ngspice take steps of up to 100 ns, while the settling bench takes at most 5 ns. The slower step is the one from 128 down to 64, which ends in an undershoot of about 2.6 mV that returns into the 2.3 mV band only at 0.37 us. With coarse steps the simulated tail lags, and it crosses the band later. The settling bench's deck at tt was rerun with only its time step changed, and with the staircase's code 1 before the steps (copies of the deck that `make sim` ran, Dec 25 2026 08:54 UTC, extracted array, tree, drivers, buffer and bias schematic):
+
+| Largest time step | Settled, 64 to 128 (us) | Settled, 128 to 64 (us) |
+|---|---|---|
+| 1 ns | 0.307 | 0.373 |
+| 5 ns (settling bench) | 0.307 | 0.374 |
+| 20 ns | 0.299 | 0.400 |
+| 100 ns (model bench's staircase) | 0.299 | 0.415 |
+
+Starting from code 1 instead of from the operating point at code 64 changed neither figure. The settling bench's 0.375 us is therefore the converged figure at tt, and the staircase's 0.416 us is about 40 ns late because of its time step.
 
 ## Yield
 
@@ -93,20 +104,28 @@ A yield of 100 % from 2,000 parts means that at most 0.15 % miss, at 95 % confid
 
 ## Dynamic behaviour
 
-The step from code 64 to 128 and back settles to 2.3 mV within 0.40 us at every corner (electrical characteristics). At the carry from code 127 to 128 every switch level changes at once, and gate feedthrough of the drivers kicks the taps and the tree output. `make carry` (runs/carry.md, Dec 25 03:41 UTC, extracted array, no mismatch) gives:
+In the settling bench (benches/settling.sp: code pins through 1 kohm with 2 ns edges, 10 pF load, time step at most 5 ns), the step from code 64 to 128 and back settles to 2.3 mV within 0.40 us at every corner (electrical characteristics). It is timed from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, and the slower step is the one down.
 
-| Corner | Glitch on 127 to 128 (mV) | Glitch on 128 to 127 (mV) | Settled to 2.3 mV, up (us) | Settled to 2.3 mV, down (us) |
-|---|---|---|---|---|
-| tt | +2.68 | -8.10 | 0.151 | 0.218 |
-| ss_hot | +3.29 | -8.51 | 0.202 | 0.261 |
-| ss_cold | +1.90 | -6.19 | 0.025 | 0.227 |
-| ff_cold | +2.34 | -8.99 | 0.108 | 0.190 |
+At the carry from code 127 to 128 every switch level changes at once, and gate feedthrough of the drivers kicks the taps and the tree output. `make carry` (runs/carry.md, run Fri Dec 25 09:20 UTC 2026, no mismatch) runs the carry bench (benches/carry.sp: code pins through 1 kohm with 2 ns edges, 10 pF load, time step at most 1 ns, up at 1 us and down at 5 us) with the array, the tree and the drivers extracted from their layouts (the array with wire resistance and capacitance, the tree and drivers with capacitance only) and the buffer and bias from their schematics.
 
-The glitch is the excursion beyond the levels before and after the edge. A converter that samples its reference within about 0.3 us of a carry sees it.
+Each edge has a window of 4 us, and its final level is VOUT at the window's end. The peak is the largest deviation from the final level, with its sign, and holds the one-LSB step itself, so it is near +4.70 mV on every step down. The overshoot is the excursion beyond the levels before and after the edge, which is the glitch alone. The settling time runs from the start of the code edge until VOUT stays within 2.3 mV of the final level. The glitch area is the integral of VOUT less the final level over the whole window, given with its sign (net) and as the integral of the magnitude (absolute). It gives:
+
+| Corner | Edge | Peak (mV) | Overshoot (mV) | Settled to 2.3 mV (us) | Net area (nV s) | Absolute area (nV s) |
+|---|---|---|---|---|---|---|
+| tt | 127 to 128 | -4.82 | +0.48 | 0.025 | -0.065 | 0.203 |
+| tt | 128 to 127 | +4.70 | -2.33 | 0.100 | -0.267 | 0.425 |
+| ss_hot | 127 to 128 | -4.74 | +0.40 | 0.030 | -0.096 | 0.236 |
+| ss_hot | 128 to 127 | +4.70 | -1.10 | 0.022 | -0.080 | 0.289 |
+| ss_cold | 127 to 128 | -4.81 | -0.12 | 0.029 | -0.185 | 0.208 |
+| ss_cold | 128 to 127 | +4.70 | -0.80 | 0.021 | -0.025 | 0.245 |
+| ff_cold | 127 to 128 | -5.02 | +0.57 | 0.021 | -0.046 | 0.174 |
+| ff_cold | 128 to 127 | +4.70 | -4.69 | 0.152 | -0.523 | 0.648 |
+
+The largest glitch is on the step down at ff_cold: VOUT falls 4.69 mV below its new level and settles to 2.3 mV within 0.152 us, with a net area of -0.52 nV s. At tt the step down overshoots by 2.33 mV, just beyond the 2.3 mV band, so its settling time is that of the overshoot's return (0.100 us). Where the overshoot stays inside the band, the time is that of the step alone (0.021 to 0.030 us). A converter that samples its reference within about 0.15 us of a carry sees the glitch.
 
 Near ground the buffer's output device leaves saturation and the output settles slowly. After a step to code 1 the last millivolts settle with a time constant of about 4 us, and at code 0 of about 14 us, against tens of nanoseconds above code 8 (doc/notes/model-staircase-low-codes.md, model bench at tt). At code 0 the output rests at 1.19 mV (buffer DC sweep of the model bench at tt, runs/model_fault.md).
 
-![Settling of the 64 to 128 step at tt, extracted array, `make plots` of Dec 25 05:02 UTC](plots/settling.png)
+![Settling of the 64 to 128 step and back at tt in the settling bench, extracted array, `make plots` of Dec 25 05:02 UTC](plots/settling.png)
 
 ![Loop gain of the buffer at tt, extracted array, `make plots` of Dec 25 05:02 UTC](plots/loop_gain.png)
 

@@ -1,11 +1,11 @@
 # Linearity bench with the drivers in the sweep
 
-The linearity bench (benches/linearity.sp, typed out by benches/generate_linearity.py) holds every block of the DAC once, and no bench source stands between two blocks. Two DC sweeps run in the one deck:
+The linearity bench (benches/linearity.sp, typed out by benches/generate_linearity.py) holds every block of the DAC once, and no bench source stands between two blocks. One DC sweep moves two things at once, because the buffer is not wired to the tree (doc/notes/linearity-bench-time.md):
 
 | Sweep | What moves | What is recorded | Points |
 |---|---|---|---|
 | code | a sweep voltage that sets the code pins D7..D0 through 1 kohm, which drive the drivers and the tree | tree output at codes 32 to 255 | 447 (two a code) |
-| buffer | the buffer input, from a bench source behind 30 kohm (the tree's path at mid-scale), with the buffer in unity gain | VOUT from 0.13 V to 1.21 V | 55 (20 mV steps) |
+| buffer | the buffer input, from a bench source behind 30 kohm (the tree's path at mid-scale) that follows the same sweep voltage, with the buffer in unity gain | VOUT from 0.13 V to 1.21 V | 447 (2.4 mV steps) |
 
 measure/linearity.py reads VOUT at each code off a cubic spline through the buffer's curve, at that code's tree output. At DC this is exact, because the buffer's input is a MOS gate and the tree output is the same with the buffer on it or not. The measurement fails if a tree output lies outside the buffer sweep, or if a spline through every other buffer point misses the points left out by more than 0.001 LSB. In the 48 mismatch samples of runs/linearity.md it missed them by 1.2e-5 LSB or less, and the spline through every point is better still.
 
@@ -49,4 +49,4 @@ Each operating point starts from nothing and goes through gmin stepping once. Wi
 
 ## How to check
 
-Run `signoff sim signoff/leyladder.toml linearity --corner ff_cold --samples 0` and look in the run's log for "Starting dynamic gmin stepping": it must appear twice, once for each sweep's first point. Run `make linearity-check` and read the bench-minus-whole-top columns, which must stay within a few tenths of a microvolt.
+Run `signoff sim signoff/leyladder.toml linearity --corner ff_cold --samples 0` and look in the run's log for "Starting dynamic gmin stepping": it must appear once, for the sweep's first point. Run `make linearity-check` and read the bench-minus-whole-top columns, which must stay within a few tenths of a microvolt.

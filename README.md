@@ -89,12 +89,12 @@ Other recorded runs: the array (runs/array.md), gradient maps on the drawn place
 |---|---|---|
 | leyladder (top, generated) | circuits/leyladder.spice | VDD VSS VREFH VREFL D7..D0 VOUT |
 | ladder (generated) | circuits/ladder.spice, layout from layout/ladder.py | VREFH VREFL T1..T255 VSS |
-| drivers | circuits/drivers.spice | VDD VSS D7..D0 B7..B0 B7N..B0N |
-| tree (generated) | circuits/tree.spice | T0..T255 B7..B0 B7N..B0N OUT VSS |
+| drivers | circuits/drivers.spice, layout from layout/drivers.py | VDD VSS D7..D0 B7..B0 B7N..B0N |
+| tree (generated) | circuits/tree.spice (circuits/tree_loaded.spice with estimated wire loads, for schematic-only runs), layout from layout/tree.py | T0..T255 B7..B0 B7N..B0N OUT VSS |
 | buffer | circuits/buffer.spice | VDD VSS INP INN VOUT VBP VBPC |
 | bias | circuits/bias.spice | VDD VSS VBP VBPC |
 
-The ladder, tree and top level are regular netlists typed out by the scripts beside them (generate_ladder.py, generate_tree.py, generate_top.py), as are the stability and linearity benches (benches/generate_stability.py, benches/generate_linearity.py) and the array's tap bench (benches/taps.sp, by generate_ladder.py). The array's layout is typed out by layout/ladder.py from the same sizes, which it imports from circuits/generate_ladder.py, so the schematic and the layout cannot disagree. The drivers, buffer and bias are hand-written. Each transistor's size carries its reason, from the project's gm/ID tables, beside the device.
+The ladder, tree and top level are regular netlists typed out by the scripts beside them (generate_ladder.py, generate_tree.py, generate_top.py), as are the stability and linearity benches (benches/generate_stability.py, benches/generate_linearity.py) and the array's tap bench (benches/taps.sp, by generate_ladder.py). The array's layout is typed out by layout/ladder.py from the same sizes, which it imports from circuits/generate_ladder.py, and the tree's by layout/tree.py from circuits/generate_tree.py, so the schematic and the layout cannot disagree. layout/drivers.py reads every device's w, l and ng from the device lines of circuits/drivers.spice. The tree's own DC bench (benches/treedc.sp) is typed out by benches/generate_treedc.py. The drivers, buffer and bias are hand-written. Each transistor's size carries its reason, from the project's gm/ID tables, beside the device.
 
 There is no digital logic in the DAC. The code pins drive the switch gates through inverters alone, so there is no synthesised block, and the logic checks (self-checking bench, reset test, OpenROAD flow, logic fault) have nothing to judge.
 
@@ -106,9 +106,9 @@ You need:
 |---|---|
 | ngspice 45 with OSDI | every simulation |
 | the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | models, layers, DRC and LVS decks, interconnect figures |
-| `signoff` | the project's sign-off: it runs every bench at every corner, DRC, LVS and extraction of the array, and judges each row of the specification |
+| `signoff` | the project's sign-off: it runs every bench at every corner, DRC, LVS and extraction of the drawn blocks, and judges each row of the specification |
 | Magic, Netgen and KLayout | extraction, LVS and DRC, run by `signoff` |
-| Python 3.11 with the packages in requirements.txt (NumPy, SciPy, Matplotlib, pytest, gdstk, KLayout's Python module) | the variance model, gm/ID tables, the layout script, the rule and gradient scripts, measurements and tests |
+| Python 3.11 with the packages in requirements.txt (NumPy, SciPy, Matplotlib, pytest, gdstk, KLayout's Python module) | the variance model, gm/ID tables, the layout scripts, the rule and gradient scripts, measurements and tests |
 | make, patch | the flow and the planted faults |
 
 `signoff run` prints one verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is the list of what is not done yet.
@@ -119,8 +119,8 @@ Two commands do the set-up on a fresh machine that has the tools above; each ins
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the array, then simulates the whole DAC at tt with every bench side by side (`signoff sim` at tt, with the extracted array and the mismatch samples where a row has them), prints each bench as it starts and ends with its time, and prints the results table (build/sim/table.md) |
-| `make test` | what CI runs: netlists, gm/ID tables, the array's layout, the project's rule scripts on it, the Python tests, `signoff run` on each configuration in signoff/, and signoff/pending |
+| `make sim` | draws the array, the tree and the drivers, then simulates the whole DAC at tt with every bench side by side (`signoff sim` at tt, with the extracted array, tree and drivers and the mismatch samples where a row has them), prints each bench as it starts and ends with its time, and prints the results table (build/sim/table.md) |
+| `make test` | what CI runs: netlists, gm/ID tables, the layouts of the array, the tree and the drivers, the project's rule scripts on each, the Python tests, `signoff run` on each configuration in signoff/, and signoff/pending |
 
 Both take JOBS, the number of cores to use (default all, `nproc`), for example `make sim JOBS=2`. It goes to `signoff sim -j` and `signoff run -j`, to the gm/ID tables, and to benches that split their own work, such as the model bench. `make sim` runs up to JOBS benches at once, the longest first, each in its own folder under build/signoff/, and each bench's log is in build/sim/. The model bench runs JOBS simulations of its own, so while it runs only one other bench runs beside it.
 
@@ -141,18 +141,19 @@ Both take JOBS, the number of cores to use (default all, `nproc`), for example `
 |---|---|
 | `make ladder` | the allocation chosen by the variance model |
 | `make string-mc` | ngspice Monte Carlo of the string alone, 200 samples (runs/string_mc.md) |
-| `make tree-ron`, `make tree-leakage` | path resistance of the tree and the leakage error of its off switches (runs/tree.md) |
+| `make tree-ron`, `make tree-leakage` | path resistance of the tree at every corner and at ff, 3.6 V and 125 C, and the leakage error of its off switches (runs/tree.md) |
 | `make linearity-tt` | the transfer curve at tt with 12 mismatch samples |
-| `make layout`, `make layout-plot` | the array's layout in build/gds/ladder.gds, and its picture in doc/plots/ |
-| `make layout-rules` | the kit's rules LU.b and wide-line spacing, checked on the drawn array by layout/rules.py (also in `make test`) |
+| `make layout`, `make layout-plot` | the layouts of the array, the tree and the drivers in build/gds/, and the array's picture in doc/plots/ |
+| `make floorplan` | the macro's floorplan to scale, doc/plots/floorplan.png, with its table of block sizes |
+| `make layout-rules` | the kit's rules LU.b and wide-line spacing, checked on every drawn GDS by layout/rules.py (also in `make test`) |
 | `make gradient` | linear, quadratic and central-quadratic gradient maps on the drawn and on a plain placement (runs/gradient.md) |
 | `make linearity-check` | the linearity bench against the whole top level at single codes, every corner (runs/linearity.md) |
 | `make crossings` | every bench once at the corner crossings that the specification's ranges allow (runs/crossings.md) |
-| `make schematic-run` | the whole sign-off run with the ladder's schematic in place of its extraction, for the table above |
+| `make schematic-run` | the whole sign-off run with the schematics of the array, tree (its loaded view) and drivers in place of their extractions, for the table above |
 | `make yield` | 2,000 parts on the model at every corner, fed by block simulations, and the 12 transistor samples against it (runs/yield.md) |
 | `make area` | the area of the named allocations against the chosen one, from the model (runs/area.md) |
-| `make carry` | the carry from code 127 to 128 and back at every corner, extracted array (runs/carry.md) |
-| `make plots` | the datasheet's INL and DNL, settling and loop-gain plots at tt, extracted array |
+| `make carry` | the carry from code 127 to 128 and back at every corner, with its peak, settling time and glitch area, extracted array, tree and drivers (runs/carry.md) |
+| `make plots` | the datasheet's INL and DNL, settling and loop-gain plots at tt, extracted array, tree and drivers |
 | `make model-fault` | the buffer's model figures with and without the planted mirror fault (runs/model_fault.md) |
 | `make datasheet` | the datasheet's table of electrical characteristics, typed out from the values of the last `signoff run` of the whole DAC (build/signoff/leyladder/spec/values.csv) |
 

@@ -137,7 +137,7 @@ The nominal INL (0.019 LSB) and DNL (0.018 LSB), from the model bench's whole-DA
 
 ## Area
 
-The resistor array is drawn (layout/ladder.py): 152.5 um x 119.9 um, 18,303 um² as the array's release run measures it (ladder.area_um2, runs/release.md), with 256 fine, 64 coarse and 106 dummy units. The drivers, tree, buffer and bias are not drawn yet, so the area of the whole block is not known.
+The resistor array is drawn (layout/ladder.py): 152.5 um x 119.9 um, 18,303 um² as the array's release run measures it (ladder.area_um2, runs/release.md), with 256 fine, 64 coarse and 106 dummy units. The switch tree and its drivers are drawn too (layout/tree.py, layout/drivers.py): the tree's levels 0 to 2 sit in two columns beside the array, one group of eight inputs at each row end, with levels 3 to 7 outside the left column; the columns take 5,007 and 2,092 um² and the drivers 367 um², and the tree with its routes spans 246.2 um x 175.5 um around the array. The buffer and bias are not drawn yet. With them at their budgets (3,600 and 1,200 um²), the floorplan (`make floorplan`, doc/plots/floorplan.png) puts the whole macro at about 321 um x 186 um, 59,600 um² as a bounding box. That figure is an estimate until the macro is drawn.
 
 ![Drawn resistor array, `make layout-plot` of Dec 25 05:02 UTC](plots/ladder_layout.png)
 

@@ -17,7 +17,7 @@ The offset is drawn from the kit's per-device figures (sg13g2_moshv_mismatch.lib
 | ss_cold | 32.4 uS | 25.8 uS | 2.33 uA | 0.356 mV | 0.394 mV | 0.059 and 0.035 mV | 0.757 mV |
 | ff_cold | 38.7 uS | 31.8 uS | 3.03 uA | 0.356 mV | 0.407 mV | 0.064 and 0.038 mV | 0.771 mV |
 
-The 3 nm of length is most of the current-factor term of the pair (0.075 % of 4 um against 0.032 % from 0.4 %·um). The 300 samples of the run record "Buffer offset" gave 0.806 mV at tt, with a standard error of 4 %, so the model lies 3 % under them.
+The 3 nm of length is most of the current-factor term of the pair (0.075 % of 4 um against 0.032 % from 0.4 %·um). The 600 samples of the run record "Buffer offset" (seeds 1 to 600, tt, schematic) gave 0.795 ± 0.023 mV, so the model lies 1.5 % under them, 0.5 standard errors. An earlier version of this record compared the model with the first 300 samples alone (0.806 mV) and found it 3 % under.
 
 ## Yield
 

@@ -321,13 +321,14 @@ def head_cuts(width, side):
 def contact_resistance(plan, name, contact):
     """Head contacts of one route's units in series, two heads a unit."""
     side, per_cut = contact
-    widths = {"rppd_fine": FINE.width, "rppd_coarse": COARSE.width}
+    nominal = {"rf": FINE.width, "rc": COARSE.width}
     prefix = {"fine": "rf", "coarse": "rc"}[re.fullmatch(r"(fine|coarse)\d+", name).group(1)]
     number = re.search(r"\d+$", name).group(0)
     units = [unit for unit in plan.units if re.fullmatch(rf"{prefix}{number}_\d+", unit.name)]
     if not units:
         raise ValueError(f"{name} has no units in the plan")
-    return sum(2 * per_cut / head_cuts(widths[unit.cell], side) for unit in units)
+    # a unit counts at its kind's drawn width, whatever cell draws it
+    return sum(2 * per_cut / head_cuts(nominal[prefix], side) for unit in units)
 
 
 def lead_resistance(plan, name, figures):

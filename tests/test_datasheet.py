@@ -61,24 +61,31 @@ def test_table_is_written_between_its_markers_only(tmp_path):
         datasheet.rewrite(document, "new")
 
 
-def bench_config(tmp_path, deck_text, drawn=True):
+def bench_config(tmp_path, deck_text, drawn=("ladder",)):
     (tmp_path / "bench.sp").write_text(deck_text)
     # a top level that holds the array one level down
     (tmp_path / "circuits").mkdir(exist_ok=True)
     (tmp_path / "circuits" / "leyladder.spice").write_text(
-        ".subckt leyladder VDD VSS D0 VOUT\nxladder VREFH VSS T1\n+ T2 VSS ladder\n.ends\n")
-    cells = [{"name": "ladder", "layout": "build/gds/ladder.gds"}] if drawn else []
-    return {"library": {"schematic": "circuits/{cell}.spice"}, "cell": cells,
+        ".subckt leyladder VDD VSS D0 VOUT\nxladder VREFH VSS T1\n+ T2 VSS ladder\nxtree T0 OUT tree\nxdrivers D0 B0 drivers\n.ends\n")
+    cells = [{"name": name, "layout": f"build/gds/{name}.gds"} for name in drawn]
+    return {"library": {"schematic": "circuits/{cell}.spice", "cells": ["ladder", "tree", "drivers", "buffer"]},
+            "cell": cells,
             "bench": [{"name": "b", "deck": "bench.sp"},
                       {"name": "m", "command": "python3 -m model.bench", "cell": ["ladder", "buffer"]}]}
 
 
 @pytest.mark.parametrize("deck_text, drawn, expected", [
     # the instance's subcircuit stands on a continuation line
-    ("* bench\nxl VREFH 0 T1\n+ T2 VSS ladder\nxb VDD 0 IN OUT buffer\n.end\n", True, "transistors, array extracted"),
-    ("* bench\nxt VDD 0 D0 VOUT leyladder\n.end\n", True, "transistors, array extracted"),
-    ("* bench\nxb VDD 0 IN OUT buffer\n* xl VREFH 0 T1 ladder\n.end\n", True, "transistors, schematic"),
-    ("* bench\nxl VREFH 0 T1\n+ T2 VSS ladder\n.end\n", False, "transistors, schematic"),
+    ("* bench\nxl VREFH 0 T1\n+ T2 VSS ladder\nxb VDD 0 IN OUT buffer\n.end\n", ("ladder",), "transistors, array extracted"),
+    ("* bench\nxt VDD 0 D0 VOUT leyladder\n.end\n", ("ladder",), "transistors, array extracted"),
+    ("* bench\nxb VDD 0 IN OUT buffer\n* xl VREFH 0 T1 ladder\n.end\n", ("ladder",), "transistors, schematic"),
+    ("* bench\nxl VREFH 0 T1\n+ T2 VSS ladder\n.end\n", (), "transistors, schematic"),
+    # drawn blocks named in the library's order, whatever order the configuration lists them in
+    ("* bench\nxt VDD 0 D0 VOUT leyladder\n.end\n", ("drivers", "tree", "ladder"),
+     "transistors, array, tree and drivers extracted"),
+    ("* bench\nxl VREFH 0 T1\n+ T2 VSS ladder\nxb VDD 0 IN OUT buffer\n.end\n", ("tree", "ladder"),
+     "transistors, array extracted"),
+    ("* bench\nxd D0 B0 drivers\nxt T0 OUT tree\n.end\n", ("ladder", "tree"), "transistors, tree extracted"),
 ])
 def test_source_says_whether_the_drawn_array_is_in_the_bench(tmp_path, deck_text, drawn, expected):
     config = bench_config(tmp_path, deck_text, drawn)

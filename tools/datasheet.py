@@ -115,8 +115,11 @@ def cells_within(names, pattern, root):
     return found
 
 
+NAMES = {"ladder": "array"}
+
+
 def source(spec, config, root=ROOT):
-    """Where a row's figure comes from: the extracted array when its bench holds the drawn ladder at any level"""
+    """Where a row's figure comes from: the drawn blocks that its bench holds at any level, extracted"""
     bench_name = spec["figure"].split(".")[0]
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
     if bench_name not in benches:
@@ -124,8 +127,12 @@ def source(spec, config, root=ROOT):
     bench = benches[bench_name]
     named = bench["cell"] if "cell" in bench else cells_of_deck(root / bench["deck"])
     cells = cells_within(named, config["library"]["schematic"], root)
-    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
-    kind = "transistors, array extracted" if drawn & cells else "transistors, schematic"
+    order = config["library"].get("cells", [])
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell and cell["name"] in cells]
+    drawn.sort(key=lambda name: order.index(name) if name in order else len(order))
+    names = [NAMES.get(name, name) for name in drawn]
+    listed = ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+    kind = f"transistors, {listed} extracted" if drawn else "transistors, schematic"
     return f"model against {kind}" if "command" in bench else kind
 
 

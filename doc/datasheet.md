@@ -40,39 +40,41 @@ The four corners of the sign-off are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C,
 
 ## Electrical characteristics
 
-The table is typed out by `python3 -m tools.datasheet` from the values of the release sign-off run, `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 04:29 UTC 2026, which ended in SIGNOFF PASS (runs/release.md). Every figure comes from ngspice on transistors. The column From says whether the bench held the resistor array extracted from its layout (wire resistance and capacitance) or its schematic. The drivers, tree, buffer and bias are always simulated from their schematics, with estimated route loads. The model row compares the Python model with the same circuit. Min and max are taken over the four corners and, where the row has them, over 12 mismatch samples at each corner (seeds 1 to 12, the same at every corner). Typ is the tt figure, or the median of the 12 tt samples; Min at and Max at say where the extremes fall.
+The table is typed out by `python3 -m tools.datasheet` from the values of the release sign-off run, `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 10:16 UTC 2026, which ended in SIGNOFF PASS (runs/release.md). Every figure comes from ngspice on transistors. The column From names the drawn blocks that the row's bench held, each extracted from its layout: the resistor array with wire resistance and capacitance, the tree and its drivers with capacitance. The buffer and bias are always simulated from their schematics, and the routes between blocks carry estimated loads. The model row compares the Python model with the same circuit. Min and max are taken over the four corners and, where the row has them, over 12 mismatch samples at each corner (seeds 1 to 12, the same at every corner). Typ is the tt figure, or the median of the 12 tt samples; Min at and Max at say where the extremes fall.
 
 <!-- electrical characteristics: written by tools/datasheet.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Min at | Max at | From |
 |---|---|---|---|---|---|---|---|---|---|
-| Integral nonlinearity, endpoint, codes 32 to 255 | 12 mismatch samples a corner | 0.0372 | 0.0639 | 0.0848 | LSB | at most 0.5 | ss_cold sample 5 | ff_cold sample 4 | transistors, array extracted |
-| Differential nonlinearity, codes 32 to 255 | 12 mismatch samples a corner | 0.0222 | 0.0258 | 0.0313 | LSB | at most 0.25 | ss_hot sample 11 | ff_cold sample 8 | transistors, array extracted |
-| Smallest code step, codes 32 to 255 | 12 mismatch samples a corner | 0.983 | 0.986 | 0.987 | LSB | at least 0 | ff_cold sample 8 | ss_cold sample 1 | transistors, array extracted |
+| Integral nonlinearity, endpoint, codes 32 to 255 | 12 mismatch samples a corner | 0.0373 | 0.0639 | 0.0849 | LSB | at most 0.5 | ss_cold sample 5 | ff_cold sample 4 | transistors, array, tree and drivers extracted |
+| Differential nonlinearity, codes 32 to 255 | 12 mismatch samples a corner | 0.0222 | 0.0258 | 0.0313 | LSB | at most 0.25 | ss_hot sample 11 | ff_cold sample 8 | transistors, array, tree and drivers extracted |
+| Smallest code step, codes 32 to 255 | 12 mismatch samples a corner | 0.983 | 0.986 | 0.987 | LSB | at least 0 | ff_cold sample 8 | ss_cold sample 1 | transistors, array, tree and drivers extracted |
 | Buffer offset, untrimmed, magnitude | 0.6 V in, 12 mismatch samples a corner | 0.00175 | 0.664 | 2.1 | mV | at most 4.7 | tt sample 11 | ss_hot sample 2 | transistors, schematic |
-| Settling to 2.3 mV, code 64 to 128 and back | settling bench, 10 pF load, code pins through 1 kohm with 2 ns edges, time step at most 5 ns, from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, slower of the two steps | 0.365 | 0.375 | 0.402 | us | at most 1.5 | ff_cold | ss_cold | transistors, array extracted |
-| Buffer phase margin | 10 pF load, codes 32, 128 and 255 | 70.9 | 74 | 76.5 | deg | at least 55 | ff_cold | ss_cold | transistors, array extracted |
-| Start-up, ramp end to VOUT settled | code 192, VDD ramps of 1 us and 100 us | 0.149 | 0.331 | 0.703 | us | at most 20 | ff_cold | ss_hot | transistors, array extracted |
-| VDD plus reference current | 3.3 V, 27 C | 90 | 90 | 90 | uA | at most 120 | tt | tt | transistors, array extracted |
-| Output error against code x VREF/256 | codes 32, 85, 128, 170 and 255 | 0.0667 | 0.0829 | 0.0974 | LSB | at most 2 | ss_cold | ss_hot | transistors, array extracted |
-| Model against transistors, worst over 256 codes | typical corner | 0.0115 | 0.0115 | 0.0115 | mV | at most 1 | tt | tt | model against transistors, array extracted |
+| Settling to 2.3 mV, code 64 to 128 and back | settling bench, 10 pF load, code pins through 1 kohm with 2 ns edges, time step at most 5 ns, from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, slower of the two steps | 0.365 | 0.374 | 0.402 | us | at most 1.5 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
+| Buffer phase margin | 10 pF load, codes 32, 128 and 255 | 70.8 | 74 | 76.5 | deg | at least 55 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
+| Start-up, ramp end to VOUT settled | code 192, VDD ramps of 1 us and 100 us | 0.141 | 0.334 | 0.701 | us | at most 20 | ff_cold | ss_hot | transistors, array, tree and drivers extracted |
+| VDD plus reference current | 3.3 V, 27 C | 90 | 90 | 90 | uA | at most 120 | tt | tt | transistors, array, tree and drivers extracted |
+| Output error against code x VREF/256 | codes 32, 85, 128, 170 and 255 | 0.0667 | 0.0829 | 0.0974 | LSB | at most 2 | ss_cold | ss_hot | transistors, array, tree and drivers extracted |
+| Model against transistors, worst over 256 codes | typical corner | 0.0248 | 0.0248 | 0.0248 | mV | at most 1 | tt | tt | model against transistors, array, tree and drivers extracted |
 <!-- end of electrical characteristics -->
 
 The current is specified and simulated at tt only. At the corner crossings of the supply and temperature ranges, with no mismatch and every block from its schematic, it reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md, `make crossings` of Dec 25 02:36 UTC).
 
 ### Model against the transistors
 
-The Python model (model/dac.py) predicts VOUT at every code from block simulations at the same corner: the extracted string's taps, the tree's path resistance and leakage, and the buffer's DC transfer curve, bandwidth and slew rate. The model bench (model/bench.py) runs these blocks and the whole DAC on transistors over all 256 codes, and prints the model's figures beside the transistors'. From the release run at tt (Fri Dec 25 04:29 UTC 2026), extracted array, no mismatch:
+The Python model (model/dac.py) predicts VOUT at every code from numbers that block simulations at the same corner give. The string is solved as a resistor network: each coarse resistor with its fine string across it, fed from 1.2 V through 10 ohm, with the resistances read from two operating points of the extracted string. The tree is its path resistance and the leakage of its off switches. The buffer is an offset, a closed-loop gain and, near ground, a floor: the output device sinks the second-stage current in triode, so VOUT follows (VOUT - VL)(VOUT - floor) = knee² below about 0.1 V, where VL is the straight part's value. The model bench (model/bench.py) runs these blocks and the whole DAC on transistors over all 256 codes, and prints the model's figures beside the transistors'. It also keeps the earlier model, in which the buffer was a table of its own DC sweep, as a cross-check. From the release run at tt (Fri Dec 25 10:16 UTC 2026), array, tree and drivers extracted, no mismatch:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| worst \|model - transistors\| over codes 0 to 255 | 0.0115 mV (code 1) | |
-| worst \|model - transistors\| over codes 32 to 255 | 0.05 uV | |
-| endpoint INL, codes 32 to 255 | 0.0191 LSB | 0.0191 LSB |
+| worst \|model - transistors\| over codes 0 to 255 (the model row) | 0.0248 mV (code 2) | |
+| worst \|model - transistors\| over codes 32 to 255 | 0.0060 mV | |
+| the same with the buffer as a table of its DC sweep (cross-check) | 0.0115 mV (code 1) | |
+| endpoint INL, codes 32 to 255 | 0.0190 LSB | 0.0191 LSB |
 | DNL, codes 32 to 255 | 0.0176 LSB | 0.0176 LSB |
-| buffer offset at code 128 | -0.210 mV | -0.210 mV |
+| buffer offset at code 128 | -0.212 mV | -0.210 mV |
+| VOUT at code 0 | 1.197 mV | 1.185 mV |
 | settling to 2.3 mV, code 64 to 128 and back, slower step (model bench's staircase, see below) | 0.348 us | 0.416 us |
 
-The model's settling comes from a single pole at the closed-loop bandwidth (2.43 MHz) and the slew rates of the buffer alone (2.15 V/us up, 2.02 V/us down). It leaves out the switching of the tree and the second pole, and reads 16 % fast against the staircase and 7 % fast against the settling bench.
+The buffer's numbers at tt are an offset of -0.215 mV at 0.6 V in, a closed-loop gain of 1.0000169, a knee of 1.30 mV and a floor of 0 mV (the floor shows at ss_hot). The closed-loop gain lies above 1 because the input pair's common-mode error outweighs the error of the finite open-loop gain, and the model carries their sum in its one gain figure. The model's settling comes from a single pole at the closed-loop bandwidth (2.43 MHz) and the slew rates of the buffer alone (2.15 V/us up, 2.02 V/us down). It leaves out the switching of the tree and the second pole, and reads 16 % fast against the staircase and 7 % fast against the settling bench.
 
 The transistors' settling in this table comes from the end of the model bench's staircase, not from the settling bench. After code 1, the staircase steps the whole DAC to code 64, 128 and 64 again, each held 3 us, with the code pins through 1 kohm and 2 ns edges into 10 pF. Each step is timed from the start of its code edge until VOUT stays within 2.3 mV of its level at the end of the 3 us window, as in the settling bench. The drive, load and window are the same, and the two benches differ in their time step. The staircase runs for 544 us and lets ngspice take steps of up to 100 ns, while the settling bench takes at most 5 ns. The slower step is the one from 128 down to 64, which ends in an undershoot of about 2.6 mV that returns into the 2.3 mV band only at 0.37 us. With coarse steps the simulated tail lags, and it crosses the band later. The settling bench's deck at tt was rerun with only its time step changed, and with the staircase's code 1 before the steps (copies of the deck that `make sim` ran, Dec 25 2026 08:54 UTC, extracted array, tree, drivers, buffer and bias schematic):
 
@@ -133,7 +135,7 @@ Near ground the buffer's output device leaves saturation and the output settles 
 
 ![INL and DNL at tt, extracted array, nominal and four mismatch samples, `make plots` of Dec 25 05:02 UTC](plots/inl_dnl.png)
 
-The nominal INL (0.019 LSB) and DNL (0.018 LSB), from the model bench's whole-DAC staircase in the release run at tt, come from the extracted array itself, where each fine string's crossover metal sits in its two middle steps. Mismatch of the units sets the rest. Codes 0 to 31 are outside the specified range, and there the output follows the buffer's own transfer curve, which the model takes as a table.
+The nominal INL (0.019 LSB) and DNL (0.018 LSB), from the model bench's whole-DAC staircase in the release run at tt, come from the extracted array itself, where each fine string's crossover metal sits in its two middle steps. Mismatch of the units sets the rest. Codes 0 to 31 are outside the specified range, and there the output follows the buffer's own transfer curve, which the model describes with its knee equation.
 
 ## Area
 

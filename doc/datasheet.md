@@ -159,7 +159,7 @@ Most of the 1.80 against large coarse resistors (1.75 of it) comes from the fine
 
 - Noise. ngspice's transistors are silent in transient, and no .noise run was made.
 - Power-supply and reference rejection, and the output's response to a load step.
-- The layout of the drivers, tree, buffer and bias, so their routes are estimated loads and the block's area is unknown.
+- The layout of the buffer and bias and of the routes between blocks, so those routes carry estimated loads and the block's area is the floorplan's estimate. The tree and its drivers are drawn and extracted with capacitance only; the mismatch of the tree's switches is in no bench, because the tree carries no DC current.
 - The extracted array's metal at 125 C. Extraction gives typical metal at every corner with no temperature coefficient, and runs/array.md estimates the effect by hand (DNL near 0.02 to 0.03 LSB at ss_hot).
 - Mismatch beyond 12 samples a corner on transistors. The 2,000-part yield is a model figure, and the same 12 seeds serve every corner.
 - The carry glitch under mismatch, and the dynamic figures at the corner crossings other than the sign-off corners.

@@ -1,4 +1,79 @@
-# Release 0.3 sign-off
+# Release 0.4 sign-off
+
+The three configurations of the project were run with `--release` in a clean clone of the project, one after another, on six of the machine's eight cores (`taskset -c 2-7`, `-j 6`), after `make netlists layout gmid` had drawn the array, the tree and the drivers and written the netlists and gm/ID tables. The other two cores ran `make test JOBS=2` in another clone at the same time. Each ended in SIGNOFF PASS. signoff/pending held only the rows buffer-drawn and macro-drawn, the buffer's and the macro's configurations of later releases.
+
+The clone was at commit 23b050a when the runs began. The array's own run failed first (10:11 UTC) because both of its planted faults stopped in their build: the array script's new resistance report looked up unit widths by cell name, and the faults draw cells of their own names (doc/notes/layout-fault-cell-names.md). The fix (commit d9fc287) changes only what the script prints; the clone was moved to it during the whole DAC's run, and the array's run was started again.
+
+## The whole DAC
+
+Command: `signoff run signoff/leyladder.toml --release -j 6`, signoff 1.6c, started 2026-12-25 10:16:38 UTC, ended 10:34:05 UTC (17 min 27 s), 81.4 CPU minutes.
+
+Last line: `SIGNOFF PASS leyladder: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+
+| Check | Result |
+|---|---|
+| lock | pass, 2 of 2 items |
+| spec | pass, 11 of 11 items, 896 s |
+| faults | pass, 2 of 2 items, 151 s |
+| logic, liberty, arcs, reference | not applicable: no Liberty view, the rows are judged on ngspice benches and the Python model |
+| rebuilt, goals | not applicable: no [[rebuilt]] view, no [[goal]] with a bound |
+
+Rows, as the run printed them. The array is extracted from build/gds/ladder.gds with wire resistance and capacitance, and the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds with capacitance, in every bench that holds them; the buffer and bias are simulated from their schematics.
+
+| Row | Worst value (where) | Limit | Values |
+|---|---|---|---|
+| inl | 0.08487 LSB (ff_cold sample 4) | at most 0.5 | 48, from 0.03729 |
+| inl_stretch | 0.08487 LSB (ff_cold sample 4) | at most 0.25 | 48 |
+| dnl | 0.03127 LSB (ff_cold sample 8) | at most 0.25 | 48, from 0.02217 |
+| monotonic | 0.98313 LSB (ff_cold sample 8) | at least 0 | 48, up to 0.98699 |
+| offset | 2.0965 mV (ss_hot sample 2) | at most 4.7 | 48, from 0.0017544; buffer and bias alone, schematic |
+| offset_stretch | 2.0965 mV (ss_hot sample 2) | at most 2.3 | 48 |
+| settle | 0.40203 us (ss_cold) | at most 1.5 | 4, from 0.36455 |
+| phase_margin | 70.809 deg (ff_cold) | at least 55 | 4, up to 76.504 |
+| startup | 0.70144 us (ss_hot) | at most 20 | 4, from 0.14132 |
+| current | 90.013 uA (tt) | at most 120 | tt only |
+| function_typ | 0.08288 LSB (tt) | at most 2 | tt only |
+| function | 0.097387 LSB (ss_hot) | at most 2 | 4, from 0.066667 |
+| model | 0.024835 mV (tt) | at most 1 | tt only; the model of equations, worst at code 2 |
+
+Planted faults: miller_wrong_node was caught by phase_margin (20.2448 deg at ss_cold, 4 of 4 values outside), and mirror_half_length by offset (74.90137 mV at ss_hot sample 3, 48 of 48 outside).
+
+## The tree and its drivers
+
+Command: `signoff run signoff/tree.toml --release -j 6`, started 2026-12-25 10:12:25 UTC, ended 10:16:38 UTC, 15.7 CPU minutes.
+
+Last line: `SIGNOFF PASS tree: 6 passed; not applicable: lef, rebuilt, goals`
+
+| Check | Result |
+|---|---|
+| lock | pass, 2 of 2 items |
+| drc | pass, tree and drivers with no violation |
+| lvs | pass, tree 510 devices and 274 ports, drivers 32 devices and 26 ports |
+| pex | pass, tree 1,871 fF and drivers 31.6 fF of wiring, capacitance only |
+| spec | pass: tree_error 0.000154 LSB (at most 0.02) at ss_hot, 4 values from 0.00007 |
+| faults | pass: wrong_gate caught by LVS (port B2 has one gate too many, B2N one too few) |
+| lef, rebuilt, goals | not applicable: no LEF is handed over, no [[rebuilt]] view, no [[goal]] |
+
+## The array
+
+Command: `signoff run signoff/ladder.toml --release -j 6`, started 2026-12-25 10:35:54 UTC, ended 10:38:01 UTC.
+
+Last line: `SIGNOFF PASS ladder: 6 passed; not applicable: lef, rebuilt, goals`
+
+The tap INL row now runs at tt, ss_hot and ff_cold: 0.08505 LSB at ff_cold sample 4 (limit 0.5), 36 values from 0.03716. The narrow unit was caught by LVS (xrf7_3 is W=4 in the schematic and W=3.8 in the layout), and the slim string by tap_inl (0.75066 to 0.83704 LSB, 36 of 36 outside).
+
+## CPU of the whole DAC's run, before and after the tree was drawn
+
+Both runs were made side by side in clean clones, with `-j 3` each, from 09:10 UTC, on 8 cores that other simulations shared (load average 5 to 11), under `/usr/bin/time`. Times under load run longer than on a quiet machine, so compare the two with each other.
+
+| Run | Commit | Tree and drivers | CPU | Wall |
+|---|---|---|---|---|
+| before | 0f8f36e, release 0.3 | schematics with estimated loads | 72.1 min | 35 min 19 s |
+| after | 4a9012d | extracted, capacitance only | 88.4 min | 34 min 39 s |
+
+The run of the release 0.3 checkout reported its lock check failed, because the shared lock now holds the tree's, the buffer's and the macro's files; every other check ran and passed, so its CPU is the whole run's. The 16 minutes more come from the extracted tree and drivers in every bench, and from the model bench, whose staircase now runs in pieces (runs/model_bench.md).
+
+# Release 0.3 sign-off (earlier)
 
 Both configurations of the project were run with `--release` on the same checkout, one after the other starting two seconds apart, on 8 cores, after `make layout netlists gmid` had drawn build/gds/ladder.gds and written the netlists and gm/ID tables. Both ended in SIGNOFF PASS. signoff/pending was empty.
 

@@ -1,6 +1,6 @@
 # Release 0.4 sign-off
 
-The three configurations of the project were run with `--release` in a clean clone of the project, one after another, on six of the machine's eight cores (`taskset -c 2-7`, `-j 6`), after `make netlists layout gmid` had drawn the array, the tree and the drivers and written the netlists and gm/ID tables. The other two cores ran `make test JOBS=2` in another clone at the same time. Each ended in SIGNOFF PASS. signoff/pending held only the rows buffer-drawn and macro-drawn, the buffer's and the macro's configurations of later releases.
+The three configurations of the project were run with `--release` in a clean clone of the project, one after another, on six of the machine's eight cores (`taskset -c 2-7`, `-j 6`), after `make netlists layout gmid` had drawn the array, the tree and the drivers and written the netlists and gm/ID tables. The other two cores ran `make test JOBS=2` in another clone for most of that time. Each ended in SIGNOFF PASS. signoff/pending held only the rows buffer-drawn and macro-drawn, the buffer's and the macro's configurations of later releases.
 
 The clone was at commit 23b050a when the runs began. The array's own run failed first (10:11 UTC) because both of its planted faults stopped in their build: the array script's new resistance report looked up unit widths by cell name, and the faults draw cells of their own names (doc/notes/layout-fault-cell-names.md). The fix (commit d9fc287) changes only what the script prints; the clone was moved to it during the whole DAC's run, and the array's run was started again.
 
@@ -69,9 +69,9 @@ Both runs were made side by side in clean clones, with `-j 3` each, from 09:10 U
 | Run | Commit | Tree and drivers | CPU | Wall |
 |---|---|---|---|---|
 | before | 0f8f36e, release 0.3 | schematics with estimated loads | 72.1 min | 35 min 19 s |
-| after | 4a9012d | extracted, capacitance only | 88.4 min | 34 min 39 s |
+| after | 4a9012d | extracted, capacitance only | 87.9 min | 34 min 39 s |
 
-The run of the release 0.3 checkout reported its lock check failed, because the shared lock now holds the tree's, the buffer's and the macro's files; every other check ran and passed, so its CPU is the whole run's. The 16 minutes more come from the extracted tree and drivers in every bench, and from the model bench, whose staircase now runs in pieces (runs/model_bench.md).
+The run of the release 0.3 checkout reported its lock check failed, because the shared lock now holds the tree's, the buffer's and the macro's files; every other check ran and passed, so its CPU is the whole run's. The 16 CPU minutes more come from the extracted tree and drivers in every bench, and from the model bench, whose staircase now runs in pieces (runs/model_bench.md).
 
 # Release 0.3 sign-off (earlier)
 

@@ -129,7 +129,7 @@ def whole_top(folder, corner, codes):
 
 
 def split(folder, corner, codes):
-    """VOUT and tree output (mV) at each code from the linearity bench's two sweeps, and its analysis seconds."""
+    """VOUT and tree output (mV) at each code from the linearity bench's sweep (tree output and buffer curve), and its analysis seconds."""
     run = folder / "spec" / "linearity" / corner
     sweep_codes, tree = linearity.read_tree(run / linearity.TREE_FILE)
     vin, vout = linearity.read_buffer(run / linearity.BUFFER_FILE)

@@ -209,12 +209,7 @@ def main(argv=None):
     sizes = devices()
     layout = tree.plan()
     tree.draw(layout)
-    library = draw(layout.pins, sizes)
-    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
-    print(f"drivers: {len(sizes)} devices, {x1 - x0:.2f} x {y1 - y0:.2f} um")
-    options.output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(options.output)
-    print(f"drivers: wrote {options.output}")
+    tree.write(draw(layout.pins, sizes), options.output, f"{len(sizes)} devices")
     return 0
 
 

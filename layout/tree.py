@@ -475,14 +475,19 @@ def main(argv=None):
 
     layout = plan()
     library = draw(layout)
+    units = sum(1 for ref in library.top_level()[0].references if ref.cell.name == "tree_unit")
+    write(library, options.output, f"{units} units")
+    return 0
+
+
+def write(library, output, contents):
+    """Write a block's GDS and say what it holds and its outline."""
     cell = library.top_level()[0]
     (x0, y0), (x1, y1) = cell.bounding_box()
-    units = sum(1 for ref in cell.references if ref.cell.name == "tree_unit")
-    print(f"tree: {units} units, {x1 - x0:.2f} x {y1 - y0:.2f} um outline")
-    options.output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(options.output)
-    print(f"tree: wrote {options.output}")
-    return 0
+    print(f"{cell.name}: {contents}, {x1 - x0:.2f} x {y1 - y0:.2f} um outline")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
+    print(f"{cell.name}: wrote {output}")
 
 
 if __name__ == "__main__":

@@ -18,34 +18,34 @@ The datasheet (doc/datasheet.md) presents the IP to a user: pins, operating cond
 
 ## Results
 
-Every row of the specification is met with the drawn resistor array extracted into every bench that holds it (the offset row's bench holds the buffer and bias alone). The drivers, tree, buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. Release 0.3 was signed off on both configurations (runs/release.md).
+Every row of the specification is met with the drawn resistor array, switch tree and drivers extracted into every bench that holds them (the offset row's bench holds the buffer and bias alone). The buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. Release 0.4 was signed off on all three configurations, the array's, the tree's and the whole DAC's (runs/release.md).
 
-- Extracted: `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 04:29 UTC 2026, the ladder extracted from build/gds/ladder.gds with wire resistance and capacitance. It ended in SIGNOFF PASS, with both planted faults caught.
-- Schematic: `make schematic-run`, started Fri Dec 25 04:48 UTC 2026, the same run with the ladder's schematic. Its configuration has another name, so it signs nothing off; it ended in SIGNOFF PASS, with both planted faults caught.
+- Extracted: `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 10:16 UTC 2026, the array extracted from build/gds/ladder.gds with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds with capacitance. It ended in SIGNOFF PASS, with both planted faults caught.
+- Schematic: `make schematic-run`, started Fri Dec 25 10:38 UTC 2026 on the same checkout, the same run with the schematics of the array, the drivers and the tree (its view with the estimated wire loads that it carried before it was drawn, doc/notes/schematic-tree-loads.md). Its configuration has another name, so it signs nothing off; it ended in SIGNOFF PASS, with both planted faults caught.
 
-| Row | Limit | Schematic, worst (where) | Extracted array, worst (where) | Status |
+| Row | Limit | Schematic, worst (where) | Extracted array, tree and drivers, worst (where) | Status |
 |---|---|---|---|---|
 | INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | 0.103 LSB (ss_hot sample 4) | 0.085 LSB (ff_cold sample 4) | met, stretch met |
 | DNL at VOUT | at most 0.25 LSB | 0.014 LSB (ss_hot sample 7) | 0.031 LSB (ff_cold sample 8) | met |
 | smallest step (monotonic) | at least 0 LSB | 0.987 LSB (ss_hot sample 8) | 0.983 LSB (ff_cold sample 8) | met |
 | buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 2.10 mV (ss_hot sample 2) | 2.10 mV (ss_hot sample 2), buffer and bias alone | met, stretch met |
 | settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | 0.40 us (ss_cold) | 0.40 us (ss_cold) | met |
-| phase margin with 10 pF | at least 55 degrees | 70.9 degrees (ff_cold) | 70.9 degrees (ff_cold) | met |
+| phase margin with 10 pF | at least 55 degrees | 70.9 degrees (ff_cold) | 70.8 degrees (ff_cold) | met |
 | start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.70 us (ss_hot) | 0.70 us (ss_hot) | met |
 | VDD plus reference current | at most 120 uA | 90.1 uA (tt) | 90.0 uA (tt) | met |
 | whole DAC function at tt | at most 2 LSB | 0.086 LSB (tt) | 0.083 LSB (tt) | met |
 | whole DAC function at every corner | at most 2 LSB | 0.100 LSB (ss_hot) | 0.097 LSB (ss_hot) | met |
-| model against transistors, worst of 256 codes | at most 1 mV | 0.0117 mV (tt, code 1) | 0.0115 mV (tt, code 1) | met |
+| model against transistors, worst of 256 codes | at most 1 mV | 0.0248 mV (tt, code 2) | 0.0248 mV (tt, code 2) | met |
 
 The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 
 The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Two planted faults are run by `signoff run` on copies: the Miller capacitor returned to the mirror node fails the phase-margin row, and one mirror device of the buffer drawn at half its length fails the offset row. The second also moves a figure that the model takes: the model's offset goes from -0.21 mV to +57.0 mV with it (`make model-fault`, runs/model_fault.md).
 
-The model row holds the Python model (model/dac.py), fed by block simulations at the same corner, to the whole DAC on transistors over all 256 codes at tt. The worst difference is 0.0115 mV at code 1, where the buffer's output device leaves saturation, and 0.05 uV over codes 32 to 255. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
+The model row holds the Python model (model/dac.py) to the whole DAC on transistors over all 256 codes at tt. The model is one of numbers and equations, each number from block simulations at the same corner: the string solved from its resistances, the tree's path and leakage, and the buffer as an offset, a closed-loop gain and an output floor near ground, where its output device sinks the second-stage current in triode. The worst difference is 0.0248 mV at code 2, and 0.0060 mV over codes 32 to 255, in the extracted release run. The earlier model, with the buffer as a table of its own DC sweep, stays beside it as a cross-check and misses by 0.0115 mV (code 1); the model bench prints both. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
 
 ### The drawn array
 
-The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² as LVS measures it. Each coarse resistor is split into four units placed symmetrically about the array's centre, and each fine string into two halves placed by point reflection, so a linear gradient in either direction leaves every section's total unchanged. Every fine string carries the same series metal (11.7 ohm typical) and every coarse resistor the same (57.0 ohm), and the script refuses to write the layout when either spread reaches 2 ohm. With the rppd contacts, which the extraction carries too, a fine string is 55.4 ohm and a coarse resistor 177.0 ohm (typical), and tap to tap the extracted netlist gives 57.1 and 178.0 ohm (runs/array.md). Its own configuration, `signoff run signoff/ladder.toml --release` started Fri Dec 25 04:29 UTC 2026, ended in SIGNOFF PASS: no DRC violation, LVS circuits matching uniquely (netgen's final result), a tap INL of 0.038 to 0.084 LSB over 12 samples (limit 0.5 LSB, extracted), and both planted layout faults caught: one fine unit drawn narrow by LVS, and one whole fine string drawn about 10 % high in resistance by the tap INL row (0.75 to 0.84 LSB). That tap INL row named no corners then, so its 12 samples ran at tt only, with typical resistors; it now runs at tt, ss_hot and ff_cold (TAP_INL_RUN).
+The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² as LVS measures it. Each coarse resistor is split into four units placed symmetrically about the array's centre, and each fine string into two halves placed by point reflection, so a linear gradient in either direction leaves every section's total unchanged. Every fine string carries the same series metal (11.7 ohm typical) and every coarse resistor the same (57.0 ohm), and the script refuses to write the layout when either spread reaches 2 ohm. With the rppd contacts, which the extraction carries too, a fine string is 55.4 ohm and a coarse resistor 177.0 ohm (typical), and tap to tap the extracted netlist gives 57.1 and 178.0 ohm (runs/array.md). Its own configuration, `signoff run signoff/ladder.toml --release` started Fri Dec 25 10:35 UTC 2026, ended in SIGNOFF PASS: no DRC violation, LVS circuits matching uniquely (netgen's final result), a tap INL of 0.037 to 0.085 LSB over 12 samples at each of tt, ss_hot and ff_cold (worst 0.085 LSB at ff_cold sample 4, limit 0.5 LSB, extracted), and both planted layout faults caught: one fine unit drawn narrow by LVS, and one whole fine string drawn about 10 % high in resistance by the tap INL row (0.75 to 0.84 LSB). In release 0.3 the row named no corners, so its 12 samples ran at tt only, with typical resistors (0.038 to 0.084 LSB, run of Fri Dec 25 04:29 UTC 2026); earlier versions of this page said that they ran at three corners, which was not what ran.
 
 ![drawn array](doc/plots/ladder_layout.png)
 

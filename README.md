@@ -128,7 +128,8 @@ Both take JOBS, the number of cores to use (default all, `nproc`), for example `
 
 | Run | Cores | Wall time |
 |---|---|---|
-| `taskset -c 2,3 make sim JOBS=2`, Dec 25 2026 10:45 UTC, Python packages already installed, array, tree and drivers extracted, buffer and bias from their schematics | 2, while `make test JOBS=2` ran on two other cores | 16 min 45 s, of which the linearity bench 13 min 30 s and the model bench 11 min 18 s side by side; 32 CPU minutes. This misses the aim of 15 minutes on 2 cores, and signoff/pending lists it |
+| `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 11:33 UTC, Python packages already installed, array, tree and drivers extracted, buffer and bias from their schematics | 2, nothing else running (load average 0.5 at the start) | 16 min 13 s, of which the linearity bench 13 min 16 s and the model bench 11 min 16 s side by side; 31 CPU minutes. This misses the aim of 15 minutes on 2 cores, and signoff/pending lists it |
+| the same, `taskset -c 2,3`, Dec 25 2026 10:45 UTC | 2, while `make test JOBS=2` ran on two other cores | 16 min 45 s, 32 CPU minutes |
 | `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 08:57 UTC, Python packages already installed, array extracted, tree, drivers, buffer and bias from their schematics (before the tree was drawn) | 2, shared with other simulations (load average 3.4 at the start, 5 to 11 during the run, on 8 cores) | 13 min 20 s, of which the model bench 9 min 46 s and the linearity bench 10 min 02 s side by side; 26 CPU minutes |
 | `make sim`, Dec 25 2026 10:02 UTC, the same cells as the line above | 8, quiet machine (load average 0.3 at the start, 1.2 at the end) | 8 min 35 s, of which the model bench 3 min 26 s and the linearity bench, beside it with one core, 8 min 34 s; 34 CPU minutes |
 | `taskset -c 0,1 make test JOBS=2`, Dec 25 2026 10:22 UTC, in a clean clone, Python packages already installed | 2, while other runs used the other six cores | 1 h 04 min, 105 CPU minutes; every configuration ended in SIGNOFF PASS |

@@ -70,7 +70,7 @@ The tree (layout/tree.py, `make layout`) takes its unit size, levels and node na
 
 The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing the array, in pairs 1.66 um apart at a pair pitch of 2.17 um (8.68 um a group). The left column holds, from the top down, the groups of the left rows 15 to 0 (T248 to T255 first, then T224 to T231, T216 to T223 and so on), with the codes rising downward in each group. The right column holds, from the bottom up, the groups of the right rows 0 to 15 (T240 to T247 first, T8 to T15 last), with the codes rising upward. A group's centre lies up to 16 um above or below its row, so the macro's tap routes spread on fixed tracks across the 10 um between the array and the columns. OUT is a Metal3 pin on the left edge, and the gate lines end in Metal2 pins under the left column, where the drivers (layout/drivers.py) meet them. The drivers take w, l and ng of every device from the device lines of circuits/drivers.spice: one inverter pair a bit, the two drains under the ends of that bit's two lines, the PMOS devices in one n-well tied to VDD.
 
-The tree's own configuration, `signoff run signoff/tree.toml` started Fri Dec 25 09:03 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
+The tree's own configuration, `signoff run signoff/tree.toml --release` started Fri Dec 25 10:12 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
 
 Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the 2,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; at this release it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in the next two releases.
 

@@ -104,7 +104,7 @@ def tree_deck(corner, body, control):
         code_sources(),
         wrap(f"xdrivers VDD 0 {words('D')} {words('B')} {words('B', 'N')} drivers"),
         wrap(f"xtree {taps} {words('B')} {words('B', 'N')} OUT 0 tree"),
-        *(f"cwb{bit} B{bit} 0 80f\ncwbn{bit} B{bit}N 0 80f" for bit in BITS),
+        *(f"cwb{bit} B{bit} 0 {GATE_LINE_FF}f\ncwbn{bit} B{bit}N 0 {GATE_LINE_FF}f" for bit in BITS),
         body,
         ".control",
         "* no transient fallback for a failed operating point",

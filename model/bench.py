@@ -21,42 +21,36 @@ from tools import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-LEAVES = ("ladder", "tree", "drivers", "buffer", "bias")
-INCLUDE = re.compile(r"^\.include \$ROOT/circuits/(\w+)\.spice\s*$")
-PARAMETERS = re.compile(r"^\.param\s+(vdd|vref)\b", re.IGNORECASE)
 DEFAULT_JOBS = 4
+# block decks that run DC analyses alone, on the netlist without its capacitors
+DC_BLOCKS = ("model_tree", "model_string")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def command_deck(path, header, netlist, text=None):
-    """A project deck with the corner's header and netlists in place of its own leaf cells and parameters.
-
-    text, when given, is the deck itself, typed out by its generator, and path only names it.
-    """
-    lines = (pathlib.Path(path).read_text() if text is None else text).splitlines()
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    body = []
-    for line in lines[1:]:
-        found = INCLUDE.match(line)
-        if found and found.group(1) in LEAVES or PARAMETERS.match(line):
-            continue
-        body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
-
-
 def simulate(name, header, netlist, folder, minutes, text=None):
     """Run one deck in its own folder; any ngspice error or fallback operating point raises."""
-    deck = command_deck(BENCHES / f"{name}.sp", header, netlist, text)
+    path = BENCHES / f"{name}.sp"
+    deck = spice.signoff_deck(path.read_text() if text is None else text, header, netlist, path.name)
+    if name in DC_BLOCKS:
+        spice.require_dc(deck, path.name)
     print(f"model: running {name}\n", end="", flush=True)
     log = spice.run(deck, folder / name, minutes=minutes)
     cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
     spent = f"analysis {', '.join(cpu)} s" if cpu else "no analysis time printed"
     print(f"model: {name} done, {spent}\n", end="", flush=True)
     return folder / name
+
+
+def write_dc_netlist(netlist, folder):
+    """signoff's netlist without its capacitors, for the DC block decks."""
+    text, removed = spice.without_capacitors(pathlib.Path(netlist).read_text())
+    path = pathlib.Path(folder) / "cells_dc.spice"
+    path.write_text(text)
+    print(f"model: {removed} capacitors left out of {path.name} for the DC block decks", flush=True)
+    return path
 
 
 # block readers
@@ -176,13 +170,15 @@ def run(folder, header, netlist, vref, jobs=2, pieces=1):
     folder = pathlib.Path(folder)
     blocks = ("model_tree", "model_string", "model_buffer")
     staircase = [f"model_dac_{piece + 1}" if pieces > 1 else "model_dac" for piece in range(pieces)]
+    dc_netlist = write_dc_netlist(netlist, folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         # the pieces of the staircase first, so that the blocks run beside them
         # No clock limit of its own: signoff limits the whole bench, and a limit in seconds fails on a loaded machine.
         futures = {name: pool.submit(simulate, name, header, netlist, folder, None,
                                      generate_model.dac_deck(piece, pieces))
                    for piece, name in enumerate(staircase)}
-        futures |= {name: pool.submit(simulate, name, header, netlist, folder, None) for name in blocks}
+        futures |= {name: pool.submit(simulate, name, header, dc_netlist if name in DC_BLOCKS else netlist, folder, None)
+                    for name in blocks}
         folders = {name: future.result() for name, future in futures.items()}
 
     string, string_miss = read_string(folders["model_string"], vref)

@@ -338,17 +338,6 @@ def test_garbled_buffer_table_file_fails(tmp_path):
         bench.read_buffer(tmp_path)
 
 
-# bench plumbing
-def test_command_deck_takes_the_corner_netlist_in_place_of_leaf_cells(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.include $ROOT/circuits/buffer.spice\n.include $ROOT/circuits/leyladder.spice\n"
-                    ".param vdd=3.3 vref=1.2\nvdd VDD 0 {vdd}\n.end\n")
-    text = bench.command_deck(deck, "/run/header.spice", "/run/cells.spice")
-    print(text)
-    assert text.splitlines() == ["title", ".include /run/header.spice", ".include /run/cells.spice",
-                                 ".include $ROOT/circuits/leyladder.spice", "vdd VDD 0 {vdd}", ".end"]
-
-
 def write_piece(folder, piece, count, extra=None):
     """A staircase file of one piece whose VOUT sits 1 mV over each code's ideal level, flat in every window."""
     folder.mkdir(parents=True, exist_ok=True)

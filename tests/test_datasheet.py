@@ -71,7 +71,9 @@ def bench_config(tmp_path, deck_text, drawn=("ladder",)):
     return {"library": {"schematic": "circuits/{cell}.spice", "cells": ["ladder", "tree", "drivers", "buffer"]},
             "cell": cells,
             "bench": [{"name": "b", "deck": "bench.sp"},
-                      {"name": "m", "command": "python3 -m model.bench", "cell": ["ladder", "buffer"]}]}
+                      {"name": "m", "command": "python3 -m model.bench", "cell": ["ladder", "buffer"]},
+                      {"name": "d", "command": "python3 -m tools.dc_bench bench.sp measure.linearity",
+                       "cell": ["ladder", "tree", "buffer"]}]}
 
 
 @pytest.mark.parametrize("deck_text, drawn, expected", [
@@ -98,6 +100,12 @@ def test_source_of_a_command_bench_names_the_model(tmp_path):
     config = bench_config(tmp_path, "* bench\n.end\n")
     assert datasheet.source({"name": "r", "figure": "m.error_mv"}, config, tmp_path) == \
         "model against transistors, array extracted"
+
+
+def test_source_of_a_command_bench_without_the_model(tmp_path):
+    config = bench_config(tmp_path, "* bench\n.end\n", ("ladder", "tree"))
+    assert datasheet.source({"name": "r", "figure": "d.inl_lsb"}, config, tmp_path) == \
+        "transistors, array and tree extracted"
 
 
 def test_source_of_an_unknown_bench_fails(tmp_path):

@@ -116,6 +116,8 @@ def cells_within(names, pattern, root):
 
 
 NAMES = {"ladder": "array"}
+# a command bench that runs the Python model, not one that only runs its own decks
+MODEL_COMMAND = re.compile(r"-m\s+model\.")
 
 
 def source(spec, config, root=ROOT):
@@ -133,7 +135,7 @@ def source(spec, config, root=ROOT):
     names = [NAMES.get(name, name) for name in drawn]
     listed = ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
     kind = f"transistors, {listed} extracted" if drawn else "transistors, schematic"
-    return f"model against {kind}" if "command" in bench else kind
+    return f"model against {kind}" if MODEL_COMMAND.search(bench.get("command", "")) else kind
 
 
 def table(values, specs, config, root=ROOT):

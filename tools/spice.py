@@ -83,6 +83,54 @@ def init_folder():
     return folder
 
 
+# leaf cells of the project, whose includes a bench deck run under signoff takes from signoff's netlist
+LEAVES = ("ladder", "tree", "drivers", "buffer", "bias")
+LEAF_INCLUDE = re.compile(r"^\.include \$ROOT/circuits/(\w+)\.spice\s*$")
+CORNER_PARAMETERS = re.compile(r"^\.param\s+(vdd|vref)\b", re.IGNORECASE)
+NOT_DC = re.compile(r"^\s*\.?(tran|ac|noise|pz|sp|disto|pss|sens|tf)\b", re.IGNORECASE | re.MULTILINE)
+
+
+def signoff_deck(text, header, netlist, name="deck"):
+    """A project deck with signoff's corner header and netlist in place of its own leaf cells and parameters."""
+    lines = text.splitlines()
+    if not lines:
+        raise SimulationError(f"{name} is empty")
+    body = []
+    for line in lines[1:]:
+        found = LEAF_INCLUDE.match(line)
+        if found and found.group(1) in LEAVES or CORNER_PARAMETERS.match(line):
+            continue
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def without_capacitors(netlist):
+    """The netlist with its capacitors left out, for decks that run DC analyses alone.
+
+    A capacitor is open at DC, yet each extracted one adds entries to the matrix that KLU factors at every Newton step:
+    on the extracted array and tree they doubled the time of a DC sweep and did not move its answer.
+    """
+    kept, dropping, removed = [], False, 0
+    for line in netlist.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = line[:1] in ("c", "C")
+        if dropping:
+            removed += 1
+        else:
+            kept.append(line)
+    return "\n".join(kept) + "\n", removed
+
+
+def require_dc(deck, name="deck"):
+    """Refuse a deck that runs anything but DC analyses, because its capacitors would matter."""
+    found = NOT_DC.search("\n".join(line for line in deck.splitlines() if not line.lstrip().startswith("*")))
+    if found:
+        raise SimulationError(f"{name} runs a {found.group(1).lower()} analysis, so it needs its capacitors")
+
+
 def run(deck, folder, minutes=10, strict=True):
     """Run a deck in its own folder and return the log.
 

@@ -33,3 +33,7 @@ At ss_cold and ss_hot the new deck took 4,451 and 4,233 iterations, and only its
 ## How to check
 
 Run `signoff sim signoff/leyladder.toml linearity --corner ff_cold --samples 0` and read the run's log: "Starting dynamic gmin stepping" must appear once, and `rusage` prints the iterations and the analysis time at the end.
+
+## Later change
+
+The bench now runs as a command on signoff's netlist without its capacitors, which halves the time of a sample at tt (doc/notes/dc-benches-without-capacitors.md). The deck, its sweep and its tolerances are unchanged.

@@ -30,9 +30,11 @@ EDGE = 2e-9
 SAMPLE_BEFORE = 10e-9
 MAX_STEP = 100e-9
 
-# Cost of a window in time points, to share the staircase out between pieces: the simulator takes about 65
-# points after each edge and one every MAX_STEP after that (the 256-code staircase at tt).
+# Cost of a window, to share the staircase out between pieces: the simulator takes about 65 points after each edge
+# and one every MAX_STEP after that (the 256-code staircase at tt). A point in a settled window takes about a third
+# of the time of one just after an edge (the two pieces of the tt run in runs/model_bench.md).
 EDGE_POINTS = 65
+SETTLED_SHARE = 1 / 3
 
 # tree bench: test current into the tree output
 TEST_CURRENT = 1e-6
@@ -58,7 +60,7 @@ def hold(code):
 
 
 def cost(seconds):
-    return EDGE_POINTS + seconds / MAX_STEP
+    return EDGE_POINTS + SETTLED_SHARE * seconds / MAX_STEP
 
 
 def split(count):
@@ -206,7 +208,11 @@ def tree_deck():
         top.string_and_tree()[1],
         "* estimated tree output route, with the buffer's gate as the only other load at DC",
         f"cw_tree_out TREE_OUT 0 {top.TREE_OUT_FF}f",
-        "itest 0 TREE_OUT 0",
+        "* test current into the tree output, set by vtest and off between codes",
+        "* The code changes between codes, and a current into the output while Newton still sees the old path",
+        "* switched off and the new one not yet on drove every change into gmin stepping (doc/notes/model-tree-sweep.md).",
+        "vtest TEST 0 0",
+        f"btest 0 TREE_OUT i = v(TEST) * ({dip_phase()} > 0.5 ? 1 : 0)",
         "",
         f"* code pins through 1 kohm from the sweep voltage, recorded at integer + {CODE_OFFSET}",
         f"vcode CODE 0 {CODE_OFFSET}",
@@ -224,7 +230,7 @@ def tree_deck():
         "save v(CODE) v(TREE_OUT)",
         f"dc vcode {CODE_OFFSET} {255 + CODE_OFFSET} 0.5",
         "wrdata model_tree_open.txt v(CODE) v(TREE_OUT)",
-        f"alter itest dc = {TEST_CURRENT:g}",
+        f"alter vtest dc = {TEST_CURRENT:g}",
         f"dc vcode {CODE_OFFSET} {255 + CODE_OFFSET} 0.5",
         "wrdata model_tree_loaded.txt v(CODE) v(TREE_OUT)",
         "rusage time",

@@ -48,3 +48,19 @@ The second run printed error_mv = 0.0271 mV from an earlier form of the buffer's
 The model's string is solved from resistors read off the extracted array (coarse 40.60 to 40.90 kohm, fine strings 4.153 to 4.157 kohm, mid-scale tap 15.08 kohm), and its buffer is an offset of -0.215 mV at 0.6 V in, a closed-loop gain of 1.0000169 and a knee of 1.30 mV near ground, with no floor seen at tt.
 
 An earlier run of the bench outside signoff, with four pieces on two ngspice runs at once and the same netlists (`python3 -m model.bench --pieces 4 --jobs 2`, Dec 25 08:27 to 08:35 UTC, load average near 10), gave the same transistor figures, a boundary of 0.031 uV, 7 min 34 s of wall time and 752.6 s of CPU time.
+
+## With the tree and drivers extracted
+
+On the release 0.4 checkout (c403a7c), `JOBS=2 taskset -c 2,3 signoff sim signoff/leyladder.toml model --corner tt -j 1` (Dec 25 2026 15:00 to 15:09 UTC, extracted array, tree and drivers, buffer and bias from their schematics, other simulations on four of the other cores) took 9 min 21 s of wall time and 1,010 s of CPU time. Each analysis time below is ngspice's own, which is wall time.
+
+| Block | Codes | Time points | Analysis time |
+|---|---|---|---|
+| staircase, piece 1 | 255 to 117, and code 0 | 11,279 | 447.6 s |
+| staircase, piece 2 | 116 to 1, and the 64 to 128 step | 11,149 | 411.9 s |
+| tree sweeps, open and loaded | 0 to 255 | 511 each | 138.5 s |
+
+The loaded tree sweep went through gmin stepping at every code change; with the test current off between codes it takes 19 to 34 s (doc/notes/model-tree-sweep.md). The two DC block decks now run on the netlist without its capacitors (doc/notes/dc-benches-without-capacitors.md); the tree's sweeps took as long with them and without them, because the fallback cost more than the matrix.
+
+The pieces held the same number of time points, yet the first took 9 % longer. A fit of the two pieces' times to their points after edges (65 an edge) and their other points gives 45.5 ms and 16.5 ms a point. benches/generate_model.py now counts a settled point as a third of one after an edge when it shares out the codes, which moves the boundary of two pieces from code 117 to code 123. In `taskset -c 0,1 make sim JOBS=2` of Dec 25 2026 16:08 UTC the two pieces took 493.5 s and 481.8 s, and with four pieces in `make sim` on 8 cores at 16:26 UTC they took 264.5, 266.2, 240.3 and 269.3 s.
+
+The model bench's figures in `make sim` on 8 cores (16:26 UTC) are the same to every printed digit as on the release 0.4 checkout (error_mv 0.0248354 at code 2, sim_settle_us 0.415901, drift_uv 6.22013) except boundary_uv, which follows the pieces (0.018 uV with two pieces on the release checkout, 0.032 uV with four). The 2-core run of 16:08 UTC printed the same worst error (0.0248 mV at code 2) and drift (6.220 uV) in its log, with a boundary of 0.001 uV; its folder was not kept to compare every figure.

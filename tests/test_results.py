@@ -20,11 +20,14 @@ def project(tmp_path, benches):
     (tmp_path / "signoff" / "dac.toml").write_text("\n".join(entries))
     fake = tmp_path / "fake_signoff.py"
     fake.write_text(textwrap.dedent(f"""
-        import pathlib, sys
+        import os, pathlib, sys
         args = sys.argv[1:]
         bench = args[2]
         out = pathlib.Path(args[args.index("--out") + 1])
-        assert args[args.index("-j") + 1].isdigit()
+        cores = args[args.index("-j") + 1]
+        assert cores.isdigit() and os.environ["JOBS"] == cores
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "cores").write_text(cores)
         if bench == "broken":
             print("ngspice fell over")
             sys.exit(3)
@@ -45,20 +48,48 @@ def run(tmp_path, monkeypatch, benches, jobs=2):
 
 
 def test_long_benches_start_first(tmp_path, monkeypatch):
-    project(tmp_path, [("linearity", 0), ("settling", 0), ("model", 30), ("buffer", 5)])
+    project(tmp_path, [("linearity", 0), ("settling", 0), ("extra", 0), ("model", 30), ("buffer", 5)])
     monkeypatch.setattr(results, "ROOT", tmp_path)
-    assert results.start_order("signoff/dac.toml") == ["model", "buffer", "linearity", "settling"]
-    assert results.benches("signoff/dac.toml") == ["linearity", "settling", "model", "buffer"]
+    assert results.start_order("signoff/dac.toml") == ["model", "linearity", "settling", "buffer", "extra"]
+    assert results.benches("signoff/dac.toml") == ["linearity", "settling", "extra", "model", "buffer"]
 
 
-@pytest.mark.parametrize("jobs, count, cores", [(2, 8, 1), (8, 8, 1), (16, 8, 2), (8, 3, 2), (1, 1, 1)])
-def test_cores_each(jobs, count, cores):
-    assert results.cores_each(jobs, count) == cores
+def test_benches_with_samples_come_from_the_included_rows(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "dac.limits.toml").write_text(
+        '[[spec]]\nname = "inl"\nfigure = "linearity.inl_lsb"\nsamples = 12\n\n'
+        '[[spec]]\nname = "settle"\nfigure = "settling.settle_us"\n')
+    (tmp_path / "signoff" / "dac.toml").write_text(
+        'include = "signoff/dac.limits.toml"\n\n[[spec]]\nname = "own"\nfigure = "buffer.offset_mv"\nsamples = 30\n')
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    assert results.sampled("signoff/dac.toml") == {"linearity", "buffer"}
+
+
+@pytest.mark.parametrize("jobs, cores", [(1, 1), (2, 2), (3, 2), (4, 2), (6, 4), (8, 5), (16, 10)])
+def test_splitter_takes_two_thirds(jobs, cores):
+    assert results.splitter_cores(jobs) == cores
+
+
+@pytest.mark.parametrize("bench, free, jobs, running, cores", [
+    ("model", 2, 2, [], 2),
+    ("model", 8, 8, [], 5),
+    ("model", 3, 8, ["startup"], 0),
+    ("startup", 0, 2, ["model"], 0),
+    ("linearity", 0, 2, ["model", "startup"], 0),
+    ("linearity", 2, 8, ["model", "startup"], 2),
+    ("stability", 0, 8, ["model", "startup", "linearity"], 0),
+    ("stability", 1, 8, ["model", "linearity"], 1),
+    ("buffer", 0, 2, ["linearity"], 0),
+    ("buffer", 2, 2, [], 2),
+    ("settling", 1, 1, [], 1),
+])
+def test_cores_for_each_bench(bench, free, jobs, running, cores):
+    assert results.cores_for(bench, free, jobs, running, {"model"}, {"linearity", "buffer"}) == cores
 
 
 def test_no_cores_fails():
     with pytest.raises(SystemExit):
-        results.cores_each(0, 8)
+        results.cores_for("settling", 0, 0, [], {"model"}, set())
 
 
 def test_table_in_configuration_order(tmp_path, monkeypatch, capsys):
@@ -93,23 +124,12 @@ def test_garbled_table(tmp_path, monkeypatch):
         results.table_rows("signoff/dac.toml", "linearity", tmp_path)
 
 
-@pytest.mark.parametrize("bench, running, allowed", [
-    ("model", [], True),
-    ("linearity", ["model"], True),
-    ("buffer", ["model", "linearity"], False),
-    ("model", ["linearity"], True),
-    ("model", ["linearity", "buffer"], False),
-    ("buffer", ["linearity", "settling"], True),
-    ("buffer", ["linearity", "settling", "startup", "supply"], False),
-])
-def test_own_runner_has_one_bench_beside_it(bench, running, allowed):
-    assert results.may_start(bench, running, {"model"}, 4) is allowed
-
-
-def test_own_runners_are_the_command_benches(tmp_path, monkeypatch):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "dac.toml").write_text(
-        '[[bench]]\nname = "linearity"\ndeck = "benches/linearity.sp"\n\n'
-        '[[bench]]\nname = "model"\ncell = ["ladder"]\ncommand = "python3 -m model.bench"\nminutes = 30\n')
-    monkeypatch.setattr(results, "ROOT", tmp_path)
-    assert results.own_runners("signoff/dac.toml") == {"model"}
+def test_every_bench_is_told_its_cores(tmp_path, monkeypatch, capsys):
+    assert run(tmp_path, monkeypatch, [("linearity", 0), ("model", 30), ("settling", 0)], jobs=2) == 0
+    out = capsys.readouterr().out
+    assert "start model (1 of 3) on 2 of 2 cores" in out
+    given = {bench: (tmp_path / "build" / "signoff" / f"dac.sim.{bench}" / "cores").read_text()
+             for bench in ("model", "linearity", "settling")}
+    print(given)
+    assert given["model"] == "2"
+    assert set(given.values()) <= {"1", "2"}

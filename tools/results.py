@@ -29,27 +29,47 @@ def benches(config):
     return names
 
 
+# CPU time at tt, longest first, from `make sim` on 2 cores (README, run times); others follow in the
+# configuration's order
+LONGEST_FIRST = ("model", "startup", "linearity", "stability", "supply", "function", "settling", "buffer")
+# benches that read JOBS and run that many simulations of their own
+SPLITTERS = {"model"}
+
+
 def start_order(config):
-    """Bench names to start, those that the configuration gives more minutes first."""
+    """Bench names to start, the longest first."""
+    names = benches(config)
+    return [name for name in LONGEST_FIRST if name in names] + [name for name in names if name not in LONGEST_FIRST]
+
+
+def sampled(config):
+    """Benches with mismatch samples, which signoff runs side by side on the cores that it is given."""
     data = tomllib.loads((ROOT / config).read_text())
-    entries = data.get("bench", [])
-    ordered = sorted(enumerate(entries), key=lambda item: (-item[1].get("minutes", 0), item[0]))
-    return [bench["name"] for _, bench in ordered]
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        rows += tomllib.loads((ROOT / data["include"]).read_text()).get("spec", [])
+    return {row["figure"].split(".", 1)[0] for row in rows if row.get("samples", 0) > 1}
 
 
-def own_runners(config):
-    """Benches that run a command of their own, which starts its own simulations side by side (JOBS of them)."""
-    data = tomllib.loads((ROOT / config).read_text())
-    return {bench["name"] for bench in data.get("bench", []) if "command" in bench}
+def splitter_cores(jobs):
+    """Cores for a splitting bench: two thirds of them, and at least two, so that on 2 cores its pieces share both."""
+    return min(jobs, max(2, 2 * jobs // 3))
 
 
-def may_start(bench, running, own, workers):
-    """Whether a bench may start beside those running: a bench with its own runner has at most one beside it."""
-    if len(running) >= workers:
-        return False
-    if running and (bench in own or own & set(running)):
-        return len(running) < 2
-    return True
+def cores_for(bench, free, jobs, running, splitters, wide):
+    """Cores to give a bench that is next to start, or 0 while it must wait.
+
+    A splitting bench takes two thirds of the cores, a bench with samples takes every free core, and any other bench
+    one. No bench starts on a core that another holds: two simulations sharing a core took 6 % more CPU each.
+    """
+    if jobs < 1:
+        raise SystemExit(f"results: --jobs must be at least 1, not {jobs}")
+    if bench in splitters:
+        wanted = splitter_cores(jobs)
+        return wanted if free >= wanted or not running else 0
+    if free < 1:
+        return 0
+    return free if bench in wide else 1
 
 
 def out_folder(config, bench):
@@ -72,13 +92,6 @@ def table_rows(config, bench, folder=None):
     return rows
 
 
-def cores_each(jobs, count):
-    """Cores for each `signoff sim`, with up to jobs of them running at once."""
-    if jobs < 1:
-        raise SystemExit(f"results: --jobs must be at least 1, not {jobs}")
-    return max(1, jobs // min(jobs, count))
-
-
 def duration(seconds):
     minutes, seconds = divmod(round(seconds), 60)
     return f"{minutes} min {seconds:02d} s" if minutes else f"{seconds} s"
@@ -87,31 +100,31 @@ def duration(seconds):
 class Runner:
     """Runs one `signoff sim` a bench and prints each start and end as it happens."""
 
-    def __init__(self, args, order, cores):
+    def __init__(self, args, order):
         self.args = args
         self.order = order
-        self.cores = cores
         self.started = time.monotonic()
         self.lock = threading.Lock()
-        # a bench that splits its own work reads the cores from JOBS
-        self.environment = dict(os.environ, JOBS=str(args.jobs))
 
     def say(self, text, error=False):
         with self.lock:
             print(f"results: [{duration(time.monotonic() - self.started)}] {text}",
                   file=sys.stderr if error else sys.stdout, flush=True)
 
-    def __call__(self, bench):
+    def __call__(self, bench, cores):
         folder = out_folder(self.args.config, bench)
         command = [self.args.signoff, "sim", self.args.config, bench, "--corner", self.args.corner,
-                   "-j", str(self.cores), "--out", str(folder.relative_to(ROOT))]
+                   "-j", str(cores), "--out", str(folder.relative_to(ROOT))]
+        # a bench that splits its own work reads its cores from JOBS
+        environment = dict(os.environ, JOBS=str(cores))
         log = ROOT / "build" / "sim" / f"{bench}.log"
         log.parent.mkdir(parents=True, exist_ok=True)
         number = self.order.index(bench) + 1
-        self.say(f"start {bench} ({number} of {len(self.order)}): {' '.join(command)}, log in {log.relative_to(ROOT)}")
+        self.say(f"start {bench} ({number} of {len(self.order)}) on {cores} of {self.args.jobs} cores: {' '.join(command)}, "
+                 f"log in {log.relative_to(ROOT)}")
         start = time.monotonic()
         with log.open("w") as output:
-            code = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, env=self.environment).returncode
+            code = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, env=environment).returncode
         spent = time.monotonic() - start
         if code != 0:
             tail = log.read_text().splitlines()[-LOG_TAIL:]
@@ -136,23 +149,27 @@ def main(argv=None):
                         help="cores in all; up to this many benches run side by side")
     args = parser.parse_args(argv)
 
+    if args.jobs < 1:
+        parser.error(f"--jobs must be at least 1, not {args.jobs}")
     names = benches(args.config)
     order = start_order(args.config)
-    cores = cores_each(args.jobs, len(names))
-    workers = min(args.jobs, len(names))
-    runner = Runner(args, order, cores)
-    runner.say(f"{len(names)} benches at {args.corner}, {workers} at a time with -j {cores} each: {' '.join(order)}")
+    splitters = SPLITTERS & set(names)
+    wide = sampled(args.config)
+    runner = Runner(args, order)
+    runner.say(f"{len(names)} benches at {args.corner} on {args.jobs} cores, longest first: {' '.join(order)}")
 
-    # run side by side, longest first
-    # The model bench splits its own work into JOBS simulations and times each one out by the clock, so while it
-    # runs only one other bench runs beside it, or an oversubscribed machine starves its runs.
-    own = own_runners(args.config)
+    # run side by side, longest first, each on the cores that are free when it starts
     pending, running, finished = list(order), {}, {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
         while pending or running:
-            while pending and may_start(pending[0], running.values(), own, workers):
+            while pending:
+                held = sum(cores for _, cores in running.values())
+                cores = cores_for(pending[0], max(0, args.jobs - held), args.jobs,
+                                  [bench for bench, _ in running.values()], splitters, wide)
+                if not cores:
+                    break
                 bench = pending.pop(0)
-                running[pool.submit(runner, bench)] = bench
+                running[pool.submit(runner, bench, cores)] = (bench, cores)
             done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
             for future in done:
                 bench, seconds, rows = future.result()

@@ -39,7 +39,7 @@ Every row of the specification is met with the drawn resistor array, switch tree
 
 The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 
-The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Two planted faults are run by `signoff run` on copies: the Miller capacitor returned to the mirror node fails the phase-margin row, and one mirror device of the buffer drawn at half its length fails the offset row. The second also moves a figure that the model takes: the model's offset goes from -0.21 mV to +57.0 mV with it (`make model-fault`, runs/model_fault.md).
+The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). The bench runs DC analyses alone, so it runs as a command (tools/dc_bench.py) on signoff's extracted netlist without its capacitors, which are open at DC and took half of each sweep's time in the matrix; the figures are the same to every printed digit (doc/notes/dc-benches-without-capacitors.md). The model bench's two DC block decks run the same way. `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Two planted faults are run by `signoff run` on copies: the Miller capacitor returned to the mirror node fails the phase-margin row, and one mirror device of the buffer drawn at half its length fails the offset row. The second also moves a figure that the model takes: the model's offset goes from -0.21 mV to +57.0 mV with it (`make model-fault`, runs/model_fault.md).
 
 The model row holds the Python model (model/dac.py) to the whole DAC on transistors over all 256 codes at tt. The model is one of numbers and equations, each number from block simulations at the same corner: the string solved from its resistances, the tree's path and leakage, and the buffer as an offset, a closed-loop gain and an output floor near ground, where its output device sinks the second-stage current in triode. The worst difference is 0.0248 mV at code 2, and 0.0060 mV over codes 32 to 255, in the extracted release run. The earlier model, with the buffer as a table of its own DC sweep, stays beside it as a cross-check and misses by 0.0115 mV (code 1); the model bench prints both. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
 
@@ -122,7 +122,7 @@ Two commands do the set-up on a fresh machine that has the tools above; each ins
 | `make sim` | draws the array, the tree and the drivers, then simulates the whole DAC at tt with every bench side by side (`signoff sim` at tt, with the extracted array, tree and drivers and the mismatch samples where a row has them), prints each bench as it starts and ends with its time, and prints the results table (build/sim/table.md) |
 | `make test` | what CI runs: netlists, gm/ID tables, the layouts of the array, the tree and the drivers, the project's rule scripts on each, the Python tests, `signoff run` on each configuration in signoff/, and signoff/pending |
 
-Both take JOBS, the number of cores to use (default all, `nproc`), for example `make sim JOBS=2`. It goes to `signoff sim -j` and `signoff run -j`, to the gm/ID tables, and to benches that split their own work, such as the model bench. `make sim` runs up to JOBS benches at once, the longest first, each in its own folder under build/signoff/, and each bench's log is in build/sim/. The model bench runs JOBS simulations of its own, so while it runs only one other bench runs beside it.
+Both take JOBS, the number of cores to use (default all, `nproc`), for example `make sim JOBS=2`. It goes to `signoff sim -j` and `signoff run -j`, to the gm/ID tables, and to benches that split their own work, such as the model bench. `make sim` starts the benches longest first, each in its own folder under build/signoff/ with its log in build/sim/, and gives each the cores that are free when it starts: the model bench two thirds of JOBS and at least two (it runs that many simulations of its own), a bench with mismatch samples every free core (its samples run side by side), and any other bench one. No bench starts on a core that another holds, because two simulations sharing a core took 6 % more CPU each.
 
 `make sim` reproduces the figures at tt, which is the corner of the datasheet's Typ column (where a row has mismatch samples, its table spans the 12 tt samples whose median is Typ). It does not reproduce the worst column of Results above, which comes from `signoff run` over the four corners.
 

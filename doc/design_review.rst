@@ -246,7 +246,7 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
      - high
      - The mirror fault gains ``build = "make layout"``; the Miller fault becomes a patch of the buffer's layout
        script.
-     - Release 0.5, with the buffer's layout; until then both faults are caught in ``signoff run`` of the whole DAC
+     - Release 0.6, with the buffer's layout; until then both faults are caught in ``signoff run`` of the whole DAC
        on the buffer's schematic.
    * - P2
      - The macro's LVS cannot use the benches' top level, which holds estimated route capacitors, and a second top
@@ -254,7 +254,7 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
      - high
      - ``circuits/generate_top.py`` writes a bare view for LVS and the loaded view from one list of instances, with a
        test that their instance lines are identical.
-     - Release 0.6, with the macro.
+     - Release 0.7, with the macro.
    * - P3
      - The tree's settling cannot be judged alone, because with the buffer present the tree output settles only as
        fast as the buffer's input pair.
@@ -272,8 +272,10 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
      - ``make sim`` under 10 minutes on 2 cores cannot be reached by splitting the staircase alone.
      - medium
      - Run the benches side by side, split the model bench's staircase into pieces, look at the linearity bench
-       first, and aim at 15 minutes on 2 cores.
-     - The timed ``make sim`` in the README.
+       first, and aim at 15 minutes on 2 cores. The DC decks now run without the extracted capacitors and the
+       tree sweep without gmin stepping; 15 minutes is still missed by up to a minute on this machine, and
+       ``make-sim-2-cores`` stays in ``signoff/pending``.
+     - The timed ``make sim`` in the README and its three attempts in ``doc/notes/make-sim-2-cores.md``.
    * - P6
      - A tree with its 256 inputs on one edge in code order is 280 um wide or more and needs 64 to 128 tracks of
        fan-out, so the macro's budget of added block areas would not hold as a bounding box.
@@ -282,8 +284,8 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
        the array in two columns, one group of eight inputs at the end of each row, facing the taps; levels 3 to 7
        sit outside the left column, and only 16 routes cross under the array.
      - The floorplan's table in the README (macro about 59,600 um² as a bounding box with the buffer and bias at
-       their budgets); the macro's own area in release 0.6.
+       their budgets); the macro's own area in release 0.7.
 
 The lesser points: the project's LU.b and wide-metal script runs on every drawn GDS (``make layout-rules``); every
 cell name in the tree's and the drivers' GDS begins with its block's name (``tests/test_tree_layout.py``); the
-second-stage source ratio, the model's device names and the macro's route loads belong to releases 0.5 and 0.6.
+second-stage source ratio, the model's device names and the macro's route loads belong to releases 0.6 and 0.7.

@@ -72,7 +72,7 @@ The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing t
 
 The tree's own configuration, `signoff run signoff/tree.toml --release` started Fri Dec 25 10:12 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
 
-Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the 2,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; at this release it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in the next two releases.
+Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the 2,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in releases 0.6 and 0.7, and make-sim-2-cores, the aim of 15 minutes for `make sim` on 2 cores, which is still missed by up to a minute (doc/notes/make-sim-2-cores.md).
 
 ## Ports
 
@@ -128,14 +128,11 @@ Both take JOBS, the number of cores to use (default all, `nproc`), for example `
 
 | Run | Cores | Wall time |
 |---|---|---|
-| `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 11:33 UTC, Python packages already installed, array, tree and drivers extracted, buffer and bias from their schematics | 2, nothing else running (load average 0.5 at the start) | 16 min 13 s, of which the linearity bench 13 min 16 s and the model bench 11 min 16 s side by side; 31 CPU minutes. This misses the aim of 15 minutes on 2 cores, and signoff/pending lists it |
-| the same, `taskset -c 2,3`, Dec 25 2026 10:45 UTC | 2, while `make test JOBS=2` ran on two other cores | 16 min 45 s, 32 CPU minutes |
-| `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 08:57 UTC, Python packages already installed, array extracted, tree, drivers, buffer and bias from their schematics (before the tree was drawn) | 2, shared with other simulations (load average 3.4 at the start, 5 to 11 during the run, on 8 cores) | 13 min 20 s, of which the model bench 9 min 46 s and the linearity bench 10 min 02 s side by side; 26 CPU minutes |
-| `make sim`, Dec 25 2026 10:02 UTC, the same cells as the line above | 8, quiet machine (load average 0.3 at the start, 1.2 at the end) | 8 min 35 s, of which the model bench 3 min 26 s and the linearity bench, beside it with one core, 8 min 34 s; 34 CPU minutes |
-| `taskset -c 0,1 make test JOBS=2`, Dec 25 2026 10:22 UTC, in a clean clone, Python packages already installed | 2, while other runs used the other six cores | 1 h 04 min, 105 CPU minutes; every configuration ended in SIGNOFF PASS |
-| `.ci/run`, that is `make test` with every core, Dec 25 2026 11:09 UTC, in a clean clone with an empty HOME | 8, two of them running the line above's `make test` for the first 17 minutes | 22 min, 115 CPU minutes; every configuration ended in SIGNOFF PASS |
+| `taskset -c 2,3 make sim JOBS=2`, Dec 25 2026 16:50 UTC, in a clean clone of fcd130c, Python packages already installed, array, tree and drivers extracted, buffer and bias from their schematics | 2, while the same command ran the release 0.4 checkout on two other cores | 15 min 58 s, of which the model bench 8 min 52 s on both cores, then the other benches side by side; 30.8 CPU minutes. The release 0.4 checkout beside it took 20 min 24 s and 39.5 CPU minutes. This misses the aim of 15 minutes on 2 cores, and signoff/pending lists it |
+| `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 16:08 UTC, the same cells | 2, nothing else running (load average 0.9 at the start) | 15 min 35 s, 30.1 CPU minutes |
+| `make sim`, Dec 25 2026 16:26 UTC, the same cells | 8, nothing else running | 4 min 52 s, of which the model bench 4 min 41 s on five cores; 32.4 CPU minutes |
 
-Before release 0.4, `make sim` ran the benches one after another and took 20 minutes on 2 cores from an empty Python environment, 12 of them in the model bench.
+The runs of 16:26 and 16:50 UTC gave the same results table as the release 0.4 checkout (the folder of the 16:08 run was not kept to compare). The wall time on 2 cores is the benches' CPU time over two, and the same machine ran the same decks 10 to 20 % faster at some times of the day than at others: an earlier form of this release's scheduler took 14 min 36 s at 15:50 UTC and 15 min 34 s at 16:32 UTC. doc/notes/make-sim-2-cores.md gives every run and where the time goes. At release 0.4, `make sim` took 16 min 13 s on 2 cores (11:33 UTC) and 8 min 35 s on 8 cores (10:02 UTC), and `taskset -c 0,1 make test JOBS=2` took 1 h 04 min in a clean clone (10:22 UTC, 105 CPU minutes, other runs on the other six cores). Before release 0.4, `make sim` ran the benches one after another and took 20 minutes on 2 cores from an empty Python environment, 12 of them in the model bench.
 
 `.ci/run` installs make and patch, checks the tools, then calls `make test`. Other targets record longer runs:
 

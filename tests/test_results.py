@@ -87,9 +87,9 @@ def test_cores_for_each_bench(bench, free, jobs, running, cores):
     assert results.cores_for(bench, free, jobs, running, {"model"}, {"linearity", "buffer"}) == cores
 
 
-def test_no_cores_fails():
+def test_no_cores_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit):
-        results.cores_for("settling", 0, 0, [], {"model"}, set())
+        run(tmp_path, monkeypatch, [("settling", 0)], jobs=0)
 
 
 def test_table_in_configuration_order(tmp_path, monkeypatch, capsys):

@@ -29,8 +29,9 @@ def benches(config):
     return names
 
 
-# CPU time at tt, longest first, from `make sim` on 2 cores (README, run times); others follow in the
-# configuration's order
+# start order at tt: the model bench, then the longest single runs; the linearity bench follows the start-up bench,
+# because its samples spread over the cores left free (bench times in doc/notes/make-sim-2-cores.md); benches not
+# named here follow in the configuration's order
 LONGEST_FIRST = ("model", "startup", "linearity", "stability", "supply", "function", "settling", "buffer")
 # benches that read JOBS and run that many simulations of their own
 SPLITTERS = {"model"}
@@ -62,8 +63,6 @@ def cores_for(bench, free, jobs, running, splitters, wide):
     A splitting bench takes two thirds of the cores, a bench with samples takes every free core, and any other bench
     one. No bench starts on a core that another holds: two simulations sharing a core took 6 % more CPU each.
     """
-    if jobs < 1:
-        raise SystemExit(f"results: --jobs must be at least 1, not {jobs}")
     if bench in splitters:
         wanted = splitter_cores(jobs)
         return wanted if free >= wanted or not running else 0

@@ -131,6 +131,8 @@ Both take JOBS, the number of cores to use (default all, `nproc`), for example `
 | `taskset -c 2,3 make sim JOBS=2`, Dec 25 2026 16:50 UTC, in a clean clone of fcd130c, Python packages already installed, array, tree and drivers extracted, buffer and bias from their schematics | 2, while the same command ran the release 0.4 checkout on two other cores | 15 min 58 s, of which the model bench 8 min 52 s on both cores, then the other benches side by side; 30.8 CPU minutes. The release 0.4 checkout beside it took 20 min 24 s and 39.5 CPU minutes. This misses the aim of 15 minutes on 2 cores, and signoff/pending lists it |
 | `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 16:08 UTC, the same cells | 2, nothing else running (load average 0.9 at the start) | 15 min 35 s, 30.1 CPU minutes |
 | `make sim`, Dec 25 2026 16:26 UTC, the same cells | 8, nothing else running | 4 min 52 s, of which the model bench 4 min 41 s on five cores; 32.4 CPU minutes |
+| `.ci/run`, that is `make test` with every core, Dec 25 2026 17:11 UTC, in a clean clone of 1cf2313 with an empty HOME | 8, nothing else running | 16 min 41 s, 93.6 CPU minutes; 570 tests passed and every configuration ended in SIGNOFF PASS |
+| `taskset -c 0,1 make test JOBS=2`, Dec 25 2026 17:32 UTC, in a clean clone of 1cf2313 with an empty HOME | 2, with `.ci/run` of the next commit on the other six cores from 17:50 to 18:09 | 47 min 11 s, 84.3 CPU minutes; every configuration ended in SIGNOFF PASS |
 
 The runs of 16:26 and 16:50 UTC gave the same results table as the release 0.4 checkout (the folder of the 16:08 run was not kept to compare). The wall time on 2 cores is the benches' CPU time over two, and the same machine ran the same decks 10 to 20 % faster at some times of the day than at others: an earlier form of this release's scheduler took 14 min 36 s at 15:50 UTC and 15 min 34 s at 16:32 UTC. doc/notes/make-sim-2-cores.md gives every run and where the time goes. At release 0.4, `make sim` took 16 min 13 s on 2 cores (11:33 UTC) and 8 min 35 s on 8 cores (10:02 UTC), and `taskset -c 0,1 make test JOBS=2` took 1 h 04 min in a clean clone (10:22 UTC, 105 CPU minutes, other runs on the other six cores). Before release 0.4, `make sim` ran the benches one after another and took 20 minutes on 2 cores from an empty Python environment, 12 of them in the model bench.
 

@@ -26,6 +26,7 @@ DEFAULT_JOBS = 4
 DC_BLOCKS = ("model_tree", "model_string")
 
 
+# raised by model/fault_record.py when its patch does not apply
 class BenchError(RuntimeError):
     pass
 
@@ -42,15 +43,6 @@ def simulate(name, header, netlist, folder, minutes, text=None):
     spent = f"analysis {', '.join(cpu)} s" if cpu else "no analysis time printed"
     print(f"model: {name} done, {spent}\n", end="", flush=True)
     return folder / name
-
-
-def write_dc_netlist(netlist, folder):
-    """signoff's netlist without its capacitors, for the DC block decks."""
-    text, removed = spice.without_capacitors(pathlib.Path(netlist).read_text())
-    path = pathlib.Path(folder) / "cells_dc.spice"
-    path.write_text(text)
-    print(f"model: {removed} capacitors left out of {path.name} for the DC block decks", flush=True)
-    return path
 
 
 # block readers
@@ -170,7 +162,8 @@ def run(folder, header, netlist, vref, jobs=2, pieces=1):
     folder = pathlib.Path(folder)
     blocks = ("model_tree", "model_string", "model_buffer")
     staircase = [f"model_dac_{piece + 1}" if pieces > 1 else "model_dac" for piece in range(pieces)]
-    dc_netlist = write_dc_netlist(netlist, folder)
+    dc_netlist, removed = spice.write_without_capacitors(netlist, folder)
+    print(f"model: {removed} capacitors left out of {dc_netlist.name} for the DC block decks", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         # the pieces of the staircase first, so that the blocks run beside them
         # No clock limit of its own: signoff limits the whole bench, and a limit in seconds fails on a loaded machine.
@@ -243,13 +236,6 @@ def report(model, check, string, string_miss, measured):
     return figures
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the model bench runs under signoff")
-    return value
-
-
 def pieces_for(jobs):
     """Pieces of the staircase for this many ngspice runs at once.
 
@@ -275,12 +261,13 @@ def main(argv=None):
         parser.error(f"the staircase splits into 1 to {len(generate_model.STAIRCASE)} pieces, not {pieces}")
     print(f"model: {pieces} pieces of the staircase, {options.jobs} ngspice runs at once", flush=True)
     try:
-        folder = pathlib.Path(environment("SIGNOFF_DIR"))
-        vref = float(environment("SIGNOFF_VREF"))
-        results = run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vref, options.jobs,
-                      pieces)
+        folder = pathlib.Path(spice.signoff_variable("SIGNOFF_DIR", "the model bench"))
+        vref = float(spice.signoff_variable("SIGNOFF_VREF", "the model bench"))
+        header = spice.signoff_variable("SIGNOFF_HEADER", "the model bench")
+        netlist = spice.signoff_variable("SIGNOFF_NETLIST", "the model bench")
+        results = run(folder, header, netlist, vref, options.jobs, pieces)
         report(*results)
-    except (BenchError, MeasureError, ModelError, spice.SimulationError) as error:
+    except (MeasureError, ModelError, spice.SimulationError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,6 @@
 
 import argparse
 import importlib
-import os
 import pathlib
 import re
 import sys
@@ -13,13 +12,6 @@ from tools import spice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise spice.SimulationError(f"{name} is not set; a DC bench runs under signoff")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="the bench deck, for example benches/linearity.sp")
@@ -28,15 +20,14 @@ def main(argv=None):
     deck = ROOT / options.deck
     name = pathlib.Path(options.deck).name
     try:
-        folder = pathlib.Path(environment("SIGNOFF_DIR"))
-        netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
-        dc_path = folder / "cells_dc.spice"
+        folder = pathlib.Path(spice.signoff_variable("SIGNOFF_DIR", "a DC bench"))
+        netlist = pathlib.Path(spice.signoff_variable("SIGNOFF_NETLIST", "a DC bench"))
+        header = spice.signoff_variable("SIGNOFF_HEADER", "a DC bench")
 
         # check the deck, then leave out the capacitors
-        text = spice.signoff_deck(deck.read_text(), environment("SIGNOFF_HEADER"), dc_path, name)
+        text = spice.signoff_deck(deck.read_text(), header, folder / "cells_dc.spice", name)
         spice.require_dc(text, name)
-        dc_netlist, removed = spice.without_capacitors(netlist.read_text())
-        dc_path.write_text(dc_netlist)
+        _, removed = spice.write_without_capacitors(netlist, folder)
         print(f"dc_bench: {removed} capacitors left out of {netlist.name} for {name}, which runs DC analyses alone",
               flush=True)
 

@@ -124,6 +124,22 @@ def without_capacitors(netlist):
     return "\n".join(kept) + "\n", removed
 
 
+def write_without_capacitors(netlist, folder):
+    """Write signoff's netlist without its capacitors into folder as cells_dc.spice; its path and the count left out."""
+    text, removed = without_capacitors(pathlib.Path(netlist).read_text())
+    path = pathlib.Path(folder) / "cells_dc.spice"
+    path.write_text(text)
+    return path, removed
+
+
+def signoff_variable(name, bench):
+    """A variable that signoff sets for a command bench; a bench run outside signoff fails."""
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; {bench} runs under signoff")
+    return value
+
+
 def require_dc(deck, name="deck"):
     """Refuse a deck that runs anything but DC analyses, because its capacitors would matter."""
     found = NOT_DC.search("\n".join(line for line in deck.splitlines() if not line.lstrip().startswith("*")))

@@ -59,9 +59,21 @@ pytest: netlists gmid
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# every configuration, whole
+# every configuration, whole and side by side, each log printed once all have ended
+# Each run gets every core. The short runs of the array and the tree end while the whole DAC's run has
+# stretches in which it holds fewer simulations than JOBS, so the cores stay busy without a fixed split.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: netlists
-	@for config in $(CONFIGS); do echo "signoff: run $$config"; $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+	@mkdir -p $(SIGNOFF_LOGS); runs=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); echo "signoff: start $$config, log $(SIGNOFF_LOGS)/$$name.log"; \
+		$(SIGNOFF) run $$config -j $(JOBS) > $(SIGNOFF_LOGS)/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	failed=""; \
+	for run in $$runs; do wait $${run%%:*} || failed="$$failed $${run#*:}"; echo "signoff: $${run#*:} ended"; done; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "signoff: log of $$config"; cat $(SIGNOFF_LOGS)/$$name.log; done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 pending:
 	@test -f signoff/pending || { echo "pending: signoff/pending is missing"; exit 1; }

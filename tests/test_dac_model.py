@@ -262,6 +262,17 @@ def test_tree_from_sweeps_has_known_answer():
     assert shift == pytest.approx(leakage * 30e3, rel=1e-6)
 
 
+def test_offset_is_taken_at_the_buffer_input_with_a_leaky_tree():
+    # 1 nA through 20 kohm of path and 10 kohm of tap lifts the buffer input 30 uV above its tap
+    tree = Tree(np.full(CODES, 20e3), np.full(CODES, 1e-9))
+    model = dac(tree=tree, tap_resistance=np.full(CODES, 10e3), buffer=Buffer(0.5e-3, 1.0, 0.0, 0.0))
+    lifted = model.vout()[128] - model.taps[128]
+    print(f"offset {model.offset() * 1e6:.3f} uV, VOUT over the tap {lifted * 1e6:.3f} uV")
+    assert lifted == pytest.approx(0.5e-3 + 30e-6, abs=1e-12)
+    assert model.offset() == pytest.approx(0.5e-3, abs=1e-12)
+    assert model.offset(200) == pytest.approx(0.5e-3, abs=1e-12)
+
+
 def test_tree_whose_test_current_does_nothing_fails():
     ideal = equal_string()
     with pytest.raises(ModelError, match="did not raise"):
@@ -289,6 +300,40 @@ def test_slewing_uses_the_rate_of_its_direction(up, down):
         print(f"{start} to {end} V at {slew / 1e6:g} V/us: {found * 1e6:.4f} us")
         assert found == pytest.approx(expected, rel=1e-9)
         assert dynamics.step(found, start, end) == pytest.approx(end - math.copysign(2.3e-3, end - start), rel=1e-9)
+
+
+@pytest.mark.parametrize("slew, tolerance", [(2e4, 2.3e-3), (0.5e6, 50e-3)])
+def test_slewing_that_ends_inside_the_tolerance_is_judged_against_it(slew, tolerance):
+    # slew times tau is under the tolerance, so the output settles while it still slews
+    dynamics = Dynamics(2e6, slew, slew / 2)
+    assert slew * dynamics.tau < tolerance
+    for start, end, rate in ((0.3, 0.6, slew), (0.6, 0.3, slew / 2)):
+        expected = (0.3 - tolerance) / rate
+        found = dynamics.settle_time(start, end, tolerance)
+        print(f"{start} to {end} V at {rate / 1e6:g} V/us to {tolerance * 1e3:g} mV: {found * 1e6:.4f} us")
+        assert found == pytest.approx(expected, rel=1e-9)
+        assert abs(dynamics.step(found, start, end) - end) == pytest.approx(tolerance, rel=1e-9)
+        assert abs(dynamics.step(0.99 * found, start, end) - end) > tolerance
+
+
+@pytest.mark.parametrize("size", [1e-3, -2e-3, 2.3e-3, 0.0])
+def test_step_within_the_tolerance_is_settled_at_once(size):
+    dynamics = slow_buffer()
+    time = np.linspace(-1e-6, 2e-6, 301)
+    found = dynamics.settle_time(0.6, 0.6 + size)
+    print(f"step of {size * 1e3:g} mV settles in {found * 1e6:g} us")
+    assert found == 0.0
+    assert np.abs(dynamics.step(time, 0.6, 0.6 + size) - (0.6 + size)).max() <= 2.3e-3 + 1e-15
+
+
+@pytest.mark.parametrize("dynamics", [slow_buffer(), Dynamics(2e6, 1e6, 3e6)], ids=["linear", "slewing"])
+def test_step_response_holds_its_start_before_the_edge(dynamics):
+    before = -np.logspace(-12, -5, 50)
+    for start, end in ((0.3, 0.6), (0.6, 0.3)):
+        response = dynamics.step(before, start, end)
+        print(f"{start} to {end} V: {response.min():.9f} to {response.max():.9f} V before the edge")
+        assert response == pytest.approx(np.full(before.size, start), abs=1e-15)
+        assert dynamics.step(0.0, start, end) == pytest.approx(start, abs=1e-15)
 
 
 def test_bench_reads_bandwidth_and_slew_off_known_responses():

@@ -1,19 +1,20 @@
-"""Glitch and settling of the code 127 to 128 carry"""
+"""Glitch and settling of a one-code step and back"""
 
 import argparse
 import sys
 
 import numpy as np
 
+from benches.generate_carry import EDGES_US, STOP_US
 from measure.settling import TOLERANCE_V, settle_time, step_size
 from measure.waveform import MeasureError, read, run_folder
 
 LSB_V = 1.2 / 256
-# edges and window ends of benches/carry.sp, up to code 128 first
-EDGES = (1e-6, 5e-6)
-ENDS = (5e-6, 9e-6)
+# edges and window ends of the carry benches, the step up first
+EDGES = tuple(edge * 1e-6 for edge in EDGES_US)
+ENDS = EDGES[1:] + (STOP_US * 1e-6,)
 NAMES = ("up", "down")
-# a step further than this from one LSB is no carry step, or a dead output
+# a step further than this from one LSB is no one-code step, or a dead output
 STEP_SLACK = 0.5
 
 

@@ -8,6 +8,8 @@ from measure.waveform import MeasureError
 
 LSB = carry.LSB_V
 LOW = 0.595
+UP, DOWN = carry.EDGES
+UP_END, STOP = carry.ENDS
 
 
 def glitch(volts, time, edge, before, final, amplitude, top_ns, end_ns):
@@ -19,11 +21,11 @@ def glitch(volts, time, edge, before, final, amplitude, top_ns, end_ns):
 
 
 def carry_wave(up, down, path=None):
-    """Code 127 to 128 at 1 us and back at 5 us; up and down are (amplitude V, top ns, end ns) of each glitch."""
-    time = np.linspace(0, 9e-6, 18001)
+    """One code up at the first edge and back at the second; up and down are (amplitude V, top ns, end ns)."""
+    time = np.linspace(0, STOP, round(STOP / 0.5e-9) + 1)
     volts = np.full_like(time, LOW)
-    glitch(volts, time, 1e-6, LOW, LOW + LSB, *up)
-    glitch(volts, time, 5e-6, LOW + LSB, LOW, *down)
+    glitch(volts, time, UP, LOW, LOW + LSB, *up)
+    glitch(volts, time, DOWN, LOW + LSB, LOW, *down)
     if path is not None:
         np.savetxt(path, np.column_stack([time, volts]))
     return time, volts
@@ -125,14 +127,14 @@ def test_area_window_outside_the_run_fails():
     print("window past the end of the run")
     time, volts = carry_wave((6e-3, 20, 320), (-10e-3, 30, 430))
     with pytest.raises(MeasureError):
-        carry.glitch_area(time, volts, 5e-6, 10e-6)
+        carry.glitch_area(time, volts, DOWN, STOP + 1e-6)
 
 
 def test_small_overshoot_leaves_the_step_as_peak():
     print("up glitch of +2 mV, smaller than the step")
     time, volts = carry_wave((2e-3, 20, 320), (-10e-3, 30, 430))
-    assert carry.peak(time, volts, 1e-6, 5e-6) == pytest.approx(-LSB, abs=1e-5)
-    assert carry.overshoot(time, volts, 1e-6, 5e-6) == pytest.approx(2e-3, abs=1e-5)
+    assert carry.peak(time, volts, UP, UP_END) == pytest.approx(-LSB, abs=1e-5)
+    assert carry.overshoot(time, volts, UP, UP_END) == pytest.approx(2e-3, abs=1e-5)
     # the step alone leaves the band where it crosses -2.3 mV on its way up
     crossing = 20e-9 * (LSB - carry.TOLERANCE_V) / (LSB + 2e-3)
     assert carry.measure_edges(time, volts)[0][2] == pytest.approx(crossing, abs=1e-10)
@@ -141,8 +143,8 @@ def test_small_overshoot_leaves_the_step_as_peak():
 def test_glitch_against_the_step():
     print("up edge that dips below the old level first")
     time, volts = carry_wave((-LSB - 3e-3, 20, 320), (-10e-3, 30, 430))
-    assert carry.peak(time, volts, 1e-6, 5e-6) == pytest.approx(-LSB - 3e-3, abs=1e-5)
-    assert carry.overshoot(time, volts, 1e-6, 5e-6) == pytest.approx(-3e-3, abs=1e-5)
+    assert carry.peak(time, volts, UP, UP_END) == pytest.approx(-LSB - 3e-3, abs=1e-5)
+    assert carry.overshoot(time, volts, UP, UP_END) == pytest.approx(-3e-3, abs=1e-5)
 
 
 @pytest.mark.parametrize("order", ["up worse", "down worse"])
@@ -164,7 +166,7 @@ def test_worst_edge_in_both_orders(tmp_path, monkeypatch, capsys, order):
 
 def test_dead_output_fails(tmp_path, monkeypatch):
     print("flat output")
-    time = np.linspace(0, 9e-6, 1001)
+    time = np.linspace(0, STOP, 1001)
     np.savetxt(tmp_path / "carry.txt", np.column_stack([time, np.full_like(time, LOW)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert carry.main([]) == 1
@@ -181,7 +183,7 @@ def test_swapped_edges_fail(tmp_path, monkeypatch):
 def test_short_run_fails():
     print("run that ends before the second window")
     time, volts = carry_wave((6e-3, 20, 320), (-10e-3, 30, 430))
-    keep = time < 7e-6
+    keep = time < (DOWN + STOP) / 2
     with pytest.raises(MeasureError):
         carry.measure_edges(time[keep], volts[keep])
 

@@ -108,22 +108,21 @@ A yield of 100 % from 2,000 parts means that at most 0.15 % miss, at 95 % confid
 
 In the settling bench (benches/settling.sp: code pins through 1 kohm with 2 ns edges, 10 pF load, time step at most 5 ns), the step from code 64 to 128 and back settles to 2.3 mV within 0.40 us at every corner (electrical characteristics). It is timed from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, and the slower step is the one down.
 
-At the carry from code 127 to 128 every switch level changes at once, and gate feedthrough of the drivers kicks the taps and the tree output. `make carry` (runs/carry.md, run Fri Dec 25 09:20 UTC 2026, no mismatch) runs the carry bench (benches/carry.sp: code pins through 1 kohm with 2 ns edges, 10 pF load, time step at most 1 ns, up at 1 us and down at 5 us) with the array, the tree and the drivers extracted from their layouts (the array with wire resistance and capacitance, the tree and drivers with capacitance only) and the buffer and bias from their schematics.
+At a code step, gate feedthrough of the drivers kicks the taps and the tree's inner nodes, and VOUT glitches before it settles. `make carry` (runs/carry.md, no mismatch) steps the whole DAC one code up and back down at four places in the tree:
 
-Each edge has a window of 4 us, and its final level is VOUT at the window's end. The peak is the largest deviation from the final level, with its sign, and holds the one-LSB step itself, so it is near +4.70 mV on every step down. The overshoot is the excursion beyond the levels before and after the edge, which is the glitch alone. The settling time runs from the start of the code edge until VOUT stays within 2.3 mV of the final level. The glitch area is the integral of VOUT less the final level over the whole window, given with its sign (net) and as the integral of the magnitude (absolute). It gives:
+| Step | What it exercises |
+|---|---|
+| 127 to 128 | the carry into the upper half, where every switch level changes at once |
+| 71 to 72 | a step from the tree's left column into its right column, onto a crossover tap |
+| 7 to 8 | the same near ground, onto the lowest crossover tap |
+| 15 to 16 | a step between two groups of the right column, onto a coarse junction |
 
-| Corner | Edge | Peak (mV) | Overshoot (mV) | Settled to 2.3 mV (us) | Net area (nV s) | Absolute area (nV s) |
-|---|---|---|---|---|---|---|
-| tt | 127 to 128 | -4.82 | +0.48 | 0.025 | -0.065 | 0.203 |
-| tt | 128 to 127 | +4.70 | -2.33 | 0.100 | -0.267 | 0.425 |
-| ss_hot | 127 to 128 | -4.74 | +0.40 | 0.030 | -0.096 | 0.236 |
-| ss_hot | 128 to 127 | +4.70 | -1.10 | 0.022 | -0.080 | 0.289 |
-| ss_cold | 127 to 128 | -4.81 | -0.12 | 0.029 | -0.185 | 0.208 |
-| ss_cold | 128 to 127 | +4.70 | -0.80 | 0.021 | -0.025 | 0.245 |
-| ff_cold | 127 to 128 | -5.02 | +0.57 | 0.021 | -0.046 | 0.174 |
-| ff_cold | 128 to 127 | +4.70 | -4.69 | 0.152 | -0.523 | 0.648 |
+Each step has its own deck (benches/carry_127.sp and so on, typed out by benches/generate_carry.py): code pins through 1 kohm with 2 ns edges, 10 pF load, time step at most 1 ns, the step up at 1 us and back down at 3 us. The array, the tree and the drivers are extracted from their layouts (the array with wire resistance and capacitance, the tree and drivers with capacitance only), and the buffer and bias are simulated from their schematics.
 
-The largest glitch is on the step down at ff_cold: VOUT falls 4.69 mV below its new level and settles to 2.3 mV within 0.152 us, with a net area of -0.52 nV s. At tt the step down overshoots by 2.33 mV, just beyond the 2.3 mV band, so its settling time is that of the overshoot's return (0.100 us). Where the overshoot stays inside the band, the time is that of the step alone (0.021 to 0.030 us). A converter that samples its reference within about 0.15 us of a carry sees the glitch.
+Each edge has a window of 2 us, and its final level is VOUT at the window's end. The peak is the largest deviation from the final level, with its sign, and holds the one-LSB step itself. The overshoot is the excursion beyond the levels before and after the edge, which is the glitch alone. The settling time runs from the start of the code edge until VOUT stays within 2.3 mV of the final level. The glitch area is the integral of VOUT less the final level over the whole window, given with its sign (net) and as the integral of the magnitude (absolute). The table gives the worst of the four corners and of both edges of each step, with where it falls. runs/carry.md gives every corner and edge.
+
+<!-- carry figures: written by tools/carry.py, do not edit by hand -->
+<!-- end of carry figures -->
 
 Near ground the buffer's output device leaves saturation and the output settles slowly. After a step to code 1 the last millivolts settle with a time constant of about 4 us, and at code 0 of about 14 us, against tens of nanoseconds above code 8 (doc/notes/model-staircase-low-codes.md, model bench at tt). At code 0 the output rests at 1.19 mV (buffer DC sweep of the model bench at tt, runs/model_fault.md).
 

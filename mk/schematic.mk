@@ -1,6 +1,6 @@
 # whole DAC with the schematics of the array, tree and drivers in place of their extractions, for the README's side-by-side figures
 
-.PHONY: schematic-run
+.PHONY: schematic-run tree-loads
 
 SCHEMATIC_CONFIG := build/schematic/leyladder-schematic.toml
 
@@ -13,3 +13,9 @@ schematic-run: netlists
 	$(SIGNOFF) run $(SCHEMATIC_CONFIG) -v > build/schematic/run.log 2>&1 || true
 	tail -n 1 build/schematic/run.log
 	grep -q '^SIGNOFF' build/schematic/run.log
+
+# each net's wire load in the tree's loaded view, from an extraction of the drawn tree; commit circuits/tree_loads.csv
+tree-loads: layout | $(REQUIREMENTS)
+	$(SIGNOFF) extract signoff/tree.toml tree -j 1 --out build/treeload --to build/treeload/extracted
+	$(PYTHON) -m tools.tree_loads build/treeload/extracted/tree.spice
+	$(PYTHON) -m circuits.generate_tree

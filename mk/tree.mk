@@ -5,7 +5,7 @@
 netlists: circuits/tree.spice circuits/tree_loaded.spice
 
 # the bare tree for LVS and extraction, and a loaded view for runs that simulate its schematic
-circuits/tree.spice circuits/tree_loaded.spice &: circuits/generate_tree.py
+circuits/tree.spice circuits/tree_loaded.spice &: circuits/generate_tree.py circuits/tree_loads.csv
 	$(PYTHON) -m circuits.generate_tree
 
 # path on-resistance at every corner and the hot, fast crossing, worst at ss_hot

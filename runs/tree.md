@@ -44,3 +44,30 @@ The tree output is compared with a bare copy of the string that has no tree on i
 | tt (3.3 V, 27 C) | -0.00026 LSB | 151 | -0.00001 LSB | -0.00025 LSB |
 
 The budget for tree leakage at 125 C is 0.02 LSB of INL, fifty times the worst error found.
+
+## Wire loads of the drawn tree
+
+Command: `make tree-loads`, that is `signoff extract signoff/tree.toml tree -j 1 --out build/treeload --to build/treeload/extracted` on build/gds/tree.gds as `make layout` drew it on Fri Dec 25 19:22 UTC 2026, then `python3 -m tools.tree_loads` and `python3 -m circuits.generate_tree`. The extraction is of capacitance only and holds 1,871 fF of wiring. tools/tree_loads.py counts every extracted capacitor on both of its nets, so a net's figure is its capacitance to the substrate plus its coupling to every other net, and writes one figure a net into circuits/tree_loads.csv. The tree's loaded view (circuits/tree_loaded.spice), which stands in for the extraction in `make schematic-run`, puts each figure on its net as one capacitor to VSS. Lumped that way, a coupling between two lines that switch in opposite directions counts once where it acts twice (B0 and B0N share 71.8 fF).
+
+| Nets | Count | Extracted (fF) | Estimate carried before (fF) |
+|---|---|---|---|
+| level 0 outputs | 128 | 0.87 to 0.95 | 1.6 |
+| level 1 outputs | 64 | 0.79 to 0.90 | 2.2 |
+| level 2 outputs, right column (they run around the array to the left column) | 16 | 66.67 to 116.48 | 3.5 |
+| level 2 outputs, left column | 16 | 1.10 to 1.18 | 3.5 |
+| level 3 outputs | 16 | 0.87 to 0.94 | 6.0 |
+| level 4 outputs | 8 | 1.56 to 1.63 | 11.0 |
+| level 5 outputs | 4 | 2.43 to 2.50 | 21.0 |
+| level 6 outputs | 2 | 4.21 | 41.0 |
+| OUT | 1 | 8.38 | none |
+| B0, B0N | 2 | 139.41, 144.70 | 80 each |
+| B1, B1N | 2 | 126.48, 123.14 | 80 each |
+| B2, B2N | 2 | 115.14, 99.36 | 80 each |
+| B3, B3N | 2 | 36.29, 35.24 | 80 each |
+| B4, B4N | 2 | 33.52, 32.99 | 80 each |
+| B5, B5N | 2 | 31.80, 31.45 | 80 each |
+| B6, B6N | 2 | 30.90, 30.68 | 80 each |
+| B7, B7N | 2 | 30.52, 30.72 | 80 each |
+| tap pins T0 to T255 | 256 | 0.64 to 1.20 | none |
+
+Run `make tree-loads` again whenever the tree's layout changes, and commit circuits/tree_loads.csv with the loaded view.

@@ -43,9 +43,29 @@ def plan():
     macro = (min(b[0] for b in corners) - RING, min(b[1] for b in corners) - RING,
              max(b[2] for b in corners) + RING, max(b[3] for b in corners) + RING)
     crossovers = [(text, point) for text, point, layer in array_plan.labels if layer == "Metal2.text"]
+    taps = {text: point for text, point, layer in array_plan.labels if layer == "Metal1.text"}
     inputs = {name: block.frame.point(x, block.top) for block in (layout.left, layout.right)
               for name, x in block.inputs.items()}
-    return boxes, tree_box, macro, crossovers, inputs
+    return boxes, tree_box, macro, crossovers, inputs, taps
+
+
+def group_offsets(inputs, taps):
+    """Height of each group's centre above its row (um): the mean of its eight input pins in the tree less the mean
+    of its row's seven tap labels in the array, on each side."""
+    offsets = {}
+    for group in range(tree.TAPS // tree.GROUP):
+        codes = range(group * tree.GROUP, (group + 1) * tree.GROUP)
+        pins = [inputs[f"T{code}"][1] for code in codes]
+        row = [taps[f"T{code}"][1] for code in codes[1:]]
+        offsets[group] = sum(pins) / len(pins) - sum(row) / len(row)
+    return offsets
+
+
+def crossover_heights(crossovers, array):
+    """Lowest and highest crossover tap above the array's centre (um)."""
+    centre = (array[1] + array[3]) / 2
+    heights = [y - centre for _, (_, y) in crossovers]
+    return min(heights), max(heights)
 
 
 def size(box):
@@ -78,7 +98,7 @@ def plot(boxes, tree_box, macro, crossovers, inputs, target):
         axes.add_patch(Rectangle(box[:2], width, height, fill=False, linestyle=style, edgecolor="k"))
         axes.text(box[0] + 1, box[3] + 1, label, fontsize=7)
 
-    # tap routes: rows straight out to their columns, crossover taps out of the middle channel
+    # tap routes: rows straight out to their columns, crossover taps from their straps
     xs, ys = zip(*inputs.values())
     axes.plot(xs, ys, "k.", markersize=1.0)
     for text, (x, y) in crossovers:
@@ -89,9 +109,10 @@ def plot(boxes, tree_box, macro, crossovers, inputs, target):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     width, height = size(macro)
+    low, high = crossover_heights(crossovers, boxes["array"])
     axes.set_title(f"leyladder floorplan to scale: macro about {width:.0f} x {height:.0f} um ({width * height:,.0f} um2);\n"
-                   "tree inputs (small dots) face the array's rows, crossover taps (circles) in the middle channel",
-                   fontsize=8)
+                   "tree inputs (small dots) face the array's rows, crossover taps (circles) on the diagonal crossover "
+                   f"straps,\n{low:.0f} to {high:.0f} um above the array's centre", fontsize=8)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
@@ -102,8 +123,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", type=pathlib.Path, default=PLOT)
     options = parser.parse_args(argv)
-    boxes, tree_box, macro, crossovers, inputs = plan()
+    boxes, tree_box, macro, crossovers, inputs, taps = plan()
     report(boxes, tree_box, macro)
+    offsets = group_offsets(inputs, taps)
+    worst = max(offsets, key=lambda group: abs(offsets[group]))
+    low, high = crossover_heights(crossovers, boxes["array"])
+    print(f"floorplan: a group's centre lies {min(map(abs, offsets.values())):.2f} to {abs(offsets[worst]):.2f} um "
+          f"from its row (worst T{worst * tree.GROUP} to T{worst * tree.GROUP + 7}, {offsets[worst]:+.2f} um)")
+    print(f"floorplan: crossover taps {low:.2f} to {high:.2f} um above the array's centre")
     plot(boxes, tree_box, macro, crossovers, inputs, options.plot)
     return 0
 

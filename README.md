@@ -21,7 +21,7 @@ The datasheet (doc/datasheet.md) presents the IP to a user: pins, operating cond
 Every row of the specification is met with the drawn resistor array, switch tree and drivers extracted into every bench that holds them (the offset row's bench holds the buffer and bias alone). The buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. Release 0.4 was signed off on all three configurations, the array's, the tree's and the whole DAC's (runs/release.md).
 
 - Extracted: `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 10:16 UTC 2026, the array extracted from build/gds/ladder.gds with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds with capacitance. It ended in SIGNOFF PASS, with both planted faults caught.
-- Schematic: `make schematic-run`, started Fri Dec 25 10:38 UTC 2026 on the same checkout, the same run with the schematics of the array, the drivers and the tree (its view with the estimated wire loads that it carried before it was drawn, doc/notes/schematic-tree-loads.md). Its configuration has another name, so it signs nothing off; it ended in SIGNOFF PASS, with both planted faults caught.
+- Schematic: `make schematic-run`, started Fri Dec 25 10:38 UTC 2026 on the same checkout, the same run with the schematics of the array, the drivers and the tree. The tree's schematic in that run was its loaded view as it then stood, with the estimated wire loads that it carried before it was drawn: 80 fF on each gate line and 1.6 to 41 fF on the inner nodes by level (doc/notes/schematic-tree-loads.md). Against the drawn tree those estimates were low on the gate lines and on the right column's level-2 nodes, and 5 to 10 times high on levels 3 to 6, so the loaded view now carries each net's capacitance from the tree's extraction, lumped to VSS (`make tree-loads`, runs/tree.md): 30.5 to 144.7 fF on the gate lines, 66.7 to 116.5 fF on the right column's 16 level-2 nodes, 0.8 to 8.4 fF on every other inner node and the output, and 0.6 to 1.2 fF on the tap pins. The Schematic column below has not been run again with that view, so its figures are those of the estimated loads. Its configuration has another name, so it signs nothing off; it ended in SIGNOFF PASS, with both planted faults caught.
 
 | Row | Limit | Schematic, worst (where) | Extracted array, tree and drivers, worst (where) | Status |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The two runs draw their mismatch over different netlists (the extracted array ha
 
 The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). The bench runs DC analyses alone, so it runs as a command (tools/dc_bench.py) on signoff's extracted netlist without its capacitors, which are open at DC and took half of each sweep's time in the matrix; the figures are the same to every printed digit (doc/notes/dc-benches-without-capacitors.md). The model bench's two DC block decks run the same way. `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Two planted faults are run by `signoff run` on copies: the Miller capacitor returned to the mirror node fails the phase-margin row, and one mirror device of the buffer drawn at half its length fails the offset row. The second also moves a figure that the model takes: the model's offset goes from -0.21 mV to +57.0 mV with it (`make model-fault`, runs/model_fault.md).
 
-The model row holds the Python model (model/dac.py) to the whole DAC on transistors over all 256 codes at tt. The model is one of numbers and equations, each number from block simulations at the same corner: the string solved from its resistances, the tree's path and leakage, and the buffer as an offset, a closed-loop gain and an output floor near ground, where its output device sinks the second-stage current in triode. The worst difference is 0.0248 mV at code 2, and 0.0060 mV over codes 32 to 255, in the extracted release run. The earlier model, with the buffer as a table of its own DC sweep, stays beside it as a cross-check and misses by 0.0115 mV (code 1); the model bench prints both. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
+The model row holds the Python model (model/dac.py) to the whole DAC on transistors over all 256 codes at tt. The model is one of numbers and equations, each number from block simulations at the same corner: the string solved from its resistances, the tree's path and leakage, and the buffer as an offset, a closed-loop gain and an output floor near ground, where its output device sinks the second-stage current in triode. The worst difference is 0.0248 mV at code 2, and 0.0060 mV over codes 32 to 255, in the extracted release run. Note that the string's resistances are read from two operating points of the simulated string itself (its taps with the reference alone and with test currents pushed into them), so the model's string reproduces the string's simulated taps by construction. The agreement over codes 32 to 255 therefore tests the tree and buffer terms of the model, not its string. The earlier model, with the buffer as a table of its own DC sweep, stays beside it as a cross-check and misses by 0.0115 mV (code 1); the model bench prints both. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
 
 ### The drawn array
 
@@ -51,7 +51,7 @@ The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² 
 
 ### The floorplan and the drawn tree
 
-The floorplan (layout/floorplan.py, `make floorplan`) is drawn to scale from the drawn blocks and the budgets of the blocks not drawn yet. The taps do not leave the array in code order. Each row of the array holds, on each side, the seven row taps of one group of eight (T8g+1 to T8g+7); the group's eighth tap is a coarse junction at the array's edge (T16k) or the middle of a crossover in the array's central channel (T16k+8). The three lowest levels of the tree therefore sit beside the array in two columns, one group of eight inputs at the end of each row, facing its taps, and only 16 routes cross under the array.
+The floorplan (layout/floorplan.py, `make floorplan`) is drawn to scale from the drawn blocks and the budgets of the blocks not drawn yet. The taps do not leave the array in code order. Each row of the array holds, on each side, the seven row taps of one group of eight (T8g+1 to T8g+7); the group's eighth tap is a coarse junction at the array's edge (T16k) or the middle of its fine string's diagonal crossover strap (T16k+8). The 16 crossover taps lie on those straps in the array's upper half, 11.2 to 53.5 um above its centre (`make floorplan`, from the taps' labels in the drawn array). The three lowest levels of the tree therefore sit beside the array in two columns, one group of eight inputs at the end of each row, facing its taps, and only 16 routes cross under the array.
 
 ![floorplan](doc/plots/floorplan.png)
 
@@ -68,7 +68,7 @@ The floorplan (layout/floorplan.py, `make floorplan`) is drawn to scale from the
 
 The tree (layout/tree.py, `make layout`) takes its unit size, levels and node names from circuits/generate_tree.py. Every switch is the same cell, tree_unit, an hv NMOS of 1 um by 0.45 um typed out from the geometry that the kit's nmosHV PCell draws. Each level of a column is a row of units gated by two straight Metal2 lines, BkN for the even input and Bk for the odd one, with a unit whose gate, source and drain are tied to VSS at each end of the row. A pair's two sources sit under its two inputs and its output lies halfway between them, so each level joins the next on straight Metal3. Substrate ties run along both long edges of each column (worst N+ area 15.2 um from a tie, LU.b 20 um). The right column's 16 outputs run on their own Metal4 and Metal5 tracks under the array to the level-3 sources of the left column, and its gate lines join the left column's on Metal3 below the columns.
 
-The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing the array, in pairs 1.66 um apart at a pair pitch of 2.17 um (8.68 um a group). The left column holds, from the top down, the groups of the left rows 15 to 0 (T248 to T255 first, then T224 to T231, T216 to T223 and so on), with the codes rising downward in each group. The right column holds, from the bottom up, the groups of the right rows 0 to 15 (T240 to T247 first, T8 to T15 last), with the codes rising upward. A group's centre lies up to 16 um above or below its row, so the macro's tap routes spread on fixed tracks across the 10 um between the array and the columns. OUT is a Metal3 pin on the left edge, and the gate lines end in Metal2 pins under the left column, where the drivers (layout/drivers.py) meet them. The drivers take w, l and ng of every device from the device lines of circuits/drivers.spice: one inverter pair a bit, the two drains under the ends of that bit's two lines, the PMOS devices in one n-well tied to VDD.
+The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing the array, in pairs 1.66 um apart at a pair pitch of 2.17 um (8.68 um a group). The left column holds, from the top down, the groups of the left rows 15 to 0 (T248 to T255 first, then T224 to T231, T216 to T223 and so on), with the codes rising downward in each group. The right column holds, from the bottom up, the groups of the right rows 0 to 15 (T240 to T247 first, T8 to T15 last), with the codes rising upward. A group's centre lies up to 16.35 um above or below its row, because the groups' pitch of 8.68 um is wider than the rows' 6.5 um: the offset is 1.09 um at the two middle rows and 16.35 um at the top and bottom ones. `make floorplan` prints the figure, measured on the drawn layouts as the mean height of a group's eight input pins in the tree less the mean height of its row's seven tap labels in the array; the labels of build/gds/tree.gds and build/gds/ladder.gds, read with gdstk, give the same 16.35 um. The macro's tap routes therefore spread on fixed tracks across the 10 um between the array and the columns. OUT is a Metal3 pin on the left edge, and the gate lines end in Metal2 pins under the left column, where the drivers (layout/drivers.py) meet them. The drivers take w, l and ng of every device from the device lines of circuits/drivers.spice: one inverter pair a bit, the two drains under the ends of that bit's two lines, the PMOS devices in one n-well tied to VDD.
 
 The tree's own configuration, `signoff run signoff/tree.toml --release` started Fri Dec 25 10:12 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
 
@@ -90,7 +90,7 @@ Other recorded runs: the array (runs/array.md), gradient maps on the drawn place
 | leyladder (top, generated) | circuits/leyladder.spice | VDD VSS VREFH VREFL D7..D0 VOUT |
 | ladder (generated) | circuits/ladder.spice, layout from layout/ladder.py | VREFH VREFL T1..T255 VSS |
 | drivers | circuits/drivers.spice, layout from layout/drivers.py | VDD VSS D7..D0 B7..B0 B7N..B0N |
-| tree (generated) | circuits/tree.spice (circuits/tree_loaded.spice with estimated wire loads, for schematic-only runs), layout from layout/tree.py | T0..T255 B7..B0 B7N..B0N OUT VSS |
+| tree (generated) | circuits/tree.spice (circuits/tree_loaded.spice with the wire loads of its extraction, for schematic-only runs), layout from layout/tree.py | T0..T255 B7..B0 B7N..B0N OUT VSS |
 | buffer | circuits/buffer.spice | VDD VSS INP INN VOUT VBP VBPC |
 | bias | circuits/bias.spice | VDD VSS VBP VBPC |
 
@@ -151,9 +151,10 @@ The runs of 16:26 and 16:50 UTC gave the same results table as the release 0.4 c
 | `make linearity-check` | the linearity bench against the whole top level at single codes, every corner (runs/linearity.md) |
 | `make crossings` | every bench once at the corner crossings that the specification's ranges allow (runs/crossings.md) |
 | `make schematic-run` | the whole sign-off run with the schematics of the array, tree (its loaded view) and drivers in place of their extractions, for the table above |
+| `make tree-loads` | each net's wire capacitance from an extraction of the drawn tree, for the tree's loaded view (circuits/tree_loads.csv, runs/tree.md) |
 | `make yield` | 2,000 parts on the model at every corner, fed by block simulations, and the 12 transistor samples against it (runs/yield.md) |
 | `make area` | the area of the named allocations against the chosen one, from the model (runs/area.md) |
-| `make carry` | the carry from code 127 to 128 and back at every corner, with its peak, settling time and glitch area, extracted array, tree and drivers (runs/carry.md) |
+| `make carry` | one-code steps and back at every corner (the carry from 127 to 128, and 71 to 72, 7 to 8 and 15 to 16 through the tree's right column, onto crossover taps and a coarse junction), with peak, overshoot, settling time and glitch area, extracted array, tree and drivers (runs/carry.md and the datasheet) |
 | `make plots` | the datasheet's INL and DNL, settling and loop-gain plots at tt, extracted array, tree and drivers |
 | `make model-fault` | the buffer's model figures with and without the planted mirror fault (runs/model_fault.md) |
 | `make datasheet` | the datasheet's table of electrical characteristics, typed out from the values of the last `signoff run` of the whole DAC (build/signoff/leyladder/spec/values.csv) |

@@ -289,3 +289,52 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
 The lesser points: the project's LU.b and wide-metal script runs on every drawn GDS (``make layout-rules``); every
 cell name in the tree's and the drivers' GDS begins with its block's name (``tests/test_tree_layout.py``); the
 second-stage source ratio, the model's device names and the macro's route loads belong to releases 0.6 and 0.7.
+
+Review of release 0.4
+---------------------
+
+Release 0.4 was run again from a clean clone and read against its records, with the drawn tree read back from its
+GDS and the model of equations perturbed term by term. No binding row was at risk. N12 to N15 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - N12
+     - The model's tests passed with the offset taken at the tap rather than at the buffer input (every offset test
+       had an ideal tree), and with a slewing step that ends inside its tolerance, a step smaller than the tolerance
+       or the step response before its edge answered wrongly.
+     - low
+     - A test for each behaviour. The model already answered each one correctly.
+     - ``tests/test_dac_model.py``. Each new test fails on a copy of the model patched with the wrong behaviour it
+       names.
+   * - N13
+     - Half of the codes never switched in a dynamic bench: the settling step and the carry stay in the tree's left
+       column, while the right column's level-2 nodes run around the array with 67 to 116 fF each.
+     - low
+     - The carry run adds the steps 71 to 72 (into the right column, onto a crossover tap), 7 to 8 (the same near
+       ground) and 15 to 16 (between right-column groups, onto a coarse junction), each up and back.
+     - ``make carry`` (``runs/carry.md``): peak, overshoot, settling and area of every edge at every corner, the
+       worst of each step in ``doc/datasheet.md``; ``tests/test_carry_decks.py``.
+   * - N14
+     - The tree's loaded view carried 80 fF a gate line where the extraction gives 99 to 145 fF on B0 to B2 and
+       their complements, 3.5 fF on the right column's level-2 nodes against 67 to 116 fF, and 5 to 10 times the
+       extracted load on levels 3 to 6.
+     - low
+     - The loaded view takes each net's load from the tree's extraction (``make tree-loads``), citing its run. The
+       README's schematic column says that its figures were run with the earlier estimates.
+     - ``tests/test_tree_views.py`` (the same switches in both views, every load from the committed table,
+       known-answer sums); ``runs/tree.md``.
+   * - N15
+     - The README did not say that the model's string reproduces the simulated taps by construction, gave the
+       groups' offset from their rows as up to 16 um, and the floorplan placed the crossover taps in the middle
+       channel.
+     - low
+     - The README says so and gives 16.35 um as measured on the drawn layouts; the floorplan's caption places the
+       crossover taps on their straps, 11 to 54 um above the array's centre.
+     - The README and ``doc/plots/floorplan.png`` (``make floorplan`` prints both figures).

@@ -8,7 +8,7 @@ SCHEMATIC_CONFIG := build/schematic/leyladder-schematic.toml
 schematic-run: netlists
 	@mkdir -p $(dir $(SCHEMATIC_CONFIG))
 	sed -e '/^# the drawn array/,/^$$/d' -e '/^# the drawn tree/,/^$$/d' -e '1a name = "leyladder-schematic"' $(CONFIG) > $(SCHEMATIC_CONFIG)
-	printf '\n# the tree with the estimated wire loads that its schematic carried before it was drawn\n[[cell]]\nname = "tree"\nschematic = "circuits/tree_loaded.spice"\n' >> $(SCHEMATIC_CONFIG)
+	printf '\n# the tree with the wire loads of its extraction\n[[cell]]\nname = "tree"\nschematic = "circuits/tree_loaded.spice"\n' >> $(SCHEMATIC_CONFIG)
 	! grep -q '^layout' $(SCHEMATIC_CONFIG)
 	$(SIGNOFF) run $(SCHEMATIC_CONFIG) -v > build/schematic/run.log 2>&1 || true
 	tail -n 1 build/schematic/run.log

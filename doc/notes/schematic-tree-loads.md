@@ -9,3 +9,7 @@ Without any capacitance on the tree's inner nodes and gate lines, the switches' 
 ## Fix
 
 circuits/generate_tree.py types out two views from one list of switches: circuits/tree.spice, bare, for LVS and extraction, and circuits/tree_loaded.spice, with the estimated wire loads that the schematic carried before the tree was drawn (inner nodes at 0.2 fF/um across the columns that they collect, 80 fF a gate line). The schematic-only configuration of `make schematic-run` gives the tree its loaded view. The start-up bench of that configuration then gave 0.33 us at tt (`signoff sim` of the startup bench, Fri Dec 25 10:07 UTC 2026).
+
+## Loads from the extraction
+
+The estimates did not match the drawn tree. Its extraction gives 99 to 145 fF on B0 to B2 and their complements, where the view put 80 fF, 67 to 116 fF on the right column's 16 level-2 nodes, which run around the array, where the view put 3.5 fF, and 5 to 10 times less than the estimate on levels 3 to 6. The loaded view now takes each net's capacitance from an extraction of the drawn tree, every coupling lumped to VSS (`make tree-loads`, circuits/tree_loads.csv, runs/tree.md), so it carries some charge on every node as before. With it the start-up bench of the schematic-only configuration gave 0.31 us at tt (`signoff sim` of the startup bench on the configuration that `make schematic-run` writes, Fri Dec 25 19:38 UTC 2026). The other benches and corners of `make schematic-run` were not run with this view.

@@ -70,7 +70,7 @@ def edge(peak, overshoot, settle, area, absolute):
 
 @pytest.mark.parametrize("order", ["up worse", "down worse"])
 def test_summary_takes_the_worst_of_corners_and_edges(order):
-    small, large = edge(-4.8, 0.5, 0.02, -0.1, 0.2), edge(4.7, -2.3, 0.1, -0.3, 0.4)
+    small, large = edge(-4.8, 0.5, 0.02, -0.1, 0.2), edge(6.0, -2.3, 0.1, -0.3, 0.4)
     up, down = (large, small) if order == "up worse" else (small, large)
     results = {}
     for low in generate_carry.PAIRS:
@@ -79,6 +79,7 @@ def test_summary_takes_the_worst_of_corners_and_edges(order):
     worst = carry.worst(results, 127)
     where = "up" if order == "up worse" else "down"
     print(f"carry: {order}: {worst}")
+    assert worst["peak_mv"] == (6.0, "ff_cold", where)
     assert worst["overshoot_mv"] == (-2.3, "ff_cold", where)
     assert worst["settle_us"] == (0.1, "ff_cold", where)
     assert worst["area_nvs"] == (-0.3, "ff_cold", where)

@@ -88,6 +88,7 @@ def worst(results, low):
         return value[name], corner, edge
 
     return {
+        "peak_mv": pick("peak_mv", abs),
         "overshoot_mv": pick("overshoot_mv", abs),
         "settle_us": pick("settle_us", float),
         "area_nvs": pick("area_nvs", abs),
@@ -95,20 +96,20 @@ def worst(results, low):
     }
 
 
-def summary(results, chosen):
+def summary(results):
     """The datasheet's table: the worst of every corner and both edges, for each step."""
     lines = [
-        f"| Step and back | Largest overshoot (mV) | Longest settling to 2.3 mV (us) | Largest net area (nV s) "
-        "| Largest absolute area (nV s) |",
-        "|---|---|---|---|---|",
+        "| Step and back | Largest peak (mV) | Largest overshoot (mV) | Longest settling to 2.3 mV (us) "
+        "| Largest net area (nV s) | Largest absolute area (nV s) |",
+        "|---|---|---|---|---|---|",
     ]
     for low in generate_carry.PAIRS:
         found = worst(results, low)
         cells = []
-        for name, form in (("overshoot_mv", "+.2f"), ("settle_us", ".3f"), ("area_nvs", "+.3f"),
+        for name, form in (("peak_mv", "+.2f"), ("overshoot_mv", "+.2f"), ("settle_us", ".3f"), ("area_nvs", "+.3f"),
                            ("abs_area_nvs", ".3f")):
             value, corner, edge = found[name]
-            cells.append(f"{value:{form}} ({corner}, {'up' if edge == 'up' else 'down'})")
+            cells.append(f"{value:{form}} ({corner}, {edge})")
         lines.append(f"| {low} to {low + 1} | " + " | ".join(cells) + " |")
     return lines
 
@@ -171,7 +172,7 @@ def record(results, chosen, command, started, drawn, schematic, folder, seconds)
         "",
         "The worst of the corners and both edges of each step, as the datasheet gives them:",
         "",
-        *summary(results, chosen),
+        *summary(results),
         "",
         f"Command: {command}, run {started}, {seconds:.0f} s wall, two simulations at once.",
         "",
@@ -195,7 +196,7 @@ def datasheet_block(results, chosen, started):
         f"`make carry` (runs/carry.md, run {started}, no mismatch), worst of the corners "
         f"{', '.join(chosen)} and of the step up and back down:",
         "",
-        *summary(results, chosen),
+        *summary(results),
         END,
     ]
 

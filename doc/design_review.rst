@@ -338,3 +338,19 @@ GDS and the model of equations perturbed term by term. No binding row was at ris
      - The README says so and gives 16.35 um as measured on the drawn layouts; the floorplan's caption places the
        crossover taps on their straps, 11 to 54 um above the array's centre.
      - The README and ``doc/plots/floorplan.png`` (``make floorplan`` prints both figures).
+   * - N16
+     - The whole DAC's run grew from 72 to 88 CPU minutes with the tree extracted, and the buffer's extraction and
+       the macro's configuration will add more, so ``make test`` stays inside 30 minutes on 8 cores only if each
+       release keeps its cost in view.
+     - medium
+     - ``make test`` runs the configurations side by side, each with every core, and the DC benches run without the
+       capacitors that they do not need. Each release records ``make test``'s wall time and CPU on 8 cores and on
+       2 cores in the README.
+     - The README's table of run times.
+   * - N17
+     - ``make sim`` on 8 cores spent most of its time in the linearity bench's 12 samples on one core while the
+       other benches had ended and seven cores sat idle.
+     - low
+     - ``make sim`` starts the benches longest first and gives each the cores that are free when it starts: the model
+       bench two thirds of them, a bench with mismatch samples every free core.
+     - The README's table of run times (``make sim`` on 8 cores) and ``tests/test_results.py``.

@@ -14,8 +14,9 @@ vin in 0 0.6
 rpath in tap 26.76k
 rtap tap inp 15.13k
 
-xbias vddbias 0 vbp vbpc bias
-xbuffer vddbuffer 0 inp vout vout vbp vbpc buffer
+* enabled: EN tied to the bias's supply
+xbias vddbias 0 vddbias vbp vbpc enb bias
+xbuffer vddbuffer 0 inp vout vout vbp vbpc enb buffer
 cload vout 0 10p
 
 .control

@@ -10,8 +10,9 @@ vin in 0 dc 0.6 ac 1 pulse(0.3 0.9 1u 2n 2n 4u 10u)
 rin in INP 20k
 cw_tree_out INP 0 20f
 
-xbias VDD 0 VBP VBPC bias
-xbuffer VDD 0 INP VOUT VOUT VBP VBPC buffer
+* enabled: EN tied to VDD
+xbias VDD 0 VDD VBP VBPC ENB bias
+xbuffer VDD 0 INP VOUT VOUT VBP VBPC ENB buffer
 cw_vout VOUT 0 20f
 cload VOUT 0 10p
 

@@ -7,8 +7,11 @@ vdd vdd 0 {vdd}
 vref ref 0 {vref}
 rref ref vrefh 10
 
-xdut vdd 0 vrefh 0 d7 d6 d5 d4 d3 d2 d1 d0 vout leyladder
+xdut vdd 0 vrefh 0 en d7 d6 d5 d4 d3 d2 d1 d0 vout leyladder
 cload vout 0 10p
+
+* enabled: EN follows VDD through 1 kohm
+ren vdd en 1k
 
 * code pins through 1 kohm with 2 ns edges: 64 -> 128 at 1 us, back at 4 us
 vd7 d7s 0 pwl(0 0 1u 0 1.002u {vdd} 4u {vdd} 4.002u 0)

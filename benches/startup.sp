@@ -7,8 +7,11 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vref ref 0 {vref}
 rref ref vrefh 10
 
-xdut vdd 0 vrefh 0 d7 d6 d5 d4 d3 d2 d1 d0 vout leyladder
+xdut vdd 0 vrefh 0 en d7 d6 d5 d4 d3 d2 d1 d0 vout leyladder
 cload vout 0 10p
+
+* enabled from the start: EN follows the supply ramp through 1 kohm
+ren vdd en 1k
 
 * code 192: D7 and D6 follow the supply through 1 kohm
 rd7 vdd d7 1k

@@ -7,8 +7,11 @@ vdd vdd 0 {vdd}
 vref ref 0 {vref}
 rref ref vrefh 10
 
-xdut vdd 0 vrefh 0 d7 d6 d5 d4 d3 d2 d1 d0 vout leyladder
+xdut vdd 0 vrefh 0 en d7 d6 d5 d4 d3 d2 d1 d0 vout leyladder
 cload vout 0 10p
+
+* enabled: EN follows VDD through 1 kohm
+ren vdd en 1k
 
 * code pins through 1 kohm: 32 until 10 us, 128 until 20 us, then 255
 vd7 d7s 0 pwl(0 0 10u 0 10.002u {vdd})

@@ -1,5 +1,5 @@
 * buffer bias
-.subckt bias VDD VSS VBP VBPC
+.subckt bias VDD VSS EN VBP VBPC ENB
 
 * pmos mirror, 2 uA a branch
 * gm/ID 7.5 at L 2 um: 0.33 uA/um from the table, VSG near 0.88 V
@@ -43,8 +43,31 @@ xms1f s6 VSS s5 VDD sg13_hv_pmos w=0.5u l=10u ng=1
 xms1g s7 VSS s6 VDD sg13_hv_pmos w=0.5u l=10u ng=1
 xms1h s8 VSS s7 VDD sg13_hv_pmos w=0.5u l=10u ng=1
 xms1i s9 VSS s8 VDD sg13_hv_pmos w=0.5u l=10u ng=1
-xms1j s VSS s9 VDD sg13_hv_pmos w=0.5u l=10u ng=1
+xms1j s10 VSS s9 VDD sg13_hv_pmos w=0.5u l=10u ng=1
 xms2 VBP s VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 xms3 VBPC s VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 xms4 s na VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+
+* enable: EN to ENB to ENI
+* Minimum hv devices, since the switch gates draw no DC current and power-down may take microseconds.
+* The first PMOS is 2 um long because an EN high of 3.0 V on a 3.6 V supply leaves it at 0.6 V of VSG.
+xmi1p ENB EN VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
+xmi1n ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmi2p ENI ENB VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xmi2n ENI ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* power-down: loop held at zero current
+* The PMOS pair charges the buffer's source gates on VBP (about 3 pF) within a few tens of ns.
+xmoff1 VBP ENI VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xmoff2 VBPC ENI VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xmoff3 na ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* The cascode gate vnc would otherwise hang on the diode xmn3 alone and drift for hundreds of microseconds.
+xmoff4 vnc ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* power-down: start-up path cut, sense node held low
+* With the loop held off and the path alive, its pull-downs fight xmoff1 and xmoff2 (about 620 uA at tt).
+* The cut sits at the sense end, so the chain rests at VDD. Cut at VDD, the chain sagged to about 1.4 V
+* and its step back up at wake stopped ngspice at ss_hot (doc/notes/powerdown-chain-cut.md).
+xmoff5 s ENB s10 VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xmoff6 s ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 .ends bias

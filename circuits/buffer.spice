@@ -1,5 +1,5 @@
 * unity-gain buffer
-.subckt buffer VDD VSS INP INN VOUT VBP VBPC
+.subckt buffer VDD VSS INP INN VOUT VBP VBPC ENB
 
 * tail source, 6 uA
 * three bias units: gm/ID 7.5 at L 2 um, 0.33 uA/um from the table
@@ -30,4 +30,10 @@ xmn5 VOUT out1 VSS VSS sg13_hv_nmos w=480u l=1u ng=12
 * The resistor near 3/gm2 moves the zero into the left half plane near 12 MHz.
 xrz out1 zc VSS rppd w=1u l=26u
 xcc zc VOUT cap_cmim w=42u l=42u
+
+* power-down: the output device's gate held low, VOUT pulled to VSS
+* The VOUT pull-down is weak, 0.31 us (ff_cold) to 0.86 us (ss_hot) into 10 pF, because a hard one
+* drags out1 below VSS through the Miller capacitor.
+xmoff1 out1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xmoff2 VOUT ENB VSS VSS sg13_hv_nmos w=0.3u l=3.4u ng=1
 .ends buffer

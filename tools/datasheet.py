@@ -30,6 +30,9 @@ ROWS = [
     ("current", "VDD plus reference current", "3.3 V, 27 C"),
     ("function", "Output error against code x VREF/256", "codes 32, 85, 128, 170 and 255"),
     ("model", "Model against transistors, worst over 256 codes", "typical corner"),
+    ("powerdown_current", "VDD current with EN low", "codes 32 and 255, after the switches settle, reference current not included"),
+    ("wake", "Wake, EN rising to VOUT settled", "codes 32 and 255, and EN at 3.0 V on a 3.6 V supply, VDD up"),
+    ("fall", "Power-down, EN falling to VOUT below 10 mV", "codes 32 and 255, and EN at 3.0 V on a 3.6 V supply"),
 ]
 
 
@@ -172,6 +175,8 @@ def main(argv=None):
             specs = {spec["name"]: spec for spec in tomllib.load(handle)["spec"]}
         with open(CONFIG, "rb") as handle:
             config = tomllib.load(handle)
+        # the project's own rows, such as those of the power-down mode, stand beside the locked ones
+        specs.update({spec["name"]: spec for spec in config.get("spec", [])})
         text = table(read_values(options.values), specs, config)
         rewrite(options.document, text)
     except DatasheetError as error:

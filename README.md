@@ -72,7 +72,7 @@ The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing t
 
 The tree's own configuration, `signoff run signoff/tree.toml --release` started Fri Dec 25 10:12 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
 
-Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the 2,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in releases 0.6 and 0.7, and make-sim-2-cores, the aim of 15 minutes for `make sim` on 2 cores, which is still missed by up to a minute (doc/notes/make-sim-2-cores.md).
+Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 2,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in releases 0.6 and 0.7, and make-sim-2-cores, the aim of 15 minutes for `make sim` on 2 cores, which is still missed by up to a minute (doc/notes/make-sim-2-cores.md).
 
 ## Ports
 
@@ -82,17 +82,18 @@ Other recorded runs: the array (runs/array.md), gradient maps on the drawn place
 | VSS | supply | 0 V |
 | VREFH | input | 1.2 V reference, from a source behind 10 ohm |
 | VREFL | input | 0 V, bottom of the string |
+| EN | input | enable, 3.3 V CMOS, high enables; low powers the DAC down and pulls VOUT to VSS |
 | D7..D0 | input | code, 3.3 V CMOS (high at VDD) |
 | VOUT | output | code x VREFH / 256, 10 pF load |
 
 | Block | File | Ports |
 |---|---|---|
-| leyladder (top, generated) | circuits/leyladder.spice | VDD VSS VREFH VREFL D7..D0 VOUT |
+| leyladder (top, generated) | circuits/leyladder.spice | VDD VSS VREFH VREFL EN D7..D0 VOUT |
 | ladder (generated) | circuits/ladder.spice, layout from layout/ladder.py | VREFH VREFL T1..T255 VSS |
 | drivers | circuits/drivers.spice, layout from layout/drivers.py | VDD VSS D7..D0 B7..B0 B7N..B0N |
 | tree (generated) | circuits/tree.spice (circuits/tree_loaded.spice with estimated wire loads, for schematic-only runs), layout from layout/tree.py | T0..T255 B7..B0 B7N..B0N OUT VSS |
-| buffer | circuits/buffer.spice | VDD VSS INP INN VOUT VBP VBPC |
-| bias | circuits/bias.spice | VDD VSS VBP VBPC |
+| buffer | circuits/buffer.spice | VDD VSS INP INN VOUT VBP VBPC ENB |
+| bias | circuits/bias.spice | VDD VSS EN VBP VBPC ENB |
 
 The ladder, tree and top level are regular netlists typed out by the scripts beside them (generate_ladder.py, generate_tree.py, generate_top.py), as are the stability and linearity benches (benches/generate_stability.py, benches/generate_linearity.py) and the array's tap bench (benches/taps.sp, by generate_ladder.py). The array's layout is typed out by layout/ladder.py from the same sizes, which it imports from circuits/generate_ladder.py, and the tree's by layout/tree.py from circuits/generate_tree.py, so the schematic and the layout cannot disagree. layout/drivers.py reads every device's w, l and ng from the device lines of circuits/drivers.spice. The tree's own DC bench (benches/treedc.sp) is typed out by benches/generate_treedc.py. The drivers, buffer and bias are hand-written. Each transistor's size carries its reason, from the project's gm/ID tables, beside the device.
 

@@ -22,6 +22,7 @@ The string follows the optimal allocation of area and impedance ("Optimal Area a
 | VSS | supply | ground, also the substrate of the string |
 | VREFH | input | 1.2 V reference, from a source behind up to 10 ohm; carries the string current of about 20 uA |
 | VREFL | input | bottom of the string, 0 V |
+| EN | input | enable, 3.3 V CMOS, high enables; low powers the DAC down and pulls VOUT to VSS (see Power-down) |
 | D7..D0 | input | code, 3.3 V CMOS, high at VDD; D7 is the most significant bit |
 | VOUT | output | code x VREFH / 256 into 10 pF |
 
@@ -130,6 +131,21 @@ Near ground the buffer's output device leaves saturation and the output settles 
 ![Settling of the 64 to 128 step and back at tt in the settling bench, extracted array, `make plots` of Dec 25 05:02 UTC](plots/settling.png)
 
 ![Loop gain of the buffer at tt, extracted array, `make plots` of Dec 25 05:02 UTC](plots/loop_gain.png)
+
+## Power-down
+
+Drive EN high to enable the DAC. With EN low the bias and the buffer draw no current and VOUT is pulled to VSS through a weak switch, with a time constant of 0.31 us (ff_cold) to 0.86 us (ss_hot) into 10 pF. The string stays on its reference: it draws VREFH over its resistance whatever EN is, so switch the reference off yourself if your standby budget needs it. EN is a 3.3 V CMOS input, and an EN high of 3.0 V on a 3.6 V supply gives the same output as a full-swing one.
+
+As EN rises, the bias's start-up path kicks its loop out of the zero-current state, and VOUT overshoots before it settles: by up to 1.25 V at code 32 and 0.58 V at code 255. It is back within 50 mV of its level within about 0.1 us of EN's edge. Don't sample the reference during the wake time.
+
+| Corner | VDD current, EN low (nA) | Reference current (uA) | EN falling to VOUT below 10 mV (us) | EN rising to VOUT within 2.3 mV (us) | Peak VOUT after EN rises (mV) |
+|---|---|---|---|---|---|
+| tt | 0.31 | 19.9 | 2.35 | 0.41 | 1584 |
+| ss_hot | 2.75 | 17.9 | 4.02 | 0.61 | 1423 |
+| ss_cold | 0.22 | 18.3 | 2.02 | 0.42 | 1775 |
+| ff_cold | 0.53 | 22.0 | 1.44 | 0.26 | 1689 |
+
+Each figure is the worst of codes 32 and 255 (and, for the times and the peak, of code 255 with EN at 3.0 V on a 3.6 V supply), from `signoff sim` of the powerdown and wake benches at each corner on Fri Dec 25 2026 between 19:56 and 20:04 UTC, with the array, tree and drivers extracted and the bias and buffer from their schematics, no mismatch (runs/powerdown.md). The project's own limits are 100 nA at tt and 1 uA at every corner for the VDD current, 20 us for the wake and 5 us for the fall.
 
 ## Linearity
 

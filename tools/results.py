@@ -30,9 +30,9 @@ def benches(config):
 
 
 # start order at tt: the model bench, then the longest single runs; the linearity bench follows the start-up bench,
-# because its samples spread over the cores left free (bench times in doc/notes/make-sim-2-cores.md); benches not
-# named here follow in the configuration's order
-LONGEST_FIRST = ("model", "startup", "linearity", "stability", "supply", "function", "settling", "buffer")
+# because its samples spread over the cores left free (bench times in doc/notes/make-sim-2-cores.md, and for the
+# wake and power-down benches in runs/powerdown.md); benches not named here follow in the configuration's order
+LONGEST_FIRST = ("model", "startup", "linearity", "stability", "wake", "supply", "powerdown", "function", "settling", "buffer")
 # benches that read JOBS and run that many simulations of their own
 SPLITTERS = {"model"}
 

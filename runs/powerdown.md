@@ -11,7 +11,7 @@ EN is driven through 1 kohm with 2 ns edges, and the edges are taken at half of 
 
 ## Runs
 
-Every run below used `signoff sim signoff/leyladder.toml BENCH --corner CORNER -j 1 --out build/DIR` on the branch's working tree at commit 8a6d1a2 (the wake runs with the VOUT pull-down comment not yet updated, which is the only difference). The resistor array was extracted from build/gds/ladder.gds of 2026-12-25 16:26 UTC with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds of the same time with capacitance only. The bias and buffer are their schematics, and the routes between blocks carry the top level's estimated loads. No mismatch.
+Every run below used `signoff sim signoff/leyladder.toml BENCH --corner CORNER -j 1 --out build/DIR` on the branch's working tree, whose netlists, benches and measurement were those of commit 8a6d1a2 (later commits changed comments in the bias and buffer netlists and no device line). The resistor array was extracted from build/gds/ladder.gds of 2026-12-25 16:26 UTC with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds of the same time with capacitance only. The bias and buffer are their schematics, and the routes between blocks carry the top level's estimated loads. No mismatch.
 
 | Bench | Corners | Started (UTC, Fri Dec 25 2026) | Wall time a corner, one core |
 |---|---|---|---|
@@ -77,5 +77,7 @@ The same branch, same views, at tt:
 | stability | phase margin | 73.96 deg | 74 deg (datasheet Typ) |
 | buffer | offset without mismatch | -0.210 mV | -0.21 mV (model bench) |
 | linearity | INL, samples 1 and 2 | 0.049 and 0.075 LSB | within the 0.037 to 0.085 LSB of the 12 samples |
+
+Because the start-up chain now has its cut in series, the start-up bench was also run at the other corners (`signoff sim signoff/leyladder.toml startup --corner C -j 1`, started 20:12 to 20:16 UTC): 0.700 us at ss_hot, 0.358 us at ss_cold and 0.141 us at ff_cold, with final levels 899.59 to 899.73 mV, against 0.701 us (ss_hot) and 0.141 us (ff_cold) in release 0.4. The tree's own bench, whose deck holds the bias and buffer as its load, gave a tree error of 0.000137 LSB at tt (`signoff sim signoff/tree.toml treedc --corner tt -j 1`, started 20:10 UTC).
 
 The stability and buffer runs were `signoff sim signoff/leyladder.toml buffer stability --corner tt --samples 0 -j 2` and the linearity run `signoff sim signoff/leyladder.toml linearity --corner tt --samples 2 -j 2`, both started after 20:08 UTC. The model bench was not run.

@@ -179,4 +179,5 @@ Most of the 1.80 against large coarse resistors (1.75 of it) comes from the fine
 - The extracted array's metal at 125 C. Extraction gives typical metal at every corner with no temperature coefficient, and runs/array.md estimates the effect by hand (DNL near 0.02 to 0.03 LSB at ss_hot).
 - Mismatch beyond 12 samples a corner on transistors. The 2,000-part yield is a model figure, and the same 12 seeds serve every corner.
 - The carry glitch under mismatch, and the dynamic figures at the corner crossings other than the sign-off corners.
+- The power-down current, wake and fall under mismatch. They were run at the four sign-off corners only, with no mismatch.
 - A linear gradient of 1 % across the array leaves 0.027 LSB of INL on the drawn placement (runs/gradient.md). No gradient is simulated on transistors.

@@ -27,7 +27,8 @@ def test_project_prologue_fails_the_run(tmp_path):
         spice.run(deck(PROLOGUE), tmp_path, minutes=2, strict=False)
 
 
-@pytest.mark.parametrize("name", ["linearity", "buffer", "settling", "stability", "startup", "supply", "function"])
+@pytest.mark.parametrize("name", ["linearity", "buffer", "settling", "stability", "startup", "supply", "function",
+                                  "powerdown", "wake"])
 def test_every_bench_turns_fallback_off(name):
     text = (BENCHES / f"{name}.sp").read_text()
     control = text.lower().split(".control", 1)

@@ -14,8 +14,8 @@ EDGES_US = (1.0, 3.0)
 STOP_US = 5.0
 EDGE_NS = 2
 
-# the top level's pins in order; the one line to change when the top level's ports change
-DUT = "xdut vdd 0 vrefh 0 d7 d6 d5 d4 d3 d2 d1 d0 vout leyladder"
+# the top level's pins in order, EN tied high below it
+DUT = "xdut vdd 0 vrefh 0 en d7 d6 d5 d4 d3 d2 d1 d0 vout leyladder"
 
 
 def name(low):
@@ -60,6 +60,9 @@ def deck(low):
         "",
         DUT,
         "cload vout 0 10p",
+        "",
+        "* enabled: EN follows VDD through 1 kohm",
+        "ren vdd en 1k",
         "",
         f"* code pins through 1 kohm with {EDGE_NS} ns edges: {low} -> {high} at {microseconds(EDGES_US[0])}s, "
         f"back at {microseconds(EDGES_US[1])}s; bits {', '.join(f'D{bit}' for bit in changed)} switch",

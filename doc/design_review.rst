@@ -286,39 +286,6 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
      - The floorplan's table in the README (macro about 59,600 um² as a bounding box with the buffer and bias at
        their budgets); the macro's own area in release 0.7.
 
-   * - P7
-     - Power-down switches that hold the bias loop off fight the start-up path: its sense node rises and its
-       pull-downs drag VBP and VBPC against the PMOS switches, about 620 uA from VDD at tt with EN low.
-     - high
-     - The start-up chain is cut (PMOS switch, gate ENB) and its sense node held at VSS (NMOS switch, gate ENB). The
-       cut sits at the chain's sense end, not at VDD, because a chain cut at VDD sagged to about 1.4 V in power-down
-       and its step back up stopped ngspice at ss_hot when EN rose (``doc/notes/powerdown-chain-cut.md``).
-     - Power-down bench (``benches/powerdown.sp``) at every corner, rows powerdown_current_typ and
-       powerdown_current, recorded in ``runs/powerdown.md``.
-   * - P8
-     - A wake time taken as VOUT staying within 2.3 mV of its final level reads a DAC that never wakes as woken at
-       once.
-     - high
-     - The wake bench prints its time only when the final level lies within 7 mV of code x VREFH / 256. The planted
-       fault gates the sense node's clamp from ENI in place of ENB.
-     - Wake bench (``benches/wake.sp``, ``measure/wake.py``) at every corner, rows wake and fall;
-       ``tests/test_wake_measure.py``, in which a flat trace at 0 V gives no figure; the fault
-       ``tests/faults/wake_clamp_wrong_line.patch`` (fails ``spec:wake``), which patches the bias's netlist while the
-       bias is simulated from its schematic and moves into its layout script in release 0.6. Recorded in
-       ``runs/powerdown.md``.
-   * - P9
-     - The enable's inverter had no block that a configuration lists or the macro places, and neither the bias nor
-       the buffer had a port for the enable.
-     - medium
-     - Two inverters in the bias (EN to ENB to ENI); bias ports VDD VSS EN VBP VBPC ENB, and ENB added to the
-       buffer. Every bench ties EN to VDD, through the top level's pin where it holds the top level.
-     - Every bench of ``signoff/leyladder.toml``; LVS of the drawn bias and buffer in release 0.6.
-
-The lesser points of the power-down mode: the switches hang on the two inverters, not on the pin, and the wake bench
-runs one case with EN driven at 3.0 V on a 3.6 V supply; the wake bench prints VOUT's peak after EN rises; the VOUT
-pull-down is weak (a time constant of 0.31 to 0.86 us over the corners), and the first stage's output stays within
-a few millivolts of VSS as VOUT falls (``runs/powerdown.md``).
-
 The lesser points: the project's LU.b and wide-metal script runs on every drawn GDS (``make layout-rules``); every
 cell name in the tree's and the drivers' GDS begins with its block's name (``tests/test_tree_layout.py``); the
 second-stage source ratio, the model's device names and the macro's route loads belong to releases 0.6 and 0.7.
@@ -387,3 +354,53 @@ GDS and the model of equations perturbed term by term. No binding row was at ris
      - ``make sim`` starts the benches longest first and gives each the cores that are free when it starts: the model
        bench two thirds of them, a bench with mismatch samples every free core.
      - The README's table of run times (``make sim`` on 8 cores) and ``tests/test_results.py``.
+
+Review of the plan for the power-down mode
+------------------------------------------
+
+The power-down mode and the work of releases 0.5 to 0.7 were reviewed in the same way before release 0.5, with one
+probe of the schematic bias and buffer with the proposed switches at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - P7
+     - Power-down switches that hold the bias loop off fight the start-up path: its sense node rises and its
+       pull-downs drag VBP and VBPC against the PMOS switches, about 620 uA from VDD at tt with EN low.
+     - high
+     - The start-up chain is cut (PMOS switch, gate ENB) and its sense node held at VSS (NMOS switch, gate ENB). The
+       cut sits at the chain's sense end, not at VDD, because a chain cut at VDD sagged to about 1.4 V in power-down
+       and its step back up stopped ngspice at ss_hot when EN rose (``doc/notes/powerdown-chain-cut.md``).
+     - Power-down bench (``benches/powerdown.sp``) at every corner, rows powerdown_current_typ and
+       powerdown_current, recorded in ``runs/powerdown.md``.
+   * - P8
+     - A wake time taken as VOUT staying within 2.3 mV of its final level reads a DAC that never wakes as woken at
+       once.
+     - high
+     - The wake bench prints its time only when the final level lies within 7 mV of code x VREFH / 256. The planted
+       fault gates the sense node's clamp from ENI in place of ENB.
+     - Wake bench (``benches/wake.sp``, ``measure/wake.py``) at every corner, rows wake and fall;
+       ``tests/test_wake_measure.py``, in which a flat trace at 0 V gives no figure; the fault
+       ``tests/faults/wake_clamp_wrong_line.patch`` (fails ``spec:wake``), which patches the bias's netlist while the
+       bias is simulated from its schematic and moves into its layout script in release 0.6. Recorded in
+       ``runs/powerdown.md``.
+   * - P9
+     - The enable's inverter had no block that a configuration lists or the macro places, and neither the bias nor
+       the buffer had a port for the enable.
+     - medium
+     - Two inverters in the bias (EN to ENB to ENI); bias ports VDD VSS EN VBP VBPC ENB, and ENB added to the
+       buffer. Every bench ties EN to VDD, through the top level's pin where it holds the top level.
+     - Every bench of ``signoff/leyladder.toml``; LVS of the drawn bias and buffer in release 0.6.
+
+The lesser points: the switches hang on the two inverters, not on the pin, and the wake bench
+runs one case with EN driven at 3.0 V on a 3.6 V supply; the wake bench prints VOUT's peak after EN rises; the VOUT
+pull-down is weak (a time constant of 0.31 to 0.86 us over the corners), and the first stage's output stays within
+a few millivolts of VSS as VOUT falls (``runs/powerdown.md``). The configurations run side by side in ``make test`` (N16).
+The buffer's larger area is placed in release 0.6, and the load's area against its pole is recorded with the
+buffer's resizing (``doc/notes/buffer-offset-margin.md``).

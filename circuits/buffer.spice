@@ -7,14 +7,18 @@ xmpt tail_s VBP VDD VDD sg13_hv_pmos w=18u l=2u ng=3
 xmptc tail VBPC tail_s VDD sg13_hv_pmos w=18u l=1u ng=3
 
 * input pair, n-well at VDD
-* gm/ID 12 at L 4 um: 75 nA/um from the table, gm/gds near 3000; 160 um2 gives 0.36 mV of VT sigma
-xmp1 mirror INN tail VDD sg13_hv_pmos w=40u l=4u ng=4
-xmp2 out1 INP tail VDD sg13_hv_pmos w=40u l=4u ng=4
+* gm/ID 14 at L 5.6 um: 27 nA/um from the table, so gm near 43 uS, twice the load's; 627 um2 gives 0.18 mV of VT sigma
+xmp1 mirror INN tail VDD sg13_hv_pmos w=112u l=5.6u ng=8
+xmp2 out1 INP tail VDD sg13_hv_pmos w=112u l=5.6u ng=8
 
-* mirror load
-* gm/ID 10 at L 10 um: 0.15 uA/um, VGS near 0.72 V keeps the pair saturated at 0.15 V in; 200 um2 for 0.5 mV
-xmn1 mirror mirror VSS VSS sg13_hv_nmos w=20u l=10u ng=2
-xmn2 out1 mirror VSS VSS sg13_hv_nmos w=20u l=10u ng=2
+* mirror load, two 7 um devices in series a side
+* The 14 um stack runs at 0.22 uA/um (gm/ID near 6.7), so its offset share falls with its gm, and 168 um2 a side keeps the
+* mirror pole near 2.7 MHz for settling. Any lower gm/ID lifts the gate past 0.85 V and drops the output side out of
+* saturation at ss_hot, where out1 sits at 0.57 V.
+xmn1a mirror_low mirror VSS VSS sg13_hv_nmos w=12u l=7u ng=2
+xmn1b mirror mirror mirror_low VSS sg13_hv_nmos w=12u l=7u ng=2
+xmn2a out1_low mirror VSS VSS sg13_hv_nmos w=12u l=7u ng=2
+xmn2b out1 mirror out1_low VSS sg13_hv_nmos w=12u l=7u ng=2
 
 * second-stage source, 55 uA
 * 27.5 bias units at the density of the tail source
@@ -23,11 +27,12 @@ xmpsc VOUT VBPC out_s VDD sg13_hv_pmos w=165u l=1u ng=10
 
 * second stage
 * Weak inversion (gm/ID near 20 at L 1 um, 0.115 uA/um) so that the device stays saturated with VOUT at 0.15 V.
-* Its VGS sits about 0.1 V under the load's, which the 55 dB first stage absorbs as 0.2 to 0.3 mV of offset.
+* Its VGS sits about 0.24 V under the load's, which the 59 dB first stage absorbs as 0.2 to 0.4 mV of offset.
 xmn5 VOUT out1 VSS VSS sg13_hv_nmos w=480u l=1u ng=12
 
-* miller compensation, 2.65 pF with 6.8 kohm
-* The resistor near 3/gm2 moves the zero into the left half plane near 12 MHz.
-xrz out1 zc VSS rppd w=1u l=26u
+* miller compensation, 2.65 pF with 14.6 kohm
+* The resistor, far above 1/gm5 (0.83 kohm), puts the zero in the left half plane near 4.4 MHz, whose lead makes up for
+* the mirror pole's lag at crossover.
+xrz out1 zc VSS rppd w=1u l=56u
 xcc zc VOUT cap_cmim w=42u l=42u
 .ends buffer

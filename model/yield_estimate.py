@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import tomllib
+import typing
 
 import numpy as np
 from scipy.stats import beta as beta_distribution
@@ -41,10 +42,12 @@ PLOT_LIMIT_BYTES = 100_000
 # input pair and mirror load of circuits/buffer.spice
 PAIR = ("xmp1", "xmp2")
 LOAD = ("xmn1", "xmn2")
-DEVICE = re.compile(r"^(x\w+)\s+(?:\S+\s+){4}(sg13_hv_[np]mos)\s+(.*)$", re.IGNORECASE)
+# a device longer than the kit's 10 um is a stack of instances named after it with a letter (xmn1a, xmn1b)
+DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_hv_[np]mos)\s+(.*)$", re.IGNORECASE)
 SIZE = re.compile(r"\b(w|l)\s*=\s*([0-9.eE+-]+)u\b")
+MULTIPLIER = re.compile(r"\bm\s*=", re.IGNORECASE)
 KIT_PARAMETER = re.compile(r"^\.param\s+sg13g2_(hv_[np]mos)_(delvto|factuo|dw|dl)_mm\s*=\s*(\S+)\s*$", re.MULTILINE)
-OPERATING = re.compile(r"^(gm|id)_(x\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+OPERATING = re.compile(r"^(gm|id|gds|gmb)_(x\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^(inl_lsb|dnl_lsb|min_step_lsb|signed_offset_mv)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -86,48 +89,133 @@ def kit_mismatch(path=None):
     return figures
 
 
+class Device(typing.NamedTuple):
+    model: str
+    width: float
+    length: float
+    device: str
+    drain: str
+    gate: str
+    source: str
+
+
+def owner(instance):
+    """The pair or load device that an instance belongs to, alone or as one segment of a stack, or None."""
+    for device in PAIR + LOAD:
+        if instance == device or (instance[:-1] == device and instance[-1].isalpha()):
+            return device
+    return None
+
+
 def buffer_devices(path=None):
-    """Model, width and length (um) of the input pair and the mirror load."""
+    """Model, width and length (um), device and nodes of every instance of the input pair and the mirror load."""
     path = pathlib.Path(path or ROOT / "circuits" / "buffer.spice")
     if not path.is_file():
         raise YieldError(f"{path} is missing")
     devices = {}
     for line in path.read_text().splitlines():
         found = DEVICE.match(line.strip())
-        if not found or found.group(1).lower() not in PAIR + LOAD:
+        if not found or owner(found.group(1).lower()) is None:
             continue
-        sizes = dict(SIZE.findall(found.group(3)))
+        name = found.group(1).lower()
+        if MULTIPLIER.search(found.group(6)):
+            raise YieldError(f"{path}: {name} has m=, which gives every copy one mismatch draw")
+        sizes = dict(SIZE.findall(found.group(6)))
         if set(sizes) != {"w", "l"}:
             raise YieldError(f"{path}: no width and length in {line.strip()!r}")
-        devices[found.group(1).lower()] = (found.group(2).lower(), float(sizes["w"]), float(sizes["l"]))
-    missing = [name for name in PAIR + LOAD if name not in devices]
+        drain, gate, source = (node.lower() for node in found.group(2, 3, 4))
+        devices[name] = Device(found.group(5).lower(), float(sizes["w"]), float(sizes["l"]), owner(name), drain, gate,
+                               source)
+    missing = [name for name in PAIR + LOAD if not any(device.device == name for device in devices.values())]
     if missing:
         raise YieldError(f"{path} has no device {', '.join(missing)}")
-    if {devices[name][0] for name in PAIR} != {"sg13_hv_pmos"} or {devices[name][0] for name in LOAD} != {"sg13_hv_nmos"}:
+    models = {group: {device.model for device in devices.values() if device.device in names}
+              for group, names in (("pair", PAIR), ("load", LOAD))}
+    if models["pair"] != {"sg13_hv_pmos"} or models["load"] != {"sg13_hv_nmos"}:
         raise YieldError(f"{path}: the pair must be sg13_hv_pmos and the load sg13_hv_nmos")
+    stacks(devices)
     return devices
 
 
-def offset_terms(devices, kit, operating):
-    """Sigma (V) of each device's threshold and current-factor share of the input-referred offset.
+def stacks(devices):
+    """The instances of each device in series order from its source, checked to form one chain under one gate."""
+    found = {}
+    for name in PAIR + LOAD:
+        members = {instance: device for instance, device in devices.items() if device.device == name}
+        if len({device.gate for device in members.values()}) != 1:
+            raise YieldError(f"the instances of {name} do not share one gate")
+        drains = {device.drain for device in members.values()}
+        chain = [instance for instance, device in members.items() if device.source not in drains]
+        if len(chain) == 1:
+            while len(chain) < len(members):
+                following = [instance for instance, device in members.items()
+                             if device.source == members[chain[-1]].drain]
+                if len(following) != 1:
+                    break
+                chain.append(following[0])
+        if len(chain) != len(members):
+            raise YieldError(f"the instances of {name} ({', '.join(sorted(members))}) are not one series stack")
+        found[name] = chain
+    return found
+
+
+def shares(segments):
+    """Share of each segment's own current error that reaches the stack's current, with the gate and both ends held.
+
+    segments holds (gm, gds, gmb) of each segment from the source end. A segment's current is
+    gds (v_drain - v_source) - (gm + gmb) v_source + error, and the same current flows through every segment.
+    """
+    count = len(segments)
+    if count == 1:
+        return np.ones(1)
+    # unknowns: the count - 1 inner node voltages, then the stack current
+    matrix = np.zeros((count, count))
+    for index, (gm, gds, gmb) in enumerate(segments):
+        if index > 0:
+            matrix[index, index - 1] = -gds - gm - gmb
+        if index < count - 1:
+            matrix[index, index] = gds
+        matrix[index, -1] = -1.0
+    # each column of the solution is the response to one segment's unit error
+    response = np.linalg.solve(matrix, -np.eye(count))
+    return response[-1]
+
+
+def offset_terms(devices, kit, operating, conductances=None):
+    """Sigma (V) of each instance's threshold and current-factor share of the input-referred offset.
 
     A load device's error is a current, gm times its VT step or ID times its current-factor step, and reaches the
-    input divided by the pair's gm.
+    input divided by the pair's gm. In a stack, each segment's error reaches the stack's current scaled by its share,
+    which needs the gds and gmb of every segment (conductances).
     """
-    pair_gm = np.mean([operating[name][0] for name in PAIR])
+    chains = stacks(devices)
+    weights = {}
+    for name, chain in chains.items():
+        for instance in chain:
+            gm, current = operating[instance]
+            if not (gm > 0 and current > 0):
+                raise YieldError(f"{instance} has gm {gm:.4g} S and ID {current:.4g} A at mid-scale")
+        if len(chain) == 1:
+            weights[chain[0]] = 1.0
+            continue
+        missing = [instance for instance in chain if instance not in (conductances or {})]
+        if missing:
+            raise YieldError(f"no gds and gmb of {', '.join(missing)}, which the stack {name} needs")
+        segments = [(operating[instance][0], *conductances[instance]) for instance in chain]
+        weights.update(zip(chain, shares(segments)))
+    pair_gm = np.mean([sum(weights[instance] * operating[instance][0] for instance in chains[name]) for name in PAIR])
     terms = []
     for name in PAIR + LOAD:
-        model, width, length = devices[name]
-        gm, current = operating[name]
-        if not (gm > 0 and current > 0):
-            raise YieldError(f"{name} has gm {gm:.4g} S and ID {current:.4g} A at mid-scale")
-        figures = kit[model]
-        area = width * length
-        threshold = figures["delvto"] / math.sqrt(area)
-        factor = math.hypot(figures["factuo"] / math.sqrt(area), figures["dw"] / (width * 1e-6),
-                            figures["dl"] / (length * 1e-6))
-        terms.append((name, "threshold", threshold * gm / pair_gm))
-        terms.append((name, "current factor", factor * current / pair_gm))
+        for instance in chains[name]:
+            model, width, length = devices[instance][:3]
+            gm, current = operating[instance]
+            figures = kit[model]
+            area = width * length
+            threshold = figures["delvto"] / math.sqrt(area)
+            factor = math.hypot(figures["factuo"] / math.sqrt(area), figures["dw"] / (width * 1e-6),
+                                figures["dl"] / (length * 1e-6))
+            terms.append((instance, "threshold", threshold * weights[instance] * gm / pair_gm))
+            terms.append((instance, "current factor", factor * weights[instance] * current / pair_gm))
     return terms
 
 
@@ -159,7 +247,7 @@ def header(corner, folder):
     return path
 
 
-def operating_deck(header_path, netlist_path):
+def operating_deck(header_path, netlist_path, names=PAIR + LOAD):
     lines = [
         "buffer operating point at mid-scale, for the weights of the offset",
         "* Written by model/yield_estimate.py; not committed, written again on every run.",
@@ -175,29 +263,47 @@ def operating_deck(header_path, netlist_path):
         "optran 1 1 1 0 1u 0",
         "op",
     ]
-    for name in PAIR + LOAD:
-        kind = "pmos" if name in PAIR else "nmos"
+    for name in names:
+        kind = "pmos" if owner(name) in PAIR else "nmos"
         probe = f"@n.xbuffer.{name}.nsg13_hv_{kind}"
         lines += [f"let gm_{name} = abs({probe}[gm])", f"let id_{name} = abs({probe}[ids])",
-                  f"print gm_{name} id_{name}"]
+                  f"let gds_{name} = abs({probe}[gds])", f"let gmb_{name} = abs({probe}[gmb])",
+                  f"print gm_{name} id_{name} gds_{name} gmb_{name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_operating(log):
-    found = {}
-    for kind, name, value in OPERATING.findall(log):
-        found.setdefault(name.lower(), {})[kind] = float(value)
+def read_operating(log, names=PAIR + LOAD):
+    """gm and ID of every named instance, as the operating point printed them."""
+    found = read_figures(log)
     operating = {}
-    for name in PAIR + LOAD:
-        if set(found.get(name, {})) != {"gm", "id"}:
+    for name in names:
+        if not {"gm", "id"} <= set(found.get(name, {})):
             raise YieldError(f"the operating point printed no gm and ID of {name}")
         operating[name] = (found[name]["gm"], found[name]["id"])
     return operating
 
 
-def blocks(corner, jobs):
-    """Nominal taps, the buffer's equations and its operating point at one corner."""
+def read_conductances(log, names):
+    """gds and gmb of every named instance, which the stacks' shares need."""
+    found = read_figures(log)
+    conductances = {}
+    for name in names:
+        if not {"gds", "gmb"} <= set(found.get(name, {})):
+            raise YieldError(f"the operating point printed no gds and gmb of {name}")
+        conductances[name] = (found[name]["gds"], found[name]["gmb"])
+    return conductances
+
+
+def read_figures(log):
+    found = {}
+    for kind, name, value in OPERATING.findall(log):
+        found.setdefault(name.lower(), {})[kind] = float(value)
+    return found
+
+
+def blocks(corner, jobs, names=PAIR + LOAD):
+    """Nominal taps, the buffer's equations and the operating point of its pair and load at one corner."""
     folder = FOLDER / corner
     folder.mkdir(parents=True, exist_ok=True)
     header_path = header(corner, folder)
@@ -209,9 +315,9 @@ def blocks(corner, jobs):
         taps = bench.read_taps(taps_run.result(), vref)
         buffer, _, _ = bench.read_buffer(buffer_run.result())
     print(f"yield: {corner}: buffer operating point", flush=True)
-    log = spice.run(operating_deck(header_path, netlist_path), folder / "operating", minutes=5)
+    log = spice.run(operating_deck(header_path, netlist_path, names), folder / "operating", minutes=5)
     top = taps_measure.read(folder / "taps" / taps_measure.FILE)[1]
-    return taps, top, buffer, read_operating(log)
+    return taps, top, buffer, read_operating(log, names), read_conductances(log, names)
 
 
 # samples
@@ -499,8 +605,8 @@ def main(argv=None):
         devices = buffer_devices()
         errors = string_errors(options.samples, options.seed)
         for corner in options.corners:
-            taps, top, buffer, operating = blocks(corner, options.jobs)
-            terms = offset_terms(devices, kit, operating)
+            taps, top, buffer, operating, conductances = blocks(corner, options.jobs, tuple(devices))
+            terms = offset_terms(devices, kit, operating, conductances)
             print(f"yield: {corner}: gm and ID at mid-scale, "
                   + ", ".join(f"{name} {gm * 1e6:.2f} uS {current * 1e6:.3f} uA" for name, (gm, current)
                               in operating.items()), flush=True)

@@ -13,6 +13,7 @@ import typing
 
 import numpy as np
 from scipy.stats import beta as beta_distribution
+from scipy.stats import norm
 
 from measure import linearity as linearity_measure
 from measure import taps as taps_measure
@@ -32,7 +33,8 @@ SCHEMATICS = ("tree", "drivers", "buffer", "bias")
 KIT_MISMATCH = "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 PLOT = ROOT / "doc" / "plots" / "yield.png"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SAMPLES = 2000
+# 30,000 parts, because zero misses in 2,000 bound the miss rate only to 0.15 %
+SAMPLES = 30000
 SEED = 2000
 MID_SCALE = 0.6
 CONFIDENCE = 0.95
@@ -145,14 +147,13 @@ def stacks(devices):
         if len({device.gate for device in members.values()}) != 1:
             raise YieldError(f"the instances of {name} do not share one gate")
         drains = {device.drain for device in members.values()}
-        chain = [instance for instance, device in members.items() if device.source not in drains]
-        if len(chain) == 1:
-            while len(chain) < len(members):
-                following = [instance for instance, device in members.items()
-                             if device.source == members[chain[-1]].drain]
-                if len(following) != 1:
-                    break
-                chain.append(following[0])
+        starts = [instance for instance, device in members.items() if device.source not in drains]
+        chain = starts if len(starts) == 1 else []
+        while chain and len(chain) < len(members):
+            following = [instance for instance, device in members.items() if device.source == members[chain[-1]].drain]
+            if len(following) != 1:
+                break
+            chain.append(following[0])
         if len(chain) != len(members):
             raise YieldError(f"the instances of {name} ({', '.join(sorted(members))}) are not one series stack")
         found[name] = chain
@@ -378,6 +379,13 @@ def miss_bound(passed, total, confidence=CONFIDENCE):
     return float(beta_distribution.ppf(confidence, failed + 1, total - failed))
 
 
+def tail_yield(mean, sigma, bar):
+    """Share of parts whose offset lies within +-bar, for a Gaussian offset of this mean and sigma."""
+    if not (sigma > 0 and bar > 0 and math.isfinite(mean)):
+        raise YieldError(f"a Gaussian tail needs a positive sigma and bar, got mean {mean}, sigma {sigma}, bar {bar}")
+    return 1.0 - float(norm.sf((bar - mean) / sigma) + norm.sf((bar + mean) / sigma))
+
+
 def statistics(values):
     values = np.asarray(values, dtype=float)
     return float(values.mean()), float(values.std(ddof=1)), float(np.percentile(values, 99))
@@ -569,8 +577,17 @@ def report(corner, taps, top, buffer, terms, results, bars):
     print(f"yield: {corner}: offset sigma {offset_sigma(terms) * 1e3:.3f} mV from {shares} mV")
     for label, passed, total in yields(results, bars):
         bound = miss_bound(passed, total)
-        print(f"yield: {corner}: {label}: {100 * passed / total:.2f} % ({passed} of {total}; at most "
-              f"{100 * bound:.2f} % missed at {100 * CONFIDENCE:.0f} % confidence)")
+        print(f"yield: {corner}: {label}: {100 * passed / total:.3f} % ({passed} of {total}; at most "
+              f"{100 * bound:.3f} % missed at {100 * CONFIDENCE:.0f} % confidence)")
+
+    # the tail judges the offset, since a miss rate of 1e-4 is too rare to count in the samples
+    mean = buffer.offset_at(MID_SCALE)
+    slope = (buffer(MID_SCALE + 1e-3) - buffer(MID_SCALE - 1e-3)) / 2e-3
+    sigma = offset_sigma(terms) * float(slope)
+    for name, label in (("offset", ""), ("offset_stretch", " (stretch)")):
+        share = tail_yield(mean * 1e3, sigma * 1e3, bars[name])
+        print(f"yield: {corner}: offset <= {bars[name]:g} mV{label}, Gaussian tail of mean {mean * 1e3:+.4f} mV and "
+              f"sigma {sigma * 1e3:.4f} mV: {100 * share:.4f} % ({1e6 * (1 - share):.1f} ppm missed)")
     for name, unit, scale in (("inl", "LSB", 1), ("dnl", "LSB", 1), ("step", "LSB", 1), ("offset", "mV", 1e3)):
         mean, sigma, high = statistics(results[name] * scale)
         print(f"yield: {corner}: {name}: mean {mean:.4f}, sigma {sigma:.4f}, 99th percentile {high:.4f} {unit}")

@@ -252,3 +252,96 @@ def test_missing_sweeps_of_the_transistor_runs_fail(tmp_path):
     with pytest.raises(estimate.MeasureError, match="missing"):
         estimate.array_inl(tmp_path, "tt", 12)
     print("transistor sweeps and array taps: missing files refused")
+
+
+# stacked devices
+STACKED = CASES / "yield_buffer_stacked.spice"
+# bottom segment in triode, top segment saturated: gm, gds, gmb
+BOTTOM = (14e-6, 36e-6, 4e-6)
+TOP = (26e-6, 60e-9, 6e-6)
+
+
+def test_a_lone_device_takes_its_whole_error_and_a_stack_splits_it_by_hand():
+    assert estimate.shares([TOP]) == pytest.approx([1.0])
+    found = estimate.shares([BOTTOM, TOP])
+    gm, gds, gmb = TOP
+    source_side = gm + gmb + gds
+    hand = [source_side / (BOTTOM[1] + source_side), BOTTOM[1] / (BOTTOM[1] + source_side)]
+    print(f"shares of the bottom and top segments {found}, by hand {hand}")
+    assert found == pytest.approx(hand, rel=1e-12)
+
+
+def test_the_shares_of_a_longer_stack_add_up_to_one():
+    found = estimate.shares([BOTTOM, BOTTOM, TOP])
+    print(f"shares of a three-segment stack {found}")
+    assert found.sum() == pytest.approx(1.0, abs=1e-12)
+    assert np.all(found > 0)
+
+
+def test_stacks_are_read_in_series_order_from_the_source():
+    devices = estimate.buffer_devices(STACKED)
+    chains = estimate.stacks(devices)
+    print(f"stacks {chains}")
+    assert chains == {"xmp1": ["xmp1"], "xmp2": ["xmp2"], "xmn1": ["xmn1a", "xmn1b"], "xmn2": ["xmn2a", "xmn2b"]}
+
+
+def test_offset_sigma_of_a_stacked_load_is_the_hand_sum_of_its_segments():
+    devices = estimate.buffer_devices(STACKED)
+    kit = estimate.kit_mismatch(KIT)
+    operating = {"xmp1": (60e-6, 3e-6), "xmp2": (60e-6, 3e-6)}
+    conductances = {}
+    for side in ("1", "2"):
+        operating[f"xmn{side}a"] = (BOTTOM[0], 3e-6)
+        operating[f"xmn{side}b"] = (TOP[0], 3e-6)
+        conductances[f"xmn{side}a"] = BOTTOM[1:]
+        conductances[f"xmn{side}b"] = TOP[1:]
+    terms = estimate.offset_terms(devices, kit, operating, conductances)
+
+    bottom_share, top_share = estimate.shares([BOTTOM, TOP])
+    pair = (4.5e-3 / math.sqrt(160)) ** 2 + (((0.004 / math.sqrt(160)) ** 2 + (3e-9 / 40e-6) ** 2
+                                              + (3e-9 / 4e-6) ** 2) ** 0.5 / 20) ** 2
+    # each 20 x 5 um segment: VT 7 mV um over 10 um, its current error scaled by its share
+    factor = ((0.005 / 10) ** 2 + (3e-9 / 20e-6) ** 2 + (3e-9 / 5e-6) ** 2) ** 0.5
+    load = sum((7e-3 / 10 * share * gm / 60e-6) ** 2 + (factor * share * 3e-6 / 60e-6) ** 2
+               for share, gm in ((bottom_share, BOTTOM[0]), (top_share, TOP[0])))
+    hand = math.sqrt(2 * pair + 2 * load)
+    sigma = estimate.offset_sigma(terms)
+    print(f"offset sigma {sigma * 1e3:.5f} mV, by hand {hand * 1e3:.5f} mV")
+    assert sigma == pytest.approx(hand, rel=1e-9)
+
+    with pytest.raises(estimate.YieldError, match="xmn1a"):
+        estimate.offset_terms(devices, kit, operating, {name: value for name, value in conductances.items()
+                                                        if name != "xmn1a"})
+
+
+def test_a_broken_stack_and_a_multiplier_fail(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(STACKED.read_text().replace("xmn2b out1 mirror out1_low", "xmn2b out1 mirror other"))
+    with pytest.raises(estimate.YieldError, match="xmn2"):
+        estimate.buffer_devices(broken)
+    copied = tmp_path / "copied.spice"
+    copied.write_text(BUFFER.read_text().replace("w=20u l=10u ng=2\nxmn2", "w=20u l=10u ng=2 m=2\nxmn2"))
+    with pytest.raises(estimate.YieldError, match="m="):
+        estimate.buffer_devices(copied)
+    print("buffer: a stack out of series and a device with m= refused")
+
+
+def test_operating_point_without_the_conductances_of_a_segment_fails():
+    log = "gm_xmn1a = 1.4e-05\nid_xmn1a = 3.0e-06\ngds_xmn1a = 3.6e-05\n"
+    with pytest.raises(estimate.YieldError, match="xmn1a"):
+        estimate.read_conductances(log, ["xmn1a"])
+    assert estimate.read_conductances(log + "gmb_xmn1a = 4e-06\n", ["xmn1a"])["xmn1a"] == (3.6e-05, 4e-06)
+    print("operating point: missing gmb refused")
+
+
+# Gaussian tail of the offset
+def test_tail_yield_is_the_two_sided_normal_share():
+    assert estimate.tail_yield(0.0, 1.0, 1.959963985) == pytest.approx(0.95, abs=1e-9)
+    mean, sigma, bar = -0.2, 0.53, 2.3
+    hand = 1 - 0.5 * math.erfc((bar - mean) / sigma / math.sqrt(2)) - 0.5 * math.erfc((bar + mean) / sigma / math.sqrt(2))
+    found = estimate.tail_yield(mean, sigma, bar)
+    print(f"tail yield at mean {mean} mV, sigma {sigma} mV: {100 * found:.5f} %, by hand {100 * hand:.5f} %")
+    assert found == pytest.approx(hand, abs=1e-12)
+    assert estimate.tail_yield(-mean, sigma, bar) == pytest.approx(found, abs=1e-15)
+    with pytest.raises(estimate.YieldError):
+        estimate.tail_yield(0.0, 0.0, bar)

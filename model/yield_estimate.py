@@ -420,13 +420,15 @@ def transistor_run(bench_name, corner, jobs, signoff, config=CONFIG, samples=TRA
 
 
 def read_transistor_samples(out, bench_name, corner, name):
-    """The figure of every mismatch sample, seeds 1 to 12 in order, from the deck's log or its post script's."""
+    """The figure of every mismatch sample, seeds 1 to 12 in order, from the deck's log, its post script's or a command
+    bench's."""
     values = []
     for sample in range(1, TRANSISTOR_SAMPLES + 1):
         folder = pathlib.Path(out) / "spec" / bench_name / f"{corner}_sample_{sample}"
         if not (folder / "run.log").is_file():
             raise YieldError(f"{folder / 'run.log'} is missing")
-        text = "\n".join((folder / log).read_text() for log in ("run.log", "post.log") if (folder / log).is_file())
+        text = "\n".join((folder / log).read_text() for log in ("run.log", "post.log", "command.log")
+                          if (folder / log).is_file())
         found = [value for key, value in FIGURE.findall(text) if key == name]
         try:
             value = float(found[0]) if len(found) == 1 else math.nan

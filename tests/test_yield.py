@@ -345,3 +345,14 @@ def test_tail_yield_is_the_two_sided_normal_share():
     assert estimate.tail_yield(-mean, sigma, bar) == pytest.approx(found, abs=1e-15)
     with pytest.raises(estimate.YieldError):
         estimate.tail_yield(0.0, 0.0, bar)
+
+
+def test_a_command_bench_figure_is_read_from_its_command_log(tmp_path):
+    for sample in range(1, estimate.TRANSISTOR_SAMPLES + 1):
+        folder = tmp_path / "spec" / "linearity" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("Circuit: dac transfer curve\n")
+        (folder / "command.log").write_text(f"inl_lsb = {0.01 * sample}\n")
+    found = estimate.read_transistor_samples(tmp_path, "linearity", "tt", "inl_lsb")
+    print(f"inl_lsb of the command bench's samples {found}")
+    assert found == pytest.approx(0.01 * np.arange(1, estimate.TRANSISTOR_SAMPLES + 1))

@@ -1,32 +1,34 @@
 # Buffer offset
 
-The buffer bench (benches/buffer.sp) holds the buffer in unity gain at 0.6 V in and prints the signed offset VOUT - INP. Its input sits behind 41.89 kohm, the highest source resistance of the tree output (code 168 at ss_hot, 26.76 kohm of path and 15.13 kohm of tap, from the run record "Switch tree", section "Path resistance"). All figures are schematic figures of the buffer and the bias.
+The buffer bench (benches/buffer.sp) holds the buffer in unity gain at 0.6 V in and prints the signed offset VOUT - INP. Its input sits behind 41.89 kohm, the highest source resistance of the tree output (code 168 at ss_hot, 26.76 kohm of path and 15.13 kohm of tap, from the run record "Switch tree", section "Path resistance"). All figures are schematic figures of the buffer and the bias, with the sizes of release 0.5: input pair 112/5.6 um, mirror load of two 12/7 um devices in series a side (doc/notes/buffer-offset-margin.md).
 
 ## Systematic offset, no mismatch
 
-Command: `signoff sim signoff/leyladder.toml buffer --corner CORNER --samples 0`, run on Fri Dec 25 08:44 UTC 2026 with the input behind 41.89 kohm. The first run, on Thu Dec 24 21:49 UTC 2026 behind 20 kohm, gave the same figures to the last digit shown, since the input draws no DC current.
+Command: `signoff sim signoff/leyladder.toml buffer --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`, run on Fri Dec 25 19:36 UTC 2026.
 
 | Corner | Offset | Bias current | Buffer current |
 |---|---|---|---|
-| tt | -0.210 mV | 8.60 uA | 61.5 uA |
-| ss_hot | -0.300 mV | 9.23 uA | 68.0 uA |
-| ss_cold | -0.147 mV | 6.65 uA | 47.0 uA |
-| ff_cold | -0.182 mV | 8.80 uA | 60.8 uA |
+| tt | -0.226 mV | 8.60 uA | 61.5 uA |
+| ss_hot | -0.339 mV | 9.23 uA | 68.0 uA |
+| ss_cold | -0.156 mV | 6.65 uA | 47.0 uA |
+| ff_cold | -0.188 mV | 8.80 uA | 60.8 uA |
 
-The second stage runs at gm/ID near 20 against 10 for the mirror load, so its VGS sits about 0.1 V under the load's. The first stage's gain takes this down to the 0.15 to 0.30 mV above, well inside the 4.7 mV limit of the specification.
+The second stage runs at gm/ID near 20 against about 6.7 for the mirror load, so its VGS sits about 0.24 V under the load's. The first stage's gain (59 dB at tt) takes this down to the 0.16 to 0.34 mV above. The release 0.4 sizes gave -0.210, -0.300, -0.147 and -0.182 mV.
 
 ## Offset under mismatch at tt
 
-Command: `signoff sim signoff/leyladder.toml buffer --corner tt --samples 600 -j 1 --out build/offset600` (seeds 1 to 600), started Fri Dec 25 08:36:27 UTC 2026 and ended 08:41:39 UTC (5 min 12 s on one core), with the input behind 41.89 kohm. The figures below were read from signed_offset_mv in each sample's run.log. The standard error of the mean is sigma / sqrt(n), that of the sigma is sigma / sqrt(2(n - 1)).
+Command: `signoff sim signoff/leyladder.toml buffer --corner tt --samples 600 -j 2 --out build/offset600` (seeds 1 to 600), started Fri Dec 25 19:37:03 UTC 2026, 1 min 57 s wall on two cores. The figures below were read from signed_offset_mv in each sample's run.log. The standard error of the mean is sigma / sqrt(n), that of the sigma is sigma / sqrt(2(n - 1)).
 
 | Figure | Seeds 1 to 600 | Seeds 1 to 300 | Seeds 301 to 600 |
 |---|---|---|---|
-| mean offset | -0.153 +- 0.032 mV | -0.126 +- 0.047 mV | -0.179 +- 0.045 mV |
-| offset sigma | 0.795 +- 0.023 mV | 0.806 +- 0.033 mV | 0.785 +- 0.032 mV |
-| worst \|offset\| | 2.94 mV (sample 193) | 2.94 mV (sample 193) | 2.48 mV (sample 447) |
+| mean offset | -0.221 ± 0.020 mV | -0.239 ± 0.029 mV | -0.204 ± 0.028 mV |
+| offset sigma | 0.491 ± 0.014 mV | 0.501 ± 0.021 mV | 0.481 ± 0.020 mV |
+| worst \|offset\| | 1.73 mV (sample 372) | 1.64 mV (sample 193) | 1.73 mV (sample 372) |
 | samples above 4.7 mV (limit) | 0 of 600 | 0 of 300 | 0 of 300 |
-| samples above 2.3 mV (stretch) | 3 of 600 | 2 of 300 | 1 of 300 |
+| samples above 2.3 mV (stretch) | 0 of 600 | 0 of 300 | 0 of 300 |
 
-Seeds 1 to 300 give the figures of the earlier 300-sample run behind 20 kohm to the last digit, so the two halves above are the same draws as any other run of these seeds. The two halves lie 0.46 standard errors of their difference apart.
+With the release 0.4 sizes the same seeds gave -0.153 ± 0.032 mV and 0.795 ± 0.023 mV (run of Fri Dec 25 08:36 UTC 2026), a worst of 2.94 mV and 3 samples above 2.3 mV. The twelve samples that the offset rows use (seeds 1 to 12) now give a worst |offset| of 1.04 mV. The mean of the 600 samples lies within its standard error of the nominal -0.226 mV.
 
-The sigma follows from the sizes chosen. Each input device (160 um²) has a VT sigma near 0.36 mV and each load device (200 um²) near 0.5 mV, and the load's share reaches the input scaled by gm(load)/gm(pair), near 0.8 at gm/ID 10 against 12. Two of each give sqrt(2) x sqrt(0.36² + (0.8 x 0.5)²) = 0.76 mV, 4 % under the 600 samples (1.5 standard errors). The model's 0.783 mV at tt (the run record "Yield on the model", section "Buffer offset") lies 1.5 % under them (0.5 standard errors). The plan's budget was 0.8 mV. The twelve samples that the offset rows use (seeds 1 to 12) give a worst |offset| of 1.99 mV. At 0.795 mV sigma and -0.153 mV mean, the stretch bar of 2.3 mV lies at 3.08 and 2.70 sigma on the two sides, so about 0.45 % of parts miss it, as 3 of the 600 samples do.
+At the mean and sigma of the 600 samples, the stretch bar of 2.3 mV lies at 5.13 and 4.23 sigma on the two sides, so the Gaussian tail gives a yield of 99.9988 % at tt. The model's sigma is 0.466 mV at tt, 5 % under the 600 samples (1.8 standard errors). runs/yield.md gives the tail at every corner.
+
+The sigma follows from the sizes chosen. Each input device (627 um²) has a VT sigma of 0.18 mV. Each load segment (84 um²) has 0.76 mV, and reaches the input scaled by its share of the stack's current (about 0.49 for the bottom segment, which runs in triode, and 0.51 for the top) times its gm over the pair's: 0.13 mV for the bottom and 0.24 mV for the top. With the current-factor terms, two sides give sqrt(2) x 0.33 = 0.47 mV.

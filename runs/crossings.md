@@ -13,9 +13,26 @@ Each bench ran once at the crossings that the supply and temperature ranges allo
 | fs_3v0_cold_wcs | fs | 3.0 V | -40 C | wcs |
 | sf_3v0_hot_bcs | sf | 3.0 V | 125 C | bcs |
 
+## Resized buffer (release 0.5)
+
+The buffer was resized for offset margin (doc/notes/buffer-offset-margin.md), and the four benches that it moves were run again at every crossing: `python3 -m tools.crossings --jobs 2 --benches stability settling supply buffer`, started Fri Dec 25 19:48 UTC 2026, 3 min 50 s wall. Every cell is a schematic, the tree without wire loads, with no mismatch.
+
+| Row | Limit of the specification | ff_3v0_hot_bcs | ff_3v0_hot_wcs | ss_3v0_cold_bcs | ss_3v0_hot_bcs | ff_3v6_cold_wcs | ff_3v0_cold_bcs | fs_3v0_cold_wcs | sf_3v0_hot_bcs |
+|---|---|---|---|---|---|---|---|---|---|
+| phase_margin | at least 55 deg | 63.6 pass | 72.9 pass | 66.7 pass | 64.6 pass | 74.4 pass | 65.4 pass | 75.3 pass | 63.6 pass |
+| settle | at most 1.5 us | 0.374 pass | 0.445 pass | 0.346 pass | 0.377 pass | 0.454 pass | 0.354 pass | 0.445 pass | 0.375 pass |
+| current (typical only) | at most 120 uA | 121.0 | 92.5 | 94.4 | 125.2 | 70.4 | no figure | no figure | 124.1 |
+| offset, nominal (not judged) | at most 4.7 mV | -0.452 mV | -0.371 mV | -0.185 mV | -0.410 mV | -0.160 mV | -0.189 mV | -0.160 mV | -0.414 mV |
+
+The phase margin stays at or above 63.6 degrees at every crossing (sf_3v0_hot_bcs, code 255), against the design aim of 60 degrees; the release 0.4 buffer gave 69.9 degrees there. The settling reaches 0.454 us at ff_3v6_cold_wcs, just over the 0.45 us of the settling budget's linear part, where the release 0.4 buffer gave 0.401 us; the specification's limit is 1.5 us. The supply currents that ran are those of release 0.4 to 0.01 uA, since the tail and the second stage keep their bias units.
+
+The supply bench stopped at two cold crossings with "Timestep too small" at node vrefh, 60 ns after a code edge (ff_3v0_cold_bcs at 10 us, fs_3v0_cold_wcs at 20 us), so those cells have no figure. The stop follows the tree's schematic without wire loads, which the crossings use since the tree was drawn, rather than the buffer: with the release 0.4 buffer in a scratch copy the same bench stopped the same way at ff_3v0_cold_bcs (19:52 UTC), and with the tree's loaded view (circuits/tree_loaded.spice) in place of circuits/tree.spice the resized buffer ran at both crossings (19:53 UTC) and gave 91.3 and 70.5 uA. The linearity, start-up, function and model benches were not run again with the resized buffer; the tables below are from the release 0.4 run.
+
+## Release 0.4
+
 Command: `make crossings` (python3 -m tools.crossings --jobs 2), started 2026-12-25 02:36 UTC, 6 min 55 s wall and 14 min 10 s of CPU for 56 runs, two at once. Every run gave its figures, the same figures as a first run at 01:57 UTC.
 
-## Verdicts
+### Verdicts
 
 Each cell gives the figure and the verdict that `signoff sim` printed for the row at that crossing. With no mismatch samples, `signoff sim` leaves the linearity and offset rows unjudged, since the specification judges them over 12 samples, so those cells give the nominal figure alone. The current and function_typ rows are stated at typical only, so their verdicts here judge nothing. The model row has no bench yet.
 
@@ -93,7 +110,7 @@ Each cell gives the figure and the verdict that `signoff sim` printed for the ro
 | supply | ss_3v0_cold_bcs | idd32 -7.228e-05, iref32 -2.2152e-05, idd128 -7.2279e-05, iref128 -2.2152e-05, idd255 -7.2278e-05, iref255 -2.2152e-05, current32_ua 94.432, current128_ua 94.431, current255_ua 94.43, reference_ua 22.152, current_ua 94.432 | 11 |
 | supply | ss_3v0_hot_bcs | idd32 -0.00010341, iref32 -2.1777e-05, idd128 -0.00010341, iref128 -2.1777e-05, idd255 -0.0001034, iref255 -2.1777e-05, current32_ua 125.18, current128_ua 125.18, current255_ua 125.18, reference_ua 21.777, current_ua 125.18 | 11 |
 
-## Findings
+### Findings
 
 Every row that `signoff sim` judged held at every crossing, apart from the typical-only current row below, and no block stopped working, so nothing was mended. The nominal linearity and offset figures are far inside their limits (at most 0.0014 LSB of INL and 0.38 mV of offset), but they were not judged over mismatch samples at these crossings.
 

@@ -4,19 +4,19 @@ The planted fault mirror_half_length (tests/faults/mirror_half_length.patch) dra
 
 Corner tt, bias and buffer schematic, no mismatch. The figures are the buffer's equations, fitted by model/dac.py to the buffer runs as the model bench fits them.
 
-The buffer's output near ground follows (VOUT - VL) (VOUT - floor) = knee^2, VL being its straight part (model/dac.py). With the fault the output is 57.6 mV at 0 V in and higher above it, so the short sweep near ground shows the knee's far side alone, and the knee and floor only shape its low end.
+The buffer's output near ground follows (VOUT - VL) (VOUT - floor) = knee^2, VL being its straight part (model/dac.py). With the fault the output is 45.2 mV at 0 V in and higher above it, so the short sweep near ground shows the knee's far side alone, and the knee and floor only shape its low end.
 
 | Figure | Design | With the fault |
 |---|---|---|
-| offset at 0.6 V (mV) | -0.2149 | 56.97 |
-| closed-loop gain | 1.000017 | 0.999158 |
-| knee near ground (mV) | 1.305 | 2.722 |
-| output floor (mV) | 0 | 0 |
-| VOUT at 0 V in, the equations (mV) | 1.197 | 57.61 |
-| VOUT at 0 V in, the sweep itself (mV) | 1.185 | 57.59 |
-| closed-loop bandwidth (MHz) | 2.433 | 3.688 |
-| slew up (V/us) | 2.145 | 3.813 |
-| slew down (V/us) | 2.02 | 2.053 |
+| offset at 0.6 V (mV) | -0.2293 | 44.87 |
+| closed-loop gain | 1.000026 | 0.9995901 |
+| knee near ground (mV) | 0.9684 | 2.307 |
+| output floor (mV) | 0.475 | 0 |
+| VOUT at 0 V in, the equations (mV) | 1.148 | 45.23 |
+| VOUT at 0 V in, the sweep itself (mV) | 1.148 | 45.21 |
+| closed-loop bandwidth (MHz) | 3.272 | 5.518 |
+| slew up (V/us) | 2.711 | 3.874 |
+| slew down (V/us) | 3.562 | 3.104 |
 
-Command: `make model-fault` (`python3 -m model.fault_record --corner tt`), run Fri Dec 25 08:57 UTC 2026.
+Command: `make model-fault` (`python3 -m model.fault_record --corner tt`), run Fri Dec 25 20:16 UTC 2026.
 This page is written by model/fault_record.py on every run.

@@ -29,6 +29,19 @@ Runs: attempt 1 on Fri Dec 25 20:16 UTC 2026 and attempt 2 at 20:19 UTC (build/t
 
 Before these three, the sizes were scanned on a scratch deck of the buffer and bias alone (loop gain and a 300 mV step with the input behind 10 kohm and 2 pF), which was not committed and whose figures are not quoted here. It showed the two trends that the attempts confirm: a larger or lower-gm/ID load lowers the sigma but slows the settling through the mirror pole, and more tail current lowers the sigma but lifts the load's gate and the systematic offset at ss_hot. It also showed that a larger zero resistor buys phase margin and settling at once up to about 15 kohm.
 
+## Checks
+
+The stack's shares were checked against the circuit. A 1 mV source in series with one segment's gate, in a scratch copy of the buffer at tt (schematic operating point, Fri Dec 25 20:26 UTC 2026), moved the input-referred offset by 0.1657 mV for the bottom segment (xmn2a) and 0.3138 mV for the top one (xmn2b), where the model's weights, share times gm over the pair's gm, are 0.1659 and 0.3136. The model still lies 5 % under the 600 transistor samples at tt (0.466 against 0.491 ± 0.014 mV), a gap that the shares do not explain and that was not traced further.
+
+Both planted faults of the buffer were regenerated for the new lines and still fail their rows on a patched scratch copy (`patch -p1` of tests/faults/NAME.patch, then `signoff sim`, schematic buffer and bias):
+
+| Fault | Change | Bench and run | Figure |
+|---|---|---|---|
+| mirror_half_length | both segments of the output-side load stack at 3.5 um in place of 7 um | buffer, four corners, 12 samples, Fri Dec 25 20:14 UTC 2026 | offset 34.1 to 59.2 mV, 48 of 48 samples over 4.7 mV; nominal 35.9 (ss_cold) to 57.5 mV (ss_hot) |
+| miller_wrong_node | zero resistor returned to the mirror node in place of out1 | stability at tt and ff_cold, 20:15 UTC | phase margin 15.1 deg (tt) and 17.4 deg (ff_cold), against 55 |
+
+The model's offset moves with the mirror fault from -0.229 to +44.9 mV at tt (`make model-fault`, runs/model_fault.md).
+
 ## Trade
 
 The yield, the phase margin and the current aims were met together at every corner, and the settling aim at the four corners. Three things were given up.

@@ -12,8 +12,8 @@ xmp1 mirror INN tail VDD sg13_hv_pmos w=112u l=5.6u ng=8
 xmp2 out1 INP tail VDD sg13_hv_pmos w=112u l=5.6u ng=8
 
 * mirror load, two 7 um devices in series a side
-* The 14 um stack runs at 0.22 uA/um (gm/ID near 6.7), so its offset share falls with its gm, and 168 um2 a side keeps the
-* mirror pole near 2.7 MHz for settling. Any lower gm/ID lifts the gate past 0.85 V and drops the output side out of
+* The 14 um stack runs at 0.25 uA/um (gm/ID near 6.7), so its offset share falls with its gm, and 168 um2 a side keeps the
+* mirror pole near 2.8 MHz for settling. A lower gm/ID lifts the gate above its 0.85 V and drops the output side out of
 * saturation at ss_hot, where out1 sits at 0.57 V.
 xmn1a mirror_low mirror VSS VSS sg13_hv_nmos w=12u l=7u ng=2
 xmn1b mirror mirror mirror_low VSS sg13_hv_nmos w=12u l=7u ng=2
@@ -27,7 +27,7 @@ xmpsc VOUT VBPC out_s VDD sg13_hv_pmos w=165u l=1u ng=10
 
 * second stage
 * Weak inversion (gm/ID near 20 at L 1 um, 0.115 uA/um) so that the device stays saturated with VOUT at 0.15 V.
-* Its VGS sits about 0.24 V under the load's, which the 59 dB first stage absorbs as 0.2 to 0.4 mV of offset.
+* Its VGS sits about 0.24 V under the load's, which the 59 dB first stage absorbs as 0.15 to 0.35 mV of offset.
 xmn5 VOUT out1 VSS VSS sg13_hv_nmos w=480u l=1u ng=12
 
 * miller compensation, 2.65 pF with 14.6 kohm

@@ -7,7 +7,7 @@ The buffer's offset must reach a yield of 99.99 % at the 2.3 mV stretch bar at e
 | Device | Release 0.4 | Now | Reason |
 |---|---|---|---|
 | input pair xmp1, xmp2 | 40/4 um, ng 4 (160 um²) | 112/5.6 um, ng 8 (627 um²) | gm/ID 14 at 27 nA/um, so the pair's gm (43 uS) is twice the load's and its own VT sigma falls to 0.18 mV |
-| mirror load xmn1a/b, xmn2a/b | 20/10 um, ng 2 (200 um² a side) | two 12/7 um devices in series a side, ng 2 (168 um² a side) | 14 um long at 0.22 uA/um (gm/ID near 6.7), so the load's share falls with its gm while its gate area, and so its pole, stays small |
+| mirror load xmn1a/b, xmn2a/b | 20/10 um, ng 2 (200 um² a side) | two 12/7 um devices in series a side, ng 2 (168 um² a side) | 14 um long at 0.25 uA/um (gm/ID near 6.7), so the load's share falls with its gm while its gate area, and so its pole, stays small |
 | zero resistor xrz | rppd 1/26 um, 6.8 kohm | rppd 1/56 um, 14.6 kohm | puts the left-half-plane zero near 4.4 MHz, whose lead makes up for the lower mirror pole |
 | Miller capacitor, tail, second stage | unchanged | unchanged | |
 

@@ -29,6 +29,25 @@ Runs: attempt 1 on Fri Dec 25 20:16 UTC 2026 and attempt 2 at 20:19 UTC (build/t
 
 Before these three, the sizes were scanned on a scratch deck of the buffer and bias alone (loop gain and a 300 mV step with the input behind 10 kohm and 2 pF), which was not committed and whose figures are not quoted here. It showed the two trends that the attempts confirm: a larger or lower-gm/ID load lowers the sigma but slows the settling through the mirror pole, and more tail current lowers the sigma but lifts the load's gate and the systematic offset at ss_hot. It also showed that a larger zero resistor buys phase margin and settling at once up to about 15 kohm.
 
+## Rows with the resized buffer
+
+Every row of the specification was run with the resized buffer at the four corners (schematic buffer and bias, array, tree and drivers extracted, `signoff sim signoff/leyladder.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold`). This is no sign-off: the whole configuration was not run, and the model row at tt only.
+
+| Row | Limit | Worst (where) | Release 0.4 | Run (Fri Dec 25 2026, UTC) |
+|---|---|---|---|---|
+| INL | at most 0.5 LSB (stretch 0.25) | 0.0845 LSB (ff_cold sample 4) | 0.085 LSB | linearity, 12 samples a corner, in the yield run of 20:01 |
+| DNL | at most 0.25 LSB | 0.0313 LSB (ff_cold sample 8) | 0.031 LSB | the same |
+| smallest step | at least 0 LSB | 0.983 LSB (ff_cold sample 8) | 0.983 LSB | the same |
+| offset | at most 4.7 mV (stretch 2.3) | 1.21 mV (ss_hot sample 10) | 2.10 mV | buffer, 12 samples a corner, the same |
+| settling | at most 1.5 us | 0.426 us (ss_cold) | 0.40 us | 19:40 |
+| phase margin | at least 55 deg | 65.5 deg (ff_cold, code 32) | 70.8 deg | 19:40 |
+| start-up | at most 20 us | 0.76 us (ss_hot) | 0.70 us | 20:32 |
+| current | at most 120 uA at tt | 90.0 uA (tt) | 90.0 uA | 19:40 |
+| function | at most 2 LSB | 0.104 LSB (ss_hot) | 0.097 LSB | 20:32 |
+| model against transistors | at most 1 mV | 0.0143 mV (tt, code 2) | 0.0248 mV | 20:26, `-j 2` |
+
+The model bench ran four ngspice runs at once for part of its 4 min 40 s, because it takes its count from $JOBS (default 4), not from signoff's -j.
+
 ## Checks
 
 The stack's shares were checked against the circuit. A 1 mV source in series with one segment's gate, in a scratch copy of the buffer at tt (schematic operating point, Fri Dec 25 20:26 UTC 2026), moved the input-referred offset by 0.1657 mV for the bottom segment (xmn2a) and 0.3138 mV for the top one (xmn2b), where the model's weights, share times gm over the pair's gm, are 0.1659 and 0.3136. The model still lies 5 % under the 600 transistor samples at tt (0.466 against 0.491 ± 0.014 mV), a gap that the shares do not explain and that was not traced further.

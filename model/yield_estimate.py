@@ -9,9 +9,11 @@ import re
 import subprocess
 import sys
 import tomllib
+import typing
 
 import numpy as np
 from scipy.stats import beta as beta_distribution
+from scipy.stats import norm
 
 from measure import linearity as linearity_measure
 from measure import taps as taps_measure
@@ -31,7 +33,8 @@ SCHEMATICS = ("tree", "drivers", "buffer", "bias")
 KIT_MISMATCH = "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 PLOT = ROOT / "doc" / "plots" / "yield.png"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SAMPLES = 2000
+# 30,000 parts, because zero misses in 2,000 bound the miss rate only to 0.15 %
+SAMPLES = 30000
 SEED = 2000
 MID_SCALE = 0.6
 CONFIDENCE = 0.95
@@ -41,10 +44,12 @@ PLOT_LIMIT_BYTES = 100_000
 # input pair and mirror load of circuits/buffer.spice
 PAIR = ("xmp1", "xmp2")
 LOAD = ("xmn1", "xmn2")
-DEVICE = re.compile(r"^(x\w+)\s+(?:\S+\s+){4}(sg13_hv_[np]mos)\s+(.*)$", re.IGNORECASE)
+# a device longer than the kit's 10 um is a stack of instances named after it with a letter (xmn1a, xmn1b)
+DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_hv_[np]mos)\s+(.*)$", re.IGNORECASE)
 SIZE = re.compile(r"\b(w|l)\s*=\s*([0-9.eE+-]+)u\b")
+MULTIPLIER = re.compile(r"\bm\s*=", re.IGNORECASE)
 KIT_PARAMETER = re.compile(r"^\.param\s+sg13g2_(hv_[np]mos)_(delvto|factuo|dw|dl)_mm\s*=\s*(\S+)\s*$", re.MULTILINE)
-OPERATING = re.compile(r"^(gm|id)_(x\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+OPERATING = re.compile(r"^(gm|id|gds|gmb)_(x\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^(inl_lsb|dnl_lsb|min_step_lsb|signed_offset_mv)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -86,48 +91,132 @@ def kit_mismatch(path=None):
     return figures
 
 
+class Device(typing.NamedTuple):
+    model: str
+    width: float
+    length: float
+    device: str
+    drain: str
+    gate: str
+    source: str
+
+
+def owner(instance):
+    """The pair or load device that an instance belongs to, alone or as one segment of a stack, or None."""
+    for device in PAIR + LOAD:
+        if instance == device or (instance[:-1] == device and instance[-1].isalpha()):
+            return device
+    return None
+
+
 def buffer_devices(path=None):
-    """Model, width and length (um) of the input pair and the mirror load."""
+    """Model, width and length (um), device and nodes of every instance of the input pair and the mirror load."""
     path = pathlib.Path(path or ROOT / "circuits" / "buffer.spice")
     if not path.is_file():
         raise YieldError(f"{path} is missing")
     devices = {}
     for line in path.read_text().splitlines():
         found = DEVICE.match(line.strip())
-        if not found or found.group(1).lower() not in PAIR + LOAD:
+        if not found or owner(found.group(1).lower()) is None:
             continue
-        sizes = dict(SIZE.findall(found.group(3)))
+        name = found.group(1).lower()
+        if MULTIPLIER.search(found.group(6)):
+            raise YieldError(f"{path}: {name} has m=, which gives every copy one mismatch draw")
+        sizes = dict(SIZE.findall(found.group(6)))
         if set(sizes) != {"w", "l"}:
             raise YieldError(f"{path}: no width and length in {line.strip()!r}")
-        devices[found.group(1).lower()] = (found.group(2).lower(), float(sizes["w"]), float(sizes["l"]))
-    missing = [name for name in PAIR + LOAD if name not in devices]
+        drain, gate, source = (node.lower() for node in found.group(2, 3, 4))
+        devices[name] = Device(found.group(5).lower(), float(sizes["w"]), float(sizes["l"]), owner(name), drain, gate,
+                               source)
+    missing = [name for name in PAIR + LOAD if not any(device.device == name for device in devices.values())]
     if missing:
         raise YieldError(f"{path} has no device {', '.join(missing)}")
-    if {devices[name][0] for name in PAIR} != {"sg13_hv_pmos"} or {devices[name][0] for name in LOAD} != {"sg13_hv_nmos"}:
+    models = {group: {device.model for device in devices.values() if device.device in names}
+              for group, names in (("pair", PAIR), ("load", LOAD))}
+    if models["pair"] != {"sg13_hv_pmos"} or models["load"] != {"sg13_hv_nmos"}:
         raise YieldError(f"{path}: the pair must be sg13_hv_pmos and the load sg13_hv_nmos")
+    stacks(devices)
     return devices
 
 
-def offset_terms(devices, kit, operating):
-    """Sigma (V) of each device's threshold and current-factor share of the input-referred offset.
+def stacks(devices):
+    """The instances of each device in series order from its source, checked to form one chain under one gate."""
+    found = {}
+    for name in PAIR + LOAD:
+        members = {instance: device for instance, device in devices.items() if device.device == name}
+        if len({device.gate for device in members.values()}) != 1:
+            raise YieldError(f"the instances of {name} do not share one gate")
+        drains = {device.drain for device in members.values()}
+        starts = [instance for instance, device in members.items() if device.source not in drains]
+        chain = starts if len(starts) == 1 else []
+        while chain and len(chain) < len(members):
+            following = [instance for instance, device in members.items() if device.source == members[chain[-1]].drain]
+            if len(following) != 1:
+                break
+            chain.append(following[0])
+        if len(chain) != len(members):
+            raise YieldError(f"the instances of {name} ({', '.join(sorted(members))}) are not one series stack")
+        found[name] = chain
+    return found
+
+
+def shares(segments):
+    """Share of each segment's own current error that reaches the stack's current, with the gate and both ends held.
+
+    segments holds (gm, gds, gmb) of each segment from the source end. A segment's current is
+    gds (v_drain - v_source) - (gm + gmb) v_source + error, and the same current flows through every segment.
+    """
+    count = len(segments)
+    if count == 1:
+        return np.ones(1)
+    # unknowns: the count - 1 inner node voltages, then the stack current
+    matrix = np.zeros((count, count))
+    for index, (gm, gds, gmb) in enumerate(segments):
+        if index > 0:
+            matrix[index, index - 1] = -gds - gm - gmb
+        if index < count - 1:
+            matrix[index, index] = gds
+        matrix[index, -1] = -1.0
+    # each column of the solution is the response to one segment's unit error
+    response = np.linalg.solve(matrix, -np.eye(count))
+    return response[-1]
+
+
+def offset_terms(devices, kit, operating, conductances=None):
+    """Sigma (V) of each instance's threshold and current-factor share of the input-referred offset.
 
     A load device's error is a current, gm times its VT step or ID times its current-factor step, and reaches the
-    input divided by the pair's gm.
+    input divided by the pair's gm. In a stack, each segment's error reaches the stack's current scaled by its share,
+    which needs the gds and gmb of every segment (conductances).
     """
-    pair_gm = np.mean([operating[name][0] for name in PAIR])
+    chains = stacks(devices)
+    weights = {}
+    for name, chain in chains.items():
+        for instance in chain:
+            gm, current = operating[instance]
+            if not (gm > 0 and current > 0):
+                raise YieldError(f"{instance} has gm {gm:.4g} S and ID {current:.4g} A at mid-scale")
+        if len(chain) == 1:
+            weights[chain[0]] = 1.0
+            continue
+        missing = [instance for instance in chain if instance not in (conductances or {})]
+        if missing:
+            raise YieldError(f"no gds and gmb of {', '.join(missing)}, which the stack {name} needs")
+        segments = [(operating[instance][0], *conductances[instance]) for instance in chain]
+        weights.update(zip(chain, shares(segments)))
+    pair_gm = np.mean([sum(weights[instance] * operating[instance][0] for instance in chains[name]) for name in PAIR])
     terms = []
     for name in PAIR + LOAD:
-        model, width, length = devices[name]
-        gm, current = operating[name]
-        if not (gm > 0 and current > 0):
-            raise YieldError(f"{name} has gm {gm:.4g} S and ID {current:.4g} A at mid-scale")
-        figures = kit[model]
-        area = width * length
-        threshold = figures["delvto"] / math.sqrt(area)
-        factor = math.hypot(figures["factuo"] / math.sqrt(area), figures["dw"] / (width * 1e-6),
-                            figures["dl"] / (length * 1e-6))
-        terms.append((name, "threshold", threshold * gm / pair_gm))
-        terms.append((name, "current factor", factor * current / pair_gm))
+        for instance in chains[name]:
+            model, width, length = devices[instance][:3]
+            gm, current = operating[instance]
+            figures = kit[model]
+            area = width * length
+            threshold = figures["delvto"] / math.sqrt(area)
+            factor = math.hypot(figures["factuo"] / math.sqrt(area), figures["dw"] / (width * 1e-6),
+                                figures["dl"] / (length * 1e-6))
+            terms.append((instance, "threshold", threshold * weights[instance] * gm / pair_gm))
+            terms.append((instance, "current factor", factor * weights[instance] * current / pair_gm))
     return terms
 
 
@@ -159,7 +248,7 @@ def header(corner, folder):
     return path
 
 
-def operating_deck(header_path, netlist_path):
+def operating_deck(header_path, netlist_path, names=PAIR + LOAD):
     lines = [
         "buffer operating point at mid-scale, for the weights of the offset",
         "* Written by model/yield_estimate.py; not committed, written again on every run.",
@@ -175,29 +264,47 @@ def operating_deck(header_path, netlist_path):
         "optran 1 1 1 0 1u 0",
         "op",
     ]
-    for name in PAIR + LOAD:
-        kind = "pmos" if name in PAIR else "nmos"
+    for name in names:
+        kind = "pmos" if owner(name) in PAIR else "nmos"
         probe = f"@n.xbuffer.{name}.nsg13_hv_{kind}"
         lines += [f"let gm_{name} = abs({probe}[gm])", f"let id_{name} = abs({probe}[ids])",
-                  f"print gm_{name} id_{name}"]
+                  f"let gds_{name} = abs({probe}[gds])", f"let gmb_{name} = abs({probe}[gmb])",
+                  f"print gm_{name} id_{name} gds_{name} gmb_{name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_operating(log):
-    found = {}
-    for kind, name, value in OPERATING.findall(log):
-        found.setdefault(name.lower(), {})[kind] = float(value)
+def read_operating(log, names=PAIR + LOAD):
+    """gm and ID of every named instance, as the operating point printed them."""
+    found = read_figures(log)
     operating = {}
-    for name in PAIR + LOAD:
-        if set(found.get(name, {})) != {"gm", "id"}:
+    for name in names:
+        if not {"gm", "id"} <= set(found.get(name, {})):
             raise YieldError(f"the operating point printed no gm and ID of {name}")
         operating[name] = (found[name]["gm"], found[name]["id"])
     return operating
 
 
-def blocks(corner, jobs):
-    """Nominal taps, the buffer's equations and its operating point at one corner."""
+def read_conductances(log, names):
+    """gds and gmb of every named instance, which the stacks' shares need."""
+    found = read_figures(log)
+    conductances = {}
+    for name in names:
+        if not {"gds", "gmb"} <= set(found.get(name, {})):
+            raise YieldError(f"the operating point printed no gds and gmb of {name}")
+        conductances[name] = (found[name]["gds"], found[name]["gmb"])
+    return conductances
+
+
+def read_figures(log):
+    found = {}
+    for kind, name, value in OPERATING.findall(log):
+        found.setdefault(name.lower(), {})[kind] = float(value)
+    return found
+
+
+def blocks(corner, jobs, names=PAIR + LOAD):
+    """Nominal taps, the buffer's equations and the operating point of its pair and load at one corner."""
     folder = FOLDER / corner
     folder.mkdir(parents=True, exist_ok=True)
     header_path = header(corner, folder)
@@ -209,9 +316,9 @@ def blocks(corner, jobs):
         taps = bench.read_taps(taps_run.result(), vref)
         buffer, _, _ = bench.read_buffer(buffer_run.result())
     print(f"yield: {corner}: buffer operating point", flush=True)
-    log = spice.run(operating_deck(header_path, netlist_path), folder / "operating", minutes=5)
+    log = spice.run(operating_deck(header_path, netlist_path, names), folder / "operating", minutes=5)
     top = taps_measure.read(folder / "taps" / taps_measure.FILE)[1]
-    return taps, top, buffer, read_operating(log)
+    return taps, top, buffer, read_operating(log, names), read_conductances(log, names)
 
 
 # samples
@@ -272,6 +379,13 @@ def miss_bound(passed, total, confidence=CONFIDENCE):
     return float(beta_distribution.ppf(confidence, failed + 1, total - failed))
 
 
+def tail_yield(mean, sigma, bar):
+    """Share of parts whose offset lies within +-bar, for a Gaussian offset of this mean and sigma."""
+    if not (sigma > 0 and bar > 0 and math.isfinite(mean)):
+        raise YieldError(f"a Gaussian tail needs a positive sigma and bar, got mean {mean}, sigma {sigma}, bar {bar}")
+    return 1.0 - float(norm.sf((bar - mean) / sigma) + norm.sf((bar + mean) / sigma))
+
+
 def statistics(values):
     values = np.asarray(values, dtype=float)
     return float(values.mean()), float(values.std(ddof=1)), float(np.percentile(values, 99))
@@ -306,13 +420,15 @@ def transistor_run(bench_name, corner, jobs, signoff, config=CONFIG, samples=TRA
 
 
 def read_transistor_samples(out, bench_name, corner, name):
-    """The figure of every mismatch sample, seeds 1 to 12 in order, from the deck's log or its post script's."""
+    """The figure of every mismatch sample, seeds 1 to 12 in order, from the deck's log, its post script's or a command
+    bench's."""
     values = []
     for sample in range(1, TRANSISTOR_SAMPLES + 1):
         folder = pathlib.Path(out) / "spec" / bench_name / f"{corner}_sample_{sample}"
         if not (folder / "run.log").is_file():
             raise YieldError(f"{folder / 'run.log'} is missing")
-        text = "\n".join((folder / log).read_text() for log in ("run.log", "post.log") if (folder / log).is_file())
+        text = "\n".join((folder / log).read_text() for log in ("run.log", "post.log", "command.log")
+                          if (folder / log).is_file())
         found = [value for key, value in FIGURE.findall(text) if key == name]
         try:
             value = float(found[0]) if len(found) == 1 else math.nan
@@ -463,8 +579,17 @@ def report(corner, taps, top, buffer, terms, results, bars):
     print(f"yield: {corner}: offset sigma {offset_sigma(terms) * 1e3:.3f} mV from {shares} mV")
     for label, passed, total in yields(results, bars):
         bound = miss_bound(passed, total)
-        print(f"yield: {corner}: {label}: {100 * passed / total:.2f} % ({passed} of {total}; at most "
-              f"{100 * bound:.2f} % missed at {100 * CONFIDENCE:.0f} % confidence)")
+        print(f"yield: {corner}: {label}: {100 * passed / total:.3f} % ({passed} of {total}; at most "
+              f"{100 * bound:.3f} % missed at {100 * CONFIDENCE:.0f} % confidence)")
+
+    # the tail judges the offset, since a miss rate of 1e-4 is too rare to count in the samples
+    mean = buffer.offset_at(MID_SCALE)
+    slope = (buffer(MID_SCALE + 1e-3) - buffer(MID_SCALE - 1e-3)) / 2e-3
+    sigma = offset_sigma(terms) * float(slope)
+    for name, label in (("offset", ""), ("offset_stretch", " (stretch)")):
+        share = tail_yield(mean * 1e3, sigma * 1e3, bars[name])
+        print(f"yield: {corner}: offset <= {bars[name]:g} mV{label}, Gaussian tail of mean {mean * 1e3:+.4f} mV and "
+              f"sigma {sigma * 1e3:.4f} mV: {100 * share:.4f} % ({1e6 * (1 - share):.1f} ppm missed)")
     for name, unit, scale in (("inl", "LSB", 1), ("dnl", "LSB", 1), ("step", "LSB", 1), ("offset", "mV", 1e3)):
         mean, sigma, high = statistics(results[name] * scale)
         print(f"yield: {corner}: {name}: mean {mean:.4f}, sigma {sigma:.4f}, 99th percentile {high:.4f} {unit}")
@@ -499,8 +624,8 @@ def main(argv=None):
         devices = buffer_devices()
         errors = string_errors(options.samples, options.seed)
         for corner in options.corners:
-            taps, top, buffer, operating = blocks(corner, options.jobs)
-            terms = offset_terms(devices, kit, operating)
+            taps, top, buffer, operating, conductances = blocks(corner, options.jobs, tuple(devices))
+            terms = offset_terms(devices, kit, operating, conductances)
             print(f"yield: {corner}: gm and ID at mid-scale, "
                   + ", ".join(f"{name} {gm * 1e6:.2f} uS {current * 1e6:.3f} uA" for name, (gm, current)
                               in operating.items()), flush=True)

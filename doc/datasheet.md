@@ -123,14 +123,14 @@ Each step has its own deck (benches/carry_127.sp and so on, typed out by benches
 Each edge has a window of 2 us, and its final level is VOUT at the window's end. The peak is the largest deviation from the final level, with its sign, and holds the one-LSB step itself. The overshoot is the excursion beyond the levels before and after the edge, which is the glitch alone. The settling time runs from the start of the code edge until VOUT stays within 2.3 mV of the final level. The glitch area is the integral of VOUT less the final level over the whole window, given with its sign (net) and as the integral of the magnitude (absolute). The table gives the worst of the four corners and of both edges of each step, with where it falls. runs/carry.md gives every corner and edge.
 
 <!-- carry figures: written by tools/carry.py, do not edit by hand -->
-`make carry` (runs/carry.md, run Fri Dec 25 19:39:31 UTC 2026, no mismatch), worst of the corners tt, ss_hot, ss_cold, ff_cold and of the step up and back down:
+`make carry` (runs/carry.md, run Fri Dec 25 20:41:51 UTC 2026, no mismatch), worst of the corners tt, ss_hot, ss_cold, ff_cold and of the step up and back down:
 
 | Step and back | Largest peak (mV) | Largest overshoot (mV) | Longest settling to 2.3 mV (us) | Largest net area (nV s) | Largest absolute area (nV s) |
 |---|---|---|---|---|---|
-| 127 to 128 | -5.02 (ff_cold, up) | -4.69 (ff_cold, down) | 0.152 (ff_cold, down) | -0.523 (ff_cold, down) | 0.648 (ff_cold, down) |
-| 71 to 72 | -4.97 (ff_cold, up) | +0.23 (ff_cold, up) | 0.051 (ss_hot, up) | +0.449 (ss_hot, down) | 0.449 (ss_hot, down) |
-| 7 to 8 | +4.91 (ff_cold, down) | +0.13 (ff_cold, down) | 0.279 (ss_hot, up) | -1.704 (ss_hot, up) | 1.704 (ss_hot, up) |
-| 15 to 16 | -4.94 (ff_cold, up) | -0.25 (ff_cold, up) | 0.126 (ss_hot, down) | +0.741 (ss_hot, down) | 0.741 (ss_hot, down) |
+| 127 to 128 | -6.15 (ff_cold, down) | -6.15 (ff_cold, down) | 0.148 (ff_cold, down) | -0.481 (ff_cold, down) | 0.716 (ff_cold, down) |
+| 71 to 72 | -5.67 (ff_cold, up) | -0.89 (ff_cold, up) | 0.048 (ss_hot, up) | +0.475 (ss_hot, down) | 0.477 (ss_hot, down) |
+| 7 to 8 | +5.00 (ff_cold, down) | +0.23 (ff_cold, down) | 0.232 (ss_hot, up) | +1.456 (ss_hot, down) | 1.456 (ss_hot, down) |
+| 15 to 16 | -5.35 (ff_cold, up) | -0.65 (ff_cold, up) | 0.121 (ss_hot, down) | +0.674 (ss_hot, down) | 0.674 (ss_hot, down) |
 <!-- end of carry figures -->
 
 In the run of Fri Dec 25 19:39 UTC 2026 the carry from 127 to 128 gave the largest glitch: on the step down at ff_cold VOUT falls 4.69 mV below its new level and settles to 2.3 mV within 0.152 us. The steps into and within the tree's right column, whose level-2 nodes carry 67 to 116 fF each, overshoot by 0.25 mV at most. The steps between codes 7 and 8 (33 to 37 mV) settle slowest and carry the largest area, with 0.13 mV of overshoot at most: near ground the last millivolt settles with a time constant of about 0.2 us at tt and 0.34 us at ss_hot (from the run's waveforms), so the step takes up to 0.28 us to settle to 2.3 mV. A converter that samples its reference within about 0.3 us of a code step sees it.

@@ -31,9 +31,19 @@ xmn5 VOUT out1 VSS VSS sg13_hv_nmos w=480u l=1u ng=12
 xrz out1 zc VSS rppd w=1u l=26u
 xcc zc VOUT cap_cmim w=42u l=42u
 
-* power-down: the output device's gate held low, VOUT pulled to VSS
+* power-down: VOUT pulled to VSS
 * The VOUT pull-down is weak, 0.31 us (ff_cold) to 0.86 us (ss_hot) into 10 pF, because a hard one
 * drags out1 below VSS through the Miller capacitor.
-xmoff1 out1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmoff2 VOUT ENB VSS VSS sg13_hv_nmos w=0.3u l=3.4u ng=1
+
+* wake: out1 lifted while the start-up kick settles
+* In power-down xmoff1 holds out1 at VSS through xmwake2. When EN rises, wake goes high at once and hold
+* falls with a 0.2 us time constant, so xmoff1 lifts out1 to 1.4 to 1.9 V and lets it down with hold.
+* Started from VSS instead, out1 let VOUT overshoot by up to 1.25 V. A shorter RC ends the lift before
+* the bias settles, and a 1 um device let VOUT rise up to 62 mV over its level during the kick at code 1.
+xmwake1 wake ENB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xmwake2 wake ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xrhold ENB hold VSS rppd w=0.5u l=385u
+xchold hold VSS cap_cmim w=26u l=26u
+xmoff1 wake hold out1 VSS sg13_hv_nmos w=2u l=0.45u ng=1
 .ends buffer

@@ -143,18 +143,18 @@ Near ground the buffer's output device leaves saturation and the output settles 
 
 ## Power-down
 
-Drive EN high to enable the DAC. With EN low the bias and the buffer draw no current and VOUT is pulled to VSS through a weak switch, with a time constant of 0.31 us (ff_cold) to 0.86 us (ss_hot) into 10 pF. The string stays on its reference: it draws VREFH over its resistance whatever EN is, so switch the reference off yourself if your standby budget needs it. EN is a 3.3 V CMOS input, and an EN high of 3.0 V on a 3.6 V supply gives the same output as a full-swing one.
+Drive EN high to enable the DAC. With EN low the bias and the buffer draw no current and VOUT is pulled to VSS through a weak switch, with a time constant of 0.31 us (ff_cold) to 0.87 us (ss_hot) into 10 pF. The string stays on its reference: it draws VREFH over its resistance whatever EN is, so switch the reference off yourself if your standby budget needs it. EN is a 3.3 V CMOS input, and an EN high of 3.0 V on a 3.6 V supply gives the same output as a full-swing one.
 
-As EN rises, the bias's start-up path kicks its loop out of the zero-current state, and VOUT overshoots before it settles: by up to 1.25 V at code 32 and 0.58 V at code 255. It is back within 50 mV of its level within about 0.1 us of EN's edge. Don't sample the reference during the wake time.
+As EN rises, the bias's start-up path kicks its loop out of the zero-current state, and the buffer holds its output device on until the kick has passed, so VOUT comes up onto its level from below. It overshoots its level by at most 2 mV at codes 32 and 255. Below code 32 VOUT can rise by a few tens of millivolts during the kick, within about 30 ns of EN's edge (25 to 34 mV above the level at code 1, in a probe of the bias and buffer alone, doc/notes/wake-peak.md).
 
 | Corner | VDD current, EN low (nA) | Reference current (uA) | EN falling to VOUT below 10 mV (us) | EN rising to VOUT within 2.3 mV (us) | Peak VOUT after EN rises (mV) |
 |---|---|---|---|---|---|
-| tt | 0.31 | 19.9 | 2.35 | 0.41 | 1584 |
-| ss_hot | 2.75 | 17.9 | 4.02 | 0.61 | 1423 |
-| ss_cold | 0.22 | 18.3 | 2.02 | 0.42 | 1775 |
-| ff_cold | 0.53 | 22.0 | 1.44 | 0.26 | 1689 |
+| tt | 0.31 | 19.9 | 2.36 | 1.00 | 1195.6 |
+| ss_hot | 2.79 | 17.9 | 4.03 | 1.06 | 1195.0 |
+| ss_cold | 0.22 | 18.3 | 2.05 | 1.46 | 1195.3 |
+| ff_cold | 0.53 | 22.0 | 1.45 | 0.92 | 1196.9 |
 
-Each figure is the worst of codes 32 and 255 (and, for the times and the peak, of code 255 with EN at 3.0 V on a 3.6 V supply), from `signoff sim` of the powerdown and wake benches at each corner on Fri Dec 25 2026 between 19:56 and 20:04 UTC, with the array, tree and drivers extracted and the bias and buffer from their schematics, no mismatch (runs/powerdown.md). The project's own limits are 100 nA at tt and 1 uA at every corner for the VDD current, 20 us for the wake and 5 us for the fall.
+Each figure is the worst of codes 32 and 255 (and, for the times and the peak, of code 255 with EN at 3.0 V on a 3.6 V supply), from `signoff sim` of the powerdown and wake benches with the array, tree and drivers extracted and the bias and buffer from their schematics, no mismatch (runs/powerdown.md). The wake benches ran at each corner on Fri Dec 25 2026 between 20:41 and 20:50 UTC, the powerdown bench at tt and ss_hot between 20:52 and 20:55 UTC and at ss_cold and ff_cold between 20:02 and 20:07 UTC, before the buffer's wake lift was added, which draws no current with EN low. The peak's level is 1194.9 to 1195.0 mV. The project's own limits are 100 nA at tt and 1 uA at every corner for the VDD current, 20 us for the wake and 5 us for the fall.
 
 ## Linearity
 

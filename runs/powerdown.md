@@ -1,6 +1,6 @@
 # Power-down and wake
 
-With EN low the bias holds its loop at zero current (VBP and VBPC pulled to VDD, the NMOS mirror's gate and the cascode gate vnc held at VSS), its start-up chain is cut at its sense end and the sense node is held at VSS, the buffer's first-stage output is held at VSS, and VOUT is pulled to VSS through a weak hv NMOS. The string stays on its reference. Two benches judge the mode:
+With EN low the bias holds its loop at zero current (VBP and VBPC pulled to VDD, the NMOS mirror's gate and the cascode gate vnc held at VSS), its start-up chain is cut at its sense end and the sense node is held at VSS, the buffer's first-stage output is held at VSS, and VOUT is pulled to VSS through a weak hv NMOS. When EN rises the buffer lifts its first-stage output for a few tenths of a microsecond, so that VOUT comes up without overshoot (doc/notes/wake-peak.md). The string stays on its reference. Two benches judge the mode:
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -11,73 +11,84 @@ EN is driven through 1 kohm with 2 ns edges, and the edges are taken at half of 
 
 ## Runs
 
-Every run below used `signoff sim signoff/leyladder.toml BENCH --corner CORNER -j 1 --out build/DIR` on the branch's working tree, whose netlists, benches and measurement were those of commit 8a6d1a2 (later commits changed comments in the bias and buffer netlists and no device line). The resistor array was extracted from build/gds/ladder.gds of 2026-12-25 16:26 UTC with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds of the same time with capacitance only. The bias and buffer are their schematics, and the routes between blocks carry the top level's estimated loads. No mismatch.
+Every run below used `signoff sim signoff/leyladder.toml BENCH --corner CORNER -j 1 --out build/DIR` on the branch's working tree. The resistor array was extracted from build/gds/ladder.gds of 2026-12-25 16:26 UTC with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds of the same time with capacitance only. The bias and buffer are their schematics, and the routes between blocks carry the top level's estimated loads. No mismatch.
 
-| Bench | Corners | Started (UTC, Fri Dec 25 2026) | Wall time a corner, one core |
-|---|---|---|---|
-| wake | tt, ss_hot | 19:56:09 | 106 to 109 s |
-| wake | ss_cold, ff_cold | 20:00:04 | 118 to 120 s |
-| powerdown | tt, ss_hot, then ss_cold, ff_cold | 20:02:50 | 52 to 55 s |
-| startup, function, supply | tt | 20:04:47 | startup 154 s |
-| wake with the planted fault | tt | 20:06:23 | 90 s |
+The first set ran on the netlists, benches and measurement of commit 8a6d1a2 (later commits changed comments in the bias and buffer netlists and no device line). The second set ran on the buffer with its wake lift (doc/notes/wake-peak.md), with the bias, benches and measurement unchanged.
+
+| Set | Bench | Corners | Started (UTC, Fri Dec 25 2026) | Wall time a corner, one core |
+|---|---|---|---|---|
+| first | wake | tt, ss_hot | 19:56:09 | 106 to 109 s |
+| first | wake | ss_cold, ff_cold | 20:00:04 | 118 to 120 s |
+| first | powerdown | tt, ss_hot, then ss_cold, ff_cold | 20:02:50 | 52 to 55 s |
+| first | startup, function, supply | tt | 20:04:47 | startup 154 s |
+| first | wake with the planted fault | tt | 20:06:23 | 90 s |
+| second | wake | tt, ss_hot, ss_cold, ff_cold, one after another | 20:41:35 | 114 to 123 s |
+| second | startup | tt, ss_hot, ss_cold, ff_cold, one after another | 20:41:35 | 152 to 166 s |
+| second | powerdown | ss_hot, then tt | 20:52:21 | 54 to 61 s |
+| second | wake with the planted fault | tt | 20:50 | 100 s |
+| second | buffer, stability, supply (`--samples 0 -j 2`) | tt | 20:56:30 | 76 s for the three |
 
 ## VDD current with EN low
 
-The row takes the larger of the two codes. The current does not include the reference current, which the string draws from VREFH whatever EN is.
+The row takes the larger of the two codes. The current does not include the reference current, which the string draws from VREFH whatever EN is. The tt and ss_hot rows come from the second set, the ss_cold and ff_cold rows from the first, whose tt and ss_hot figures were 0.306 and 2.751 nA at code 32.
 
-| Corner | VDD current, code 32 (nA) | VDD current, code 255 (nA) | Reference current (uA) | VOUT at 40 us (mV) |
-|---|---|---|---|---|
-| tt | 0.306 | 0.166 | 19.89 | 0.003 |
-| ss_hot | 2.751 | 2.617 | 17.93 | 0.073 |
-| ss_cold | 0.218 | 0.107 | 18.30 | 0.001 |
-| ff_cold | 0.533 | 0.423 | 22.05 | 0.008 |
+| Corner | Set | VDD current, code 32 (nA) | VDD current, code 255 (nA) | Reference current (uA) | VOUT at 40 us (mV) |
+|---|---|---|---|---|---|
+| tt | second | 0.306 | 0.166 | 19.89 | 0.003 |
+| ss_hot | second | 2.790 | 2.657 | 17.93 | 0.073 |
+| ss_cold | first | 0.218 | 0.107 | 18.30 | 0.001 |
+| ff_cold | first | 0.533 | 0.423 | 22.05 | 0.008 |
 
-Rows: powerdown_current_typ at most 100 nA at tt (0.306 nA) and powerdown_current at most 1000 nA at every corner (worst 2.751 nA at ss_hot). The code-32 window ends 18 us after EN fell, and slow leakage-set nodes (the PMOS mirror's drains, the buffer's mirror node) are still moving, which is why it reads higher than the code-255 window. A probe of the bias and buffer alone showed the same state at 0.05 to 0.5 nA at tt depending on how long EN had been low (doc/notes/powerdown-operating-point.md).
+Rows: powerdown_current_typ at most 100 nA at tt (0.306 nA) and powerdown_current at most 1000 nA at every corner (worst 2.790 nA at ss_hot). The code-32 window ends 18 us after EN fell, and slow leakage-set nodes (the PMOS mirror's drains, the buffer's mirror node) are still moving, which is why it reads higher than the code-255 window. A probe of the bias and buffer alone showed the same state at 0.05 to 0.5 nA at tt depending on how long EN had been low (doc/notes/powerdown-operating-point.md). The wake lift draws no current with EN low, since its inverter and RC carry none.
 
 ## Fall and wake
 
+Second set, all four corners.
+
 | Corner | Case | Fall to 10 mV (us) | Wake (us) | Final level (mV) | Expected (mV) | Peak after EN rises (mV) |
 |---|---|---|---|---|---|---|
-| tt | code 32 | 0.322 | 0.408 | 149.76 | 150.00 | 1244.8 |
-| tt | code 255 | 2.347 | 0.362 | 1194.9 | 1195.3 | 1521.8 |
-| tt | code 255, EN 3.0 V, VDD 3.6 V | 2.228 | 0.352 | 1194.9 | 1195.3 | 1583.6 |
-| ss_hot | code 32 | 0.724 | 0.605 | 149.67 | 150.00 | 1063.5 |
-| ss_hot | code 255 | 4.022 | 0.586 | 1194.9 | 1195.3 | 1296.2 |
-| ss_hot | code 255, EN 3.0 V, VDD 3.6 V | 3.503 | 0.554 | 1194.9 | 1195.3 | 1423.0 |
-| ss_cold | code 32 | 0.041 | 0.422 | 149.83 | 150.00 | 1283.1 |
-| ss_cold | code 255 | 2.024 | 0.391 | 1195.0 | 1195.3 | 1664.2 |
-| ss_cold | code 255, EN 3.0 V, VDD 3.6 V | 1.854 | 0.377 | 1195.0 | 1195.3 | 1774.7 |
-| ff_cold | code 32 | 0.289 | 0.263 | 149.79 | 150.00 | 1402.8 |
-| ff_cold | code 255 | 1.439 | 0.203 | 1194.9 | 1195.3 | 1688.9 |
-| ff_cold | code 255, EN 3.0 V, VDD 3.6 V | 1.439 | 0.203 | 1194.9 | 1195.3 | 1686.5 |
+| tt | code 32 | 0.099 | 0.904 | 149.76 | 150.00 | 150.5 |
+| tt | code 255 | 2.361 | 0.857 | 1194.9 | 1195.3 | 1195.6 |
+| tt | code 255, EN 3.0 V, VDD 3.6 V | 2.234 | 0.997 | 1194.9 | 1195.3 | 1195.6 |
+| ss_hot | code 32 | 0.122 | 0.928 | 149.67 | 150.00 | 149.67 |
+| ss_hot | code 255 | 4.035 | 0.825 | 1194.9 | 1195.3 | 1194.9 |
+| ss_hot | code 255, EN 3.0 V, VDD 3.6 V | 3.499 | 1.059 | 1194.9 | 1195.3 | 1195.0 |
+| ss_cold | code 32 | 0.133 | 0.722 | 149.83 | 150.00 | 149.96 |
+| ss_cold | code 255 | 2.054 | 1.038 | 1195.0 | 1195.3 | 1195.3 |
+| ss_cold | code 255, EN 3.0 V, VDD 3.6 V | 1.858 | 1.457 | 1195.0 | 1195.3 | 1195.3 |
+| ff_cold | code 32 | 0.072 | 0.920 | 149.79 | 150.00 | 151.72 |
+| ff_cold | code 255 | 1.445 | 0.903 | 1194.9 | 1195.3 | 1196.9 |
+| ff_cold | code 255, EN 3.0 V, VDD 3.6 V | 1.446 | 0.903 | 1194.9 | 1195.3 | 1196.9 |
 
-Rows: wake at most 20 us at every corner (worst 0.605 us at ss_hot) and fall at most 5 us at every corner (worst 4.022 us at ss_hot, code 255). The expected level is code x 1.2 V / 256; VREFH sits 0.2 mV lower, behind the 10 ohm source.
+Rows: wake at most 20 us at every corner (worst 1.457 us at ss_cold) and fall at most 5 us at every corner (worst 4.035 us at ss_hot, code 255). The expected level is code x 1.2 V / 256; VREFH sits 0.2 mV lower, behind the 10 ohm source.
 
-The VOUT pull-down's time constant, read from the code-255 fall between 0.6 V and 0.06 V, is 0.50 us at tt, 0.86 us at ss_hot, 0.44 us at ss_cold and 0.31 us at ff_cold (0.48, 0.75, 0.40 and 0.31 us with VDD at 3.6 V). At code 32 VOUT falls faster than that, because the output device sinks the second stage's current and discharges VOUT until its gate is clamped (0.04 us at ss_cold). With the bias and buffer alone, input at 1.2 V behind 40 kohm, the first stage's output went no lower than -6.5 to -6.8 mV at the four corners while VOUT fell (probe outside signoff, not recorded as a bench).
+VOUT now peaks at most 2.0 mV above its final level (ff_cold, code 255), against 0.1 to 1.25 V in the first set, whose peaks were 1063.5 to 1402.8 mV at code 32 and 1296.2 to 1774.7 mV at code 255. The lift holds the output device on until the start-up kick has passed, so the wake is slower than in the first set (0.72 to 1.46 us against 0.20 to 0.61 us). Below code 32 VOUT can still rise during the kick itself, before out1 has been lifted: in a probe of the bias and buffer alone at code 1 it rose 25 to 34 mV above its level of 1.2 to 3.6 mV at the four corners (doc/notes/wake-peak.md). The benches do not run codes below 32.
 
-The peak after EN rises is the start-up kick: the start-up path pulls VBP and VBPC down until the loop conducts, the second stage's source turns fully on while its output device is still off, and VOUT overshoots by 0.1 to 1.25 V above its final level. It is back within 50 mV of that level 37 to 104 ns after EN's edge at every corner and code. No row limits it. Moving the chain's cut from VDD to the sense end (doc/notes/powerdown-chain-cut.md) made the kick faster and the peak higher: with the bias and buffer alone at code 32 the peak was 0.93 V at tt with the cut at VDD and 1.32 V with the cut at the sense end. A converter that samples its reference within about 0.1 us of EN rising sees the peak.
+The code-255 falls moved by 6 to 30 ns, under 1.5 %, from the first set (2.347, 4.022, 2.024 and 1.439 us). Its cause was not traced: in the probe of the bias and buffer alone the same change gave +39 ns at tt and -9 ns at ss_hot, and adding back a direct clamp on out1 (gate ENB) made the fall slower still (4.127 us at ss_hot). The code-32 falls are faster except at ss_cold (0.322, 0.724, 0.041 and 0.289 us in the first set), because the output device keeps discharging VOUT until its gate is clamped. The VOUT pull-down's time constant, read from the code-255 fall between 0.6 V and 0.06 V, is 0.52 us at tt, 0.87 us at ss_hot, 0.45 us at ss_cold and 0.32 us at ff_cold (0.48, 0.76, 0.42 and 0.32 us with VDD at 3.6 V). These are read from the first time points under each level, on a grid of up to 50 ns, so they agree with the first set's 0.50, 0.86, 0.44 and 0.31 us within that grid. With the bias and buffer alone, input at 1.2 V behind 40 kohm, the first stage's output went no lower than -6.5 to -6.8 mV at the four corners while VOUT fell (probe of the first set's netlists, outside signoff, not recorded as a bench).
 
 EN at 3.0 V on a 3.6 V supply changed no final level by more than 0.1 mV from the code-255 run at the corner's own supply, and the enabled current at 3.6 V moved by 2.9 nA in a probe of the bias and buffer alone at ff_cold (the first inverter's PMOS at 0.6 V of VSG).
 
 ## Planted fault
 
-tests/faults/wake_clamp_wrong_line.patch gates the sense node's clamp from ENI in place of ENB. The wake bench was run on a copy of the tree with the patch applied, at tt: `signoff sim signoff/leyladder.toml wake --corner tt -j 1 --out build/wake_fault`, started 20:06:23 UTC. VOUT stayed at -0.31 mV (code 32 and code 255) and -0.29 mV (EN 3.0 V case) after EN rose, against 150.00 and 1195.3 mV expected, so measure/wake.py printed no wake time and exited with 1: the wake row was "not measured: 1 of 1 runs gave no value", which fails it. The fall row gave no value either, because signoff takes no figure from a post-processing step that exits with 1. The copy's VOUT fell to 10 mV as in the design (2.347 us at code 255).
+tests/faults/wake_clamp_wrong_line.patch gates the sense node's clamp from ENI in place of ENB. With the second set's netlists, the wake bench was run on a copy of the tree with the patch applied, at tt, with the same command, started 20:50 UTC. VOUT ended at -0.00 mV in all three cases, so measure/wake.py printed no wake time and exited with 1, and the wake and fall rows were "not measured: 1 of 1 runs gave no value". VOUT rose to 26.6 mV while the lift held out1 up and the bias stayed dead.
+
+In the first set the wake bench was run on a copy of the tree with the patch applied, at tt: `signoff sim signoff/leyladder.toml wake --corner tt -j 1 --out build/wake_fault`, started 20:06:23 UTC. VOUT stayed at -0.31 mV (code 32 and code 255) and -0.29 mV (EN 3.0 V case) after EN rose, against 150.00 and 1195.3 mV expected, so measure/wake.py printed no wake time and exited with 1: the wake row was "not measured: 1 of 1 runs gave no value", which fails it. The fall row gave no value either, because signoff takes no figure from a post-processing step that exits with 1. The copy's VOUT fell to 10 mV as in the design (2.347 us at code 255).
 
 An earlier form of the design, with the chain cut at VDD, gave with the same fault VOUT at 138.5, 135.8 and 224.1 mV at the end of the run, also no wake time (same command, earlier the same evening).
 
 ## The enabled DAC
 
-The same branch, same views, at tt:
+The same branch, same views, at tt. The function and linearity benches and the tree's own bench were run in the first set only.
 
-| Bench | Figure | This branch | Release 0.4 (README, extracted array, tree and drivers) |
-|---|---|---|---|
-| supply | VDD plus reference current | 90.01 uA | 90.0 uA |
-| function | worst error | 0.0829 LSB | 0.083 LSB |
-| startup | slower ramp to VOUT settled | 0.334 us (1 us ramp), 0 us (100 us ramp), final 899.66 mV | 0.334 us (datasheet Typ) |
-| stability | phase margin | 73.96 deg | 74 deg (datasheet Typ) |
-| buffer | offset without mismatch | -0.210 mV | -0.21 mV (model bench) |
-| linearity | INL, samples 1 and 2 | 0.049 and 0.075 LSB | within the 0.037 to 0.085 LSB of the 12 samples |
+| Bench | Figure | Second set | First set | Release 0.4 (README, extracted array, tree and drivers) |
+|---|---|---|---|---|
+| supply | VDD plus reference current | 90.01 uA | 90.01 uA | 90.0 uA |
+| function | worst error | not run | 0.0829 LSB | 0.083 LSB |
+| startup | slower ramp to VOUT settled | 0.334 us (1 us ramp), 0 us (100 us ramp), final 899.66 mV | 0.334 us, 0 us, 899.66 mV | 0.334 us (datasheet Typ) |
+| stability | phase margin | 73.96 deg | 73.96 deg | 74 deg (datasheet Typ) |
+| buffer | offset without mismatch | -0.210 mV | -0.210 mV | -0.21 mV (model bench) |
+| linearity | INL, samples 1 and 2 | not run | 0.049 and 0.075 LSB | within the 0.037 to 0.085 LSB of the 12 samples |
 
-Because the start-up chain now has its cut in series, the start-up bench was also run at the other corners (`signoff sim signoff/leyladder.toml startup --corner C -j 1`, started 20:12 to 20:16 UTC): 0.700 us at ss_hot, 0.358 us at ss_cold and 0.141 us at ff_cold, with final levels 899.59 to 899.73 mV, against 0.701 us (ss_hot) and 0.141 us (ff_cold) in release 0.4. The tree's own bench, whose deck holds the bias and buffer as its load, gave a tree error of 0.000137 LSB at tt (`signoff sim signoff/tree.toml treedc --corner tt -j 1`, started 20:10 UTC).
+Because the start-up chain now has its cut in series, the start-up bench was also run at the other corners (`signoff sim signoff/leyladder.toml startup --corner C -j 1`, started 20:12 to 20:16 UTC in the first set): 0.700 us at ss_hot, 0.358 us at ss_cold and 0.141 us at ff_cold, with final levels 899.59 to 899.73 mV, against 0.701 us (ss_hot) and 0.141 us (ff_cold) in release 0.4. The second set gave 0.700, 0.358 and 0.141 us with final levels 899.59, 899.73 and 899.67 mV at the same corners. The tree's own bench, whose deck holds the bias and buffer as its load, gave a tree error of 0.000137 LSB at tt (`signoff sim signoff/tree.toml treedc --corner tt -j 1`, started 20:10 UTC).
 
-The stability and buffer runs were `signoff sim signoff/leyladder.toml buffer stability --corner tt --samples 0 -j 2` and the linearity run `signoff sim signoff/leyladder.toml linearity --corner tt --samples 2 -j 2`, both started after 20:08 UTC. The model bench was not run.
+In the first set the stability and buffer runs were `signoff sim signoff/leyladder.toml buffer stability --corner tt --samples 0 -j 2` and the linearity run `signoff sim signoff/leyladder.toml linearity --corner tt --samples 2 -j 2`, both started after 20:08 UTC. The model bench was not run.

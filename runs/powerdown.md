@@ -23,7 +23,7 @@ The first set ran on the netlists, benches and measurement of commit 8a6d1a2 (la
 | first | startup, function, supply | tt | 20:04:47 | startup 154 s |
 | first | wake with the planted fault | tt | 20:06:23 | 90 s |
 | second | wake | tt, ss_hot, ss_cold, ff_cold, one after another | 20:41:35 | 114 to 123 s |
-| second | startup | tt, ss_hot, ss_cold, ff_cold, one after another | 20:41:35 | 152 to 166 s |
+| second | startup | tt, ss_hot, ss_cold, ff_cold, one after another | 20:41:35 | 154 to 172 s |
 | second | powerdown | ss_hot, then tt | 20:52:21 | 54 to 61 s |
 | second | wake with the planted fault | tt | 20:50 | 100 s |
 | second | buffer, stability, supply (`--samples 0 -j 2`) | tt | 20:56:30 | 76 s for the three |

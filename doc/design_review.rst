@@ -399,7 +399,7 @@ probe of the schematic bias and buffer with the proposed switches at tt.
      - Every bench of ``signoff/leyladder.toml``; LVS of the drawn bias and buffer in release 0.6.
 
 The lesser points: the switches hang on the two inverters, not on the pin, and the wake bench
-runs one case with EN driven at 3.0 V on a 3.6 V supply; the wake bench prints VOUT's peak after EN rises; the VOUT
+runs one case with EN driven at 3.0 V on a 3.6 V supply; the wake bench prints VOUT's peak after EN rises, which reached 1.25 V above the level at code 32 until the buffer lifted its first stage's output at wake and let it down through a 0.2 us RC (``doc/notes/wake-peak.md``); the VOUT
 pull-down is weak (a time constant of 0.31 to 0.86 us over the corners), and the first stage's output stays within
 a few millivolts of VSS as VOUT falls (``runs/powerdown.md``). The configurations run side by side in ``make test`` (N16).
 The buffer's larger area is placed in release 0.6, and the load's area against its pole is recorded with the

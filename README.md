@@ -72,7 +72,7 @@ The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing t
 
 The tree's own configuration, `signoff run signoff/tree.toml --release` started Fri Dec 25 10:12 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
 
-Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 300-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 2,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in releases 0.6 and 0.7, and make-sim-2-cores, the aim of 15 minutes for `make sim` on 2 cores, which is still missed by up to a minute (doc/notes/make-sim-2-cores.md).
+Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 600-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 30,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in releases 0.6 and 0.7, and make-sim-2-cores, the aim of 15 minutes for `make sim` on 2 cores, which is still missed by up to a minute (doc/notes/make-sim-2-cores.md).
 
 ## Ports
 
@@ -153,7 +153,7 @@ The runs of 16:26 and 16:50 UTC gave the same results table as the release 0.4 c
 | `make crossings` | every bench once at the corner crossings that the specification's ranges allow (runs/crossings.md) |
 | `make schematic-run` | the whole sign-off run with the schematics of the array, tree (its loaded view) and drivers in place of their extractions, for the table above |
 | `make tree-loads` | each net's wire capacitance from an extraction of the drawn tree, for the tree's loaded view (circuits/tree_loads.csv, runs/tree.md) |
-| `make yield` | 2,000 parts on the model at every corner, fed by block simulations, and the 12 transistor samples against it (runs/yield.md) |
+| `make yield` | 30,000 parts on the model at every corner, fed by block simulations, with the offset's Gaussian tail at each corner, and the 12 transistor samples against it (runs/yield.md) |
 | `make area` | the area of the named allocations against the chosen one, from the model (runs/area.md) |
 | `make carry` | one-code steps and back at every corner (the carry from 127 to 128, and 71 to 72, 7 to 8 and 15 to 16 through the tree's right column, onto crossover taps and a coarse junction), with peak, overshoot, settling time and glitch area, extracted array, tree and drivers (runs/carry.md and the datasheet) |
 | `make plots` | the datasheet's INL and DNL, settling and loop-gain plots at tt, extracted array, tree and drivers |

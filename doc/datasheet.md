@@ -90,7 +90,7 @@ Starting from code 1 instead of from the operating point at code 64 changed neit
 
 ## Yield
 
-`make yield` builds 2,000 parts on the model at each corner (runs/yield.md, Dec 25 03:54 UTC, seed 2000). Each part adds to the extracted array's systematic taps a random string drawn unit by unit from the kit's rppd mismatch, and a random buffer offset from the kit's threshold and current-factor mismatch of the input pair and mirror load. These are model figures.
+`make yield` builds 30,000 parts on the model at each corner (runs/yield.md, `python3 -m model.yield_estimate --compare tt ss_hot ss_cold ff_cold` of Dec 25 20:01 UTC, seed 2000). Each part adds to the extracted array's systematic taps a random string drawn unit by unit from the kit's rppd mismatch, and a random buffer offset from the kit's threshold and current-factor mismatch of the input pair and mirror load. These are model figures, fed by block simulations of the extracted array and the buffer's schematic.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -99,11 +99,12 @@ Starting from code 1 instead of from the operating point at code 64 changed neit
 | DNL | 0.25 LSB | 100 % | 100 % | 100 % | 100 % |
 | monotonic | | 100 % | 100 % | 100 % | 100 % |
 | offset | 4.7 mV | 100 % | 100 % | 100 % | 100 % |
-| offset, stretch | 2.3 mV | 99.65 % | 99.55 % | 99.75 % | 99.75 % |
+| offset, stretch, parts | 2.3 mV | 100 % | 100 % | 100 % | 100 % |
+| offset, stretch, Gaussian tail | 2.3 mV | 100.000 % | 99.998 % | 100.000 % | 100.000 % |
 
-A yield of 100 % from 2,000 parts means that at most 0.15 % miss, at 95 % confidence. At tt the worst |INL| of a part has a mean of 0.060 LSB and a 99th percentile of 0.101 LSB, and the offset sigma is 0.78 mV. The model's worst-INL mean and sigma and its offset sigma lie within one standard error of the 12 transistor samples at every corner. The INL sigma at the model's worst code (163) does not: the 12 transistor samples lie 1.2 to 1.3 of their standard errors above the model, which 4 to 7 % of the model's own groups of 12 parts also do (runs/yield.md).
+A yield of 100 % from 30,000 parts means that at most 0.010 % miss, at 95 % confidence, which is too coarse for the offset's stretch bar. That row is therefore judged from the Gaussian tail of the offset at each corner, Q((2.3 mV - mean)/sigma) + Q((2.3 mV + mean)/sigma), with the model's systematic offset as the mean (-0.16 to -0.34 mV) and its sigma (0.45 to 0.47 mV): 4.5, 16, 1.0 and 2.0 parts per million miss. The 600 transistor samples at tt have a sigma 5 % above the model's (0.491 ± 0.014 mV, runs/buffer_offset.md), and with every corner's sigma raised by that much the worst corner, ss_hot, still gives 99.996 %. At tt the worst |INL| of a part has a mean of 0.059 LSB and a 99th percentile of 0.102 LSB. The model's worst-INL mean and sigma, its INL sigma at its worst code and its offset sigma lie within one standard error of the 12 transistor samples at every corner (runs/yield.md).
 
-![Worst INL and offset of 2,000 parts at tt, model, `make yield` of Dec 25 03:54 UTC](plots/yield.png)
+![Worst INL and offset of 30,000 parts at tt, model, `make yield` of Dec 25 20:01 UTC](plots/yield.png)
 
 ## Dynamic behaviour
 
@@ -186,7 +187,7 @@ Most of the 1.80 against large coarse resistors (1.75 of it) comes from the fine
 - Power-supply and reference rejection, and the output's response to a load step.
 - The layout of the buffer and bias and of the routes between blocks, so those routes carry estimated loads and the block's area is the floorplan's estimate. The tree and its drivers are drawn and extracted with capacitance only; the mismatch of the tree's switches is in no bench, because the tree carries no DC current.
 - The extracted array's metal at 125 C. Extraction gives typical metal at every corner with no temperature coefficient, and runs/array.md estimates the effect by hand (DNL near 0.02 to 0.03 LSB at ss_hot).
-- Mismatch beyond 12 samples a corner on transistors. The 2,000-part yield is a model figure, and the same 12 seeds serve every corner.
+- Mismatch beyond 12 samples a corner on transistors, except the buffer's 600-sample offset run at tt. The 30,000-part yield is a model figure, and the same 12 seeds serve every corner.
 - The carry glitch under mismatch, and the dynamic figures at the corner crossings other than the sign-off corners.
 - The power-down current, wake and fall under mismatch. They were run at the four sign-off corners only, with no mismatch.
 - A linear gradient of 1 % across the array leaves 0.027 LSB of INL on the drawn placement (runs/gradient.md). No gradient is simulated on transistors.

@@ -71,7 +71,10 @@ def measure_case(time, volts, enable, expected):
         print(f"wake: {error}", file=sys.stderr)
         wake, final = None, None
     peak = float(np.max(volts[time >= rise]))
-    return {"wake": wake, "final": final, "peak": peak, "fall": off}
+    # the level at the end of the run, taken as the start-up bench takes it, whether or not the DAC woke
+    tail = time >= time[-1] - 0.02 * (time[-1] - rise)
+    level = abs(float(np.mean(volts[tail])) - expected)
+    return {"wake": wake, "final": final, "peak": peak, "fall": off, "level": level}
 
 
 def measure(folder, vref):
@@ -94,23 +97,27 @@ def main(argv=None):
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
-    # a time that could not be taken is not printed, so its row has no figure
+    # A time that could not be taken is not printed, so its row has no figure and fails. The script still
+    # ends well and prints the levels, because signoff keeps no figure of a post step that fails, and the
+    # level row is what shows a DAC that never wakes as a failing value.
     for name, found in results.items():
         if found["fall"] is not None:
             print(f"fall_{name}_us = {found['fall'] * 1e6:.6g}")
         if found["wake"] is not None:
             print(f"wake_{name}_us = {found['wake'] * 1e6:.6g}")
             print(f"final_{name}_mv = {found['final'] * 1e3:.6g}")
+        print(f"level_{name}_mv = {found['level'] * 1e3:.6g}")
         print(f"peak_{name}_mv = {found['peak'] * 1e3:.6g}")
-    missing = False
     for figure in ("fall", "wake"):
         times = [found[figure] for found in results.values()]
         if None in times:
-            missing = True
+            print(f"wake: no {figure} time in {', '.join(name for name, found in results.items() if found[figure] is None)}",
+                  file=sys.stderr)
         else:
             print(f"{figure}_us = {max(times) * 1e6:.6g}")
+    print(f"level_mv = {max(found['level'] for found in results.values()) * 1e3:.6g}")
     print(f"peak_mv = {max(found['peak'] for found in results.values()) * 1e3:.6g}")
-    return 1 if missing else 0
+    return 0
 
 
 if __name__ == "__main__":

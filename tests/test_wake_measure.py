@@ -78,10 +78,11 @@ def test_flat_trace_at_zero_gives_no_figure(tmp_path, capsys):
     time = np.arange(0, STOP, STEP)
     for name in wake.CASES:
         write(tmp_path, name, time, np.zeros_like(time))
-    assert wake.main(["--folder", str(tmp_path), "--vref", str(VREF)]) == 1
+    assert wake.main(["--folder", str(tmp_path), "--vref", str(VREF)]) == 0
     figures = printed(capsys)
     assert not [name for name in figures if name.startswith("wake")]
     assert float(figures["fall_us"]) == 0.0
+    assert float(figures["level_mv"]) == pytest.approx(255 * VREF / 256 * 1e3, rel=1e-5)
 
 
 def test_dead_output_near_the_floor_gives_no_figure():
@@ -94,7 +95,15 @@ def test_dead_output_near_the_floor_gives_no_figure():
 
 def test_wrong_level_gives_no_figure():
     time, volts = trace(code=32, level=32 * VREF / 256 + 0.01)
-    assert wake.measure_case(time, volts, enable(time), 32 * VREF / 256)["wake"] is None
+    found = wake.measure_case(time, volts, enable(time), 32 * VREF / 256)
+    assert found["wake"] is None
+    assert found["level"] == pytest.approx(0.01, rel=1e-6)
+
+
+def test_level_of_a_woken_dac():
+    print("wake: a DAC that wakes to its level gives a level error near zero")
+    time, volts = trace(code=32)
+    assert wake.measure_case(time, volts, enable(time), 32 * VREF / 256)["level"] < 1e-6
 
 
 def test_output_left_high_gives_no_fall():
@@ -116,6 +125,7 @@ def test_slowest_case_in_both_orders(tmp_path, capsys, order):
     expected = [delay + 0.4e-6 * np.log(code * VREF / 256 / startup.TOLERANCE_V) for code, delay in zip((32, 255), order)]
     assert float(figures["wake_us"]) == pytest.approx(max(expected) * 1e6, rel=0.01)
     assert float(figures["fall_us"]) == pytest.approx(0.5 * np.log(255 * VREF / 256 / wake.OFF_V), rel=0.01)
+    assert float(figures["level_mv"]) < 1e-3
 
 
 def test_enable_that_never_falls_fails():

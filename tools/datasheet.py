@@ -32,6 +32,7 @@ ROWS = [
     ("model", "Model against transistors, worst over 256 codes", "typical corner"),
     ("powerdown_current", "VDD current with EN low", "codes 32 and 255, after the switches settle, reference current not included"),
     ("wake", "Wake, EN rising to VOUT settled", "codes 32 and 255, and EN at 3.0 V on a 3.6 V supply, VDD up"),
+    ("wake_level", "Output level after wake, error against code x VREFH/256", "30 us after EN rises, the same cases"),
     ("fall", "Power-down, EN falling to VOUT below 10 mV", "codes 32 and 255, and EN at 3.0 V on a 3.6 V supply"),
 ]
 

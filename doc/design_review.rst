@@ -385,11 +385,12 @@ probe of the schematic bias and buffer with the proposed switches at tt.
      - high
      - The wake bench prints its time only when the final level lies within 7 mV of code x VREFH / 256. The planted
        fault gates the sense node's clamp from ENI in place of ENB.
-     - Wake bench (``benches/wake.sp``, ``measure/wake.py``) at every corner, rows wake and fall;
-       ``tests/test_wake_measure.py``, in which a flat trace at 0 V gives no figure; the fault
-       ``tests/faults/wake_clamp_wrong_line.patch`` (fails ``spec:wake``), which patches the bias's netlist while the
-       bias is simulated from its schematic and moves into its layout script in release 0.6. Recorded in
-       ``runs/powerdown.md``.
+     - Wake bench (``benches/wake.sp``, ``measure/wake.py``) at every corner, rows wake, wake_level and fall;
+       ``tests/test_wake_measure.py``, in which a flat trace at 0 V gives no wake time and a level error of the
+       whole level; the fault ``tests/faults/wake_clamp_wrong_line.patch``, which patches the bias's netlist while
+       the bias is simulated from its schematic and moves into its layout script in release 0.6. The fault is judged
+       on ``spec:wake_level``, because signoff counts a row left without a figure as a crash and not as a catch
+       (``doc/notes/wake-fault-no-figure.md``). Recorded in ``runs/powerdown.md``.
    * - P9
      - The enable's inverter had no block that a configuration lists or the macro places, and neither the bias nor
        the buffer had a port for the enable.

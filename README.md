@@ -97,7 +97,7 @@ Other recorded runs: the array (runs/array.md), gradient maps on the drawn place
 
 The ladder, tree and top level are regular netlists typed out by the scripts beside them (generate_ladder.py, generate_tree.py, generate_top.py), as are the stability and linearity benches (benches/generate_stability.py, benches/generate_linearity.py) and the array's tap bench (benches/taps.sp, by generate_ladder.py). The array's layout is typed out by layout/ladder.py from the same sizes, which it imports from circuits/generate_ladder.py, and the tree's by layout/tree.py from circuits/generate_tree.py, so the schematic and the layout cannot disagree. layout/drivers.py reads every device's w, l and ng from the device lines of circuits/drivers.spice. The tree's own DC bench (benches/treedc.sp) is typed out by benches/generate_treedc.py. The drivers, buffer and bias are hand-written. Each transistor's size carries its reason, from the project's gm/ID tables, beside the device.
 
-There is no digital logic in the DAC. The code pins drive the switch gates through inverters alone, so there is no synthesised block, and the logic checks (self-checking bench, reset test, OpenROAD flow, logic fault) have nothing to judge.
+There is no digital logic in the DAC. The code pins drive the switch gates through inverters alone, and EN drives the power-down switches through two inverters in the bias, so there is no synthesised block, and the logic checks (self-checking bench, reset test, OpenROAD flow, logic fault) have nothing to judge.
 
 ## Tools
 

@@ -18,30 +18,40 @@ The datasheet (doc/datasheet.md) presents the IP to a user: pins, operating cond
 
 ## Results
 
-Every row of the specification is met with the drawn resistor array, switch tree and drivers extracted into every bench that holds them (the offset row's bench holds the buffer and bias alone). The buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. Release 0.4 was signed off on all three configurations, the array's, the tree's and the whole DAC's (runs/release.md).
+Every row of the specification is met with the drawn resistor array, switch tree and drivers extracted into every bench that holds them (the offset row's bench holds the buffer and bias alone). The buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. Release 0.5 resized the buffer's input pair and mirror load for offset margin and added the enable pin EN with its power-down mode, whose rows are the project's own. All three configurations, the array's, the tree's and the whole DAC's, ended in SIGNOFF PASS (runs/release.md).
 
-- Extracted: `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 10:16 UTC 2026, the array extracted from build/gds/ladder.gds with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds with capacitance. It ended in SIGNOFF PASS, with both planted faults caught.
-- Schematic: `make schematic-run`, started Fri Dec 25 10:38 UTC 2026 on the same checkout, the same run with the schematics of the array, the drivers and the tree. The tree's schematic in that run was its loaded view as it then stood, with the estimated wire loads that it carried before it was drawn: 80 fF on each gate line and 1.6 to 41 fF on the inner nodes by level (doc/notes/schematic-tree-loads.md). Against the drawn tree those estimates were low on the gate lines and on the right column's level-2 nodes, and 5 to 10 times high on levels 3 to 6, so the loaded view now carries each net's capacitance from the tree's extraction, lumped to VSS (`make tree-loads`, runs/tree.md): 30.5 to 144.7 fF on the gate lines, 66.7 to 116.5 fF on the right column's 16 level-2 nodes, 0.8 to 8.4 fF on every other inner node and the output, and 0.6 to 1.2 fF on the tap pins. The Schematic column below has not been run again with that view, so its figures are those of the estimated loads. Its configuration has another name, so it signs nothing off; it ended in SIGNOFF PASS, with both planted faults caught.
+- Extracted: `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit 1190783 with an empty HOME, started Fri Dec 25 22:00 UTC 2026, the array extracted from build/gds/ladder.gds with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds with capacitance. It ended in SIGNOFF PASS, with its three planted faults caught.
+- Schematic: `make schematic-run`, started Fri Dec 25 22:16 UTC 2026 on commit 80689f9 (the circuits of 1190783), the same run with the schematics of the array, the drivers and the tree. The tree's schematic is its loaded view, which carries each net's capacitance from the tree's extraction, lumped to VSS (`make tree-loads`, runs/tree.md): 30.5 to 144.7 fF on the gate lines, 66.7 to 116.5 fF on the right column's 16 level-2 nodes, 0.8 to 8.4 fF on every other inner node and the output, and 0.6 to 1.2 fF on the tap pins. Its configuration has another name, so it signs nothing off; SCHEMATIC_VERDICT
 
 | Row | Limit | Schematic, worst (where) | Extracted array, tree and drivers, worst (where) | Status |
 |---|---|---|---|---|
-| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | 0.103 LSB (ss_hot sample 4) | 0.085 LSB (ff_cold sample 4) | met, stretch met |
-| DNL at VOUT | at most 0.25 LSB | 0.014 LSB (ss_hot sample 7) | 0.031 LSB (ff_cold sample 8) | met |
-| smallest step (monotonic) | at least 0 LSB | 0.987 LSB (ss_hot sample 8) | 0.983 LSB (ff_cold sample 8) | met |
-| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 2.10 mV (ss_hot sample 2) | 2.10 mV (ss_hot sample 2), buffer and bias alone | met, stretch met |
-| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | 0.40 us (ss_cold) | 0.40 us (ss_cold) | met |
-| phase margin with 10 pF | at least 55 degrees | 70.9 degrees (ff_cold) | 70.8 degrees (ff_cold) | met |
-| start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.70 us (ss_hot) | 0.70 us (ss_hot) | met |
-| VDD plus reference current | at most 120 uA | 90.1 uA (tt) | 90.0 uA (tt) | met |
-| whole DAC function at tt | at most 2 LSB | 0.086 LSB (tt) | 0.083 LSB (tt) | met |
-| whole DAC function at every corner | at most 2 LSB | 0.100 LSB (ss_hot) | 0.097 LSB (ss_hot) | met |
-| model against transistors, worst of 256 codes | at most 1 mV | 0.0248 mV (tt, code 2) | 0.0248 mV (tt, code 2) | met |
+| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | S_INL | 0.085 LSB (ff_cold sample 4) | met, stretch met |
+| DNL at VOUT | at most 0.25 LSB | S_DNL | 0.031 LSB (ff_cold sample 8) | met |
+| smallest step (monotonic) | at least 0 LSB | S_MONO | 0.983 LSB (ff_cold sample 8) | met |
+| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | S_OFFSET | 0.73 mV (ss_hot sample 2), buffer and bias alone | met, stretch met |
+| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | S_SETTLE | 0.43 us (ss_cold) | met |
+| phase margin with 10 pF | at least 55 degrees | S_PM | 65.5 degrees (ff_cold) | met |
+| start-up after VDD ramps of 1 us and 100 us | at most 20 us | S_STARTUP | 0.76 us (ss_hot) | met |
+| VDD plus reference current | at most 120 uA | S_CURRENT | 90.0 uA (tt) | met |
+| whole DAC function at tt | at most 2 LSB | S_FUNCTYP | 0.085 LSB (tt) | met |
+| whole DAC function at every corner | at most 2 LSB | S_FUNC | 0.104 LSB (ss_hot) | met |
+| model against transistors, worst of 256 codes | at most 1 mV | S_MODEL | 0.0143 mV (tt, code 2) | met |
+| VDD current with EN low, codes 32 and 255 (project's own) | at most 100 nA at tt, 1000 nA at every corner | S_PD | 0.36 nA (tt), 4.2 nA (ss_hot) | met |
+| wake, EN rising to VOUT within 2.3 mV of a level within 7 mV of code x VREFH / 256 (project's own) | at most 20 us | S_WAKE | 1.29 us (ss_cold) | met |
+| level 30 us after EN rises, against code x VREFH / 256 (project's own) | at most 7 mV | S_LEVEL | 0.49 mV (ss_hot) | met |
+| fall, EN falling to VOUT below 10 mV (project's own) | at most 5 us | S_FALL | 4.19 us (ss_hot) | met |
 
 The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 
-The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). The bench runs DC analyses alone, so it runs as a command (tools/dc_bench.py) on signoff's extracted netlist without its capacitors, which are open at DC and took half of each sweep's time in the matrix; the figures are the same to every printed digit (doc/notes/dc-benches-without-capacitors.md). The model bench's two DC block decks run the same way. `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Two planted faults are run by `signoff run` on copies: the Miller capacitor returned to the mirror node fails the phase-margin row, and one mirror device of the buffer drawn at half its length fails the offset row. The second also moves a figure that the model takes: the model's offset goes from -0.21 mV to +57.0 mV with it (`make model-fault`, runs/model_fault.md).
+The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). The bench runs DC analyses alone, so it runs as a command (tools/dc_bench.py) on signoff's extracted netlist without its capacitors, which are open at DC and took half of each sweep's time in the matrix; the figures are the same to every printed digit (doc/notes/dc-benches-without-capacitors.md). The model bench's two DC block decks run the same way. `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Three planted faults are run by `signoff run` on copies: the Miller capacitor returned to the mirror node fails the phase-margin row, the output side of the buffer's mirror load drawn at half its length fails the offset row, and the start-up sense node's clamp gated from the wrong line, which leaves the DAC dead after EN rises, fails the wake level row (the wake row itself is left without a figure, which signoff counts as a crash and not a catch, doc/notes/wake-fault-no-figure.md). The mirror fault also moves a figure that the model takes: the model's offset goes from -0.23 mV to +44.9 mV with it (`make model-fault`, runs/model_fault.md).
 
-The model row holds the Python model (model/dac.py) to the whole DAC on transistors over all 256 codes at tt. The model is one of numbers and equations, each number from block simulations at the same corner: the string solved from its resistances, the tree's path and leakage, and the buffer as an offset, a closed-loop gain and an output floor near ground, where its output device sinks the second-stage current in triode. The worst difference is 0.0248 mV at code 2, and 0.0060 mV over codes 32 to 255, in the extracted release run. Note that the string's resistances are read from two operating points of the simulated string itself (its taps with the reference alone and with test currents pushed into them), so the model's string reproduces the string's simulated taps by construction. The agreement over codes 32 to 255 therefore tests the tree and buffer terms of the model, not its string. The earlier model, with the buffer as a table of its own DC sweep, stays beside it as a cross-check and misses by 0.0115 mV (code 1); the model bench prints both. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md).
+The model row holds the Python model (model/dac.py) to the whole DAC on transistors over all 256 codes at tt. The model is one of numbers and equations, each number from block simulations at the same corner: the string solved from its resistances, the tree's path and leakage, and the buffer as an offset, a closed-loop gain and an output floor near ground, where its output device sinks the second-stage current in triode. The worst difference is 0.0143 mV at code 2, and 0.0064 mV over codes 32 to 255, in the extracted release run. Note that the string's resistances are read from two operating points of the simulated string itself (its taps with the reference alone and with test currents pushed into them), so the model's string reproduces the string's simulated taps by construction. The agreement over codes 32 to 255 therefore tests the tree and buffer terms of the model, not its string. The earlier model, with the buffer as a table of its own DC sweep, stays beside it as a cross-check and misses by 0.0171 mV (code 1); the model bench prints both. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md). With the resized buffer, the stability, settling, supply and buffer benches were run again at every crossing: the phase margin stays at or above 63.6 degrees and the settling within 0.454 us. The supply bench stopped with a time step too small at two cold crossings, whose tree is its schematic without wire loads, and ran at both with the tree's loaded view; the start-up, wake, power-down, linearity, function and model benches were not run again at the crossings.
+
+### Buffer offset and power-down
+
+The buffer's input pair is 112 by 5.6 um a device and each side of its mirror load is two 12 by 7 um devices in series, so the offset's random sigma falls from 0.795 ± 0.023 mV to 0.491 ± 0.014 mV (600 samples at tt, schematic, runs/buffer_offset.md) while the mirror's pole stays near 2.8 MHz. A 14.6 kohm zero resistor pays back the phase that the lower mirror pole takes. On the model, the offset's Gaussian tail at the 2.3 mV stretch bar gives a yield of 99.998 % at ss_hot and more at the other corners, and none of 30,000 parts a corner misses (runs/yield.md). The systematic offset grows to -0.34 mV at ss_hot, above the plan's budget of 0.3 mV, and the tail counts it. The phase margin is at least 65.5 degrees at the corners and 63.6 degrees at the crossings. The settling is 0.43 us at the corners and 0.454 us at one crossing, just over the 0.45 us of the budget's linear part. doc/notes/buffer-offset-margin.md gives the three attempts.
+
+With EN low the bias holds its loop at zero current, its start-up chain is cut at its sense end and the sense node held low, the buffer's first-stage output is held at VSS and VOUT is pulled to VSS through a weak switch. The supply current falls to 4.2 nA at most, while the string still draws 18 to 22 uA from VREFH. When EN rises, the buffer lifts its first-stage output for about 0.2 us, so that VOUT comes up onto its level from below. The first power-down design overshot by up to 1.25 V at that point (doc/notes/wake-peak.md). runs/powerdown.md records every run of the mode.
 
 ### The drawn array
 

@@ -1,6 +1,6 @@
 # leyladder datasheet
 
-leyladder is an 8-bit reference DAC for IHP SG13G2 that sets the output voltage of a buck converter, and every row of its electrical characteristics holds at the four corners of the sign-off except the supply current and the model's agreement with the transistors, which the specification states at tt only. A 1.2 V reference drives a dual resistor string of rppd units, a binary tree of hv NMOS switches selects the tap of the code D[7:0], and a unity-gain buffer drives the converter's error amplifier. The output is code x VREFH / 256, so one LSB is 4.69 mV and full scale is 1.195 V. The block has no clock and no digital logic. The code pins drive the switch gates through inverters. Within the specified codes 32 to 255, a step from code 64 to 128 and back settles to 2.3 mV within 0.40 us at every corner (settling bench, see Electrical characteristics).
+leyladder is an 8-bit reference DAC for IHP SG13G2 that sets the output voltage of a buck converter, and every row of its electrical characteristics holds at the four corners of the sign-off except the supply current and the model's agreement with the transistors, which the specification states at tt only. A 1.2 V reference drives a dual resistor string of rppd units, a binary tree of hv NMOS switches selects the tap of the code D[7:0], and a unity-gain buffer drives the converter's error amplifier. The output is code x VREFH / 256, so one LSB is 4.69 mV and full scale is 1.195 V. The block has no clock and no digital logic. The code pins drive the switch gates through inverters. Within the specified codes 32 to 255, a step from code 64 to 128 and back settles to 2.3 mV within 0.43 us at every corner (settling bench, see Electrical characteristics). An enable pin, EN, powers the DAC down to a few nanoamperes of supply current and pulls VOUT to ground.
 
 The string follows the optimal allocation of area and impedance ("Optimal Area and Impedance Allocation for Dual-String DACs", sections II and III). The coarse share of the matching area equals the impedance ratio z = (RC || RFS) / RC, and both are small (0.091), so long, narrow, high-value coarse resistors carry a small share of the current. The same INL sigma takes 1.8 to 7.4 times the area with the usual low-value coarse resistors (see Area).
 
@@ -41,43 +41,47 @@ The four corners of the sign-off are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C,
 
 ## Electrical characteristics
 
-The table is typed out by `python3 -m tools.datasheet` from the values of the release sign-off run, `signoff run signoff/leyladder.toml --release`, started Fri Dec 25 10:16 UTC 2026, which ended in SIGNOFF PASS (runs/release.md). Every figure comes from ngspice on transistors. The column From names the drawn blocks that the row's bench held, each extracted from its layout: the resistor array with wire resistance and capacitance, the tree and its drivers with capacitance. The buffer and bias are always simulated from their schematics, and the routes between blocks carry estimated loads. The model row compares the Python model with the same circuit. Min and max are taken over the four corners and, where the row has them, over 12 mismatch samples at each corner (seeds 1 to 12, the same at every corner). Typ is the tt figure, or the median of the 12 tt samples; Min at and Max at say where the extremes fall.
+The table is typed out by `python3 -m tools.datasheet` from the values of the release 0.5 sign-off run, `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit 1190783, started Fri Dec 25 22:00 UTC 2026, which ended in SIGNOFF PASS (runs/release.md). Every figure comes from ngspice on transistors. The column From names the drawn blocks that the row's bench held, each extracted from its layout: the resistor array with wire resistance and capacitance, the tree and its drivers with capacitance. The buffer and bias are always simulated from their schematics, and the routes between blocks carry estimated loads. The model row compares the Python model with the same circuit. Min and max are taken over the four corners and, where the row has them, over 12 mismatch samples at each corner (seeds 1 to 12, the same at every corner). Typ is the tt figure, or the median of the 12 tt samples; Min at and Max at say where the extremes fall.
 
 <!-- electrical characteristics: written by tools/datasheet.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Min at | Max at | From |
 |---|---|---|---|---|---|---|---|---|---|
-| Integral nonlinearity, endpoint, codes 32 to 255 | 12 mismatch samples a corner | 0.0373 | 0.0639 | 0.0849 | LSB | at most 0.5 | ss_cold sample 5 | ff_cold sample 4 | transistors, array, tree and drivers extracted |
+| Integral nonlinearity, endpoint, codes 32 to 255 | 12 mismatch samples a corner | 0.0374 | 0.0644 | 0.0845 | LSB | at most 0.5 | ss_cold sample 5 | ff_cold sample 4 | transistors, array, tree and drivers extracted |
 | Differential nonlinearity, codes 32 to 255 | 12 mismatch samples a corner | 0.0222 | 0.0258 | 0.0313 | LSB | at most 0.25 | ss_hot sample 11 | ff_cold sample 8 | transistors, array, tree and drivers extracted |
 | Smallest code step, codes 32 to 255 | 12 mismatch samples a corner | 0.983 | 0.986 | 0.987 | LSB | at least 0 | ff_cold sample 8 | ss_cold sample 1 | transistors, array, tree and drivers extracted |
-| Buffer offset, untrimmed, magnitude | 0.6 V in, 12 mismatch samples a corner | 0.00175 | 0.664 | 2.1 | mV | at most 4.7 | tt sample 11 | ss_hot sample 2 | transistors, schematic |
-| Settling to 2.3 mV, code 64 to 128 and back | settling bench, 10 pF load, code pins through 1 kohm with 2 ns edges, time step at most 5 ns, from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, slower of the two steps | 0.365 | 0.374 | 0.402 | us | at most 1.5 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
-| Buffer phase margin | 10 pF load, codes 32, 128 and 255 | 70.8 | 74 | 76.5 | deg | at least 55 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
-| Start-up, ramp end to VOUT settled | code 192, VDD ramps of 1 us and 100 us | 0.141 | 0.334 | 0.701 | us | at most 20 | ff_cold | ss_hot | transistors, array, tree and drivers extracted |
+| Buffer offset, untrimmed, magnitude | 0.6 V in, 12 mismatch samples a corner | 0.0676 | 0.348 | 0.734 | mV | at most 4.7 | ss_cold sample 3 | ss_hot sample 2 | transistors, schematic |
+| Settling to 2.3 mV, code 64 to 128 and back | settling bench, 10 pF load, code pins through 1 kohm with 2 ns edges, time step at most 5 ns, from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, slower of the two steps | 0.354 | 0.401 | 0.426 | us | at most 1.5 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
+| Buffer phase margin | 10 pF load, codes 32, 128 and 255 | 65.5 | 70.7 | 75.6 | deg | at least 55 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
+| Start-up, ramp end to VOUT settled | code 192, VDD ramps of 1 us and 100 us | 0.143 | 0.414 | 0.758 | us | at most 20 | ff_cold | ss_hot | transistors, array, tree and drivers extracted |
 | VDD plus reference current | 3.3 V, 27 C | 90 | 90 | 90 | uA | at most 120 | tt | tt | transistors, array, tree and drivers extracted |
-| Output error against code x VREF/256 | codes 32, 85, 128, 170 and 255 | 0.0667 | 0.0829 | 0.0974 | LSB | at most 2 | ss_cold | ss_hot | transistors, array, tree and drivers extracted |
-| Model against transistors, worst over 256 codes | typical corner | 0.0248 | 0.0248 | 0.0248 | mV | at most 1 | tt | tt | model against transistors, array, tree and drivers extracted |
+| Output error against code x VREF/256 | codes 32, 85, 128, 170 and 255 | 0.0679 | 0.085 | 0.104 | LSB | at most 2 | ss_cold | ss_hot | transistors, array, tree and drivers extracted |
+| Model against transistors, worst over 256 codes | typical corner | 0.0143 | 0.0143 | 0.0143 | mV | at most 1 | tt | tt | model against transistors, array, tree and drivers extracted |
+| VDD current with EN low | codes 32 and 255, after the switches settle, reference current not included | 0.26 | 0.357 | 4.2 | nA | at most 1000 | ss_cold | ss_hot | transistors, array, tree and drivers extracted |
+| Wake, EN rising to VOUT settled | codes 32 and 255, and EN at 3.0 V on a 3.6 V supply, VDD up | 0.75 | 0.846 | 1.29 | us | at most 20 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
+| Output level after wake, error against code x VREFH/256 | 30 us after EN rises, the same cases | 0.318 | 0.399 | 0.488 | mV | at most 7 | ss_cold | ss_hot | transistors, array, tree and drivers extracted |
+| Power-down, EN falling to VOUT below 10 mV | codes 32 and 255, and EN at 3.0 V on a 3.6 V supply | 1.51 | 2.46 | 4.19 | us | at most 5 | ff_cold | ss_hot | transistors, array, tree and drivers extracted |
 <!-- end of electrical characteristics -->
 
 The current is specified and simulated at tt only. At the corner crossings of the supply and temperature ranges, with no mismatch and every block from its schematic, it reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md, `make crossings` of Dec 25 02:36 UTC).
 
 ### Model against the transistors
 
-The Python model (model/dac.py) predicts VOUT at every code from numbers that block simulations at the same corner give. The string is solved as a resistor network: each coarse resistor with its fine string across it, fed from 1.2 V through 10 ohm, with the resistances read from two operating points of the extracted string. The tree is its path resistance and the leakage of its off switches. The buffer is an offset, a closed-loop gain and, near ground, a floor: the output device sinks the second-stage current in triode, so VOUT follows (VOUT - VL)(VOUT - floor) = knee² below about 0.1 V, where VL is the straight part's value. The model bench (model/bench.py) runs these blocks and the whole DAC on transistors over all 256 codes, and prints the model's figures beside the transistors'. It also keeps the earlier model, in which the buffer was a table of its own DC sweep, as a cross-check. From the release run at tt (Fri Dec 25 10:16 UTC 2026), array, tree and drivers extracted, no mismatch:
+The Python model (model/dac.py) predicts VOUT at every code from numbers that block simulations at the same corner give. The string is solved as a resistor network: each coarse resistor with its fine string across it, fed from 1.2 V through 10 ohm, with the resistances read from two operating points of the extracted string. The tree is its path resistance and the leakage of its off switches. The buffer is an offset, a closed-loop gain and, near ground, a floor: the output device sinks the second-stage current in triode, so VOUT follows (VOUT - VL)(VOUT - floor) = knee² below about 0.1 V, where VL is the straight part's value. The model bench (model/bench.py) runs these blocks and the whole DAC on transistors over all 256 codes, and prints the model's figures beside the transistors'. It also keeps the earlier model, in which the buffer was a table of its own DC sweep, as a cross-check. From the release 0.5 run at tt (Fri Dec 25 22:00 UTC 2026), array, tree and drivers extracted, buffer and bias schematic, no mismatch:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| worst \|model - transistors\| over codes 0 to 255 (the model row) | 0.0248 mV (code 2) | |
-| worst \|model - transistors\| over codes 32 to 255 | 0.0060 mV | |
-| the same with the buffer as a table of its DC sweep (cross-check) | 0.0115 mV (code 1) | |
-| endpoint INL, codes 32 to 255 | 0.0190 LSB | 0.0191 LSB |
-| DNL, codes 32 to 255 | 0.0176 LSB | 0.0176 LSB |
-| buffer offset at code 128 | -0.212 mV | -0.210 mV |
-| VOUT at code 0 | 1.197 mV | 1.185 mV |
-| settling to 2.3 mV, code 64 to 128 and back, slower step (model bench's staircase, see below) | 0.348 us | 0.416 us |
+| worst \|model - transistors\| over codes 0 to 255 (the model row) | 0.0143 mV (code 2) | |
+| worst \|model - transistors\| over codes 32 to 255 | 0.0064 mV | |
+| the same with the buffer as a table of its DC sweep (cross-check) | 0.0171 mV (code 1) | |
+| endpoint INL, codes 32 to 255 | 0.0191 LSB | 0.0193 LSB |
+| DNL, codes 32 to 255 | 0.0176 LSB | 0.0177 LSB |
+| buffer offset at code 128 | -0.228 mV | -0.226 mV |
+| VOUT at code 0 | 1.148 mV | 1.148 mV |
+| settling to 2.3 mV, code 64 to 128 and back, slower step (model bench's staircase, see below) | 0.259 us | 0.409 us |
 
-The buffer's numbers at tt are an offset of -0.215 mV at 0.6 V in, a closed-loop gain of 1.0000169, a knee of 1.30 mV and a floor of 0 mV (the floor shows at ss_hot). The closed-loop gain lies above 1 because the input pair's common-mode error outweighs the error of the finite open-loop gain, and the model carries their sum in its one gain figure. The model's settling comes from a single pole at the closed-loop bandwidth (2.43 MHz) and the slew rates of the buffer alone (2.15 V/us up, 2.02 V/us down). It leaves out the switching of the tree and the second pole, and reads 16 % fast against the staircase and 7 % fast against the settling bench.
+The buffer's numbers at tt are an offset of -0.229 mV at 0.6 V in, a closed-loop gain of 1.0000259, a knee of 0.97 mV and a floor of 0.48 mV. The closed-loop gain lies above 1 because the input pair's common-mode error outweighs the error of the finite open-loop gain, and the model carries their sum in its one gain figure. The model's settling comes from a single pole at the closed-loop bandwidth (3.27 MHz) and the slew rates of the buffer alone (2.71 V/us up, 3.56 V/us down). It leaves out the switching of the tree, the second pole and the mirror's pole and zero near 2.8 MHz, whose slow part sets the tail of the resized buffer's step, and reads 37 % fast against the staircase and 35 % fast against the settling bench (0.401 us at tt). With the release 0.4 buffer it read 16 % and 7 % fast.
 
-The transistors' settling in this table comes from the end of the model bench's staircase, not from the settling bench. After code 1, the staircase steps the whole DAC to code 64, 128 and 64 again, each held 3 us, with the code pins through 1 kohm and 2 ns edges into 10 pF. Each step is timed from the start of its code edge until VOUT stays within 2.3 mV of its level at the end of the 3 us window, as in the settling bench. The drive, load and window are the same, and the two benches differ in their time step. The staircase runs for 544 us and lets ngspice take steps of up to 100 ns, while the settling bench takes at most 5 ns. The slower step is the one from 128 down to 64, which ends in an undershoot of about 2.6 mV that returns into the 2.3 mV band only at 0.37 us. With coarse steps the simulated tail lags, and it crosses the band later. The settling bench's deck at tt was rerun with only its time step changed, and with the staircase's code 1 before the steps (copies of the deck that `make sim` ran, Dec 25 2026 08:54 UTC, extracted array, tree, drivers, buffer and bias schematic):
+The transistors' settling in this table comes from the end of the model bench's staircase, not from the settling bench. After code 1, the staircase steps the whole DAC to code 64, 128 and 64 again, each held 3 us, with the code pins through 1 kohm and 2 ns edges into 10 pF. Each step is timed from the start of its code edge until VOUT stays within 2.3 mV of its level at the end of the 3 us window, as in the settling bench. The drive, load and window are the same, and the two benches differ in their time step. The staircase runs for 544 us and lets ngspice take steps of up to 100 ns, while the settling bench takes at most 5 ns. The slower step is the one from 128 down to 64, which ends in an undershoot of about 2.6 mV that returns into the 2.3 mV band only at 0.37 us. With coarse steps the simulated tail lags, and it crosses the band later. The settling bench's deck at tt was rerun with the release 0.4 buffer, with only its time step changed, and with the staircase's code 1 before the steps (copies of the deck that `make sim` ran, Dec 25 2026 08:54 UTC, extracted array, tree, drivers, buffer and bias schematic). It was not run again with the resized buffer:
 
 | Largest time step | Settled, 64 to 128 (us) | Settled, 128 to 64 (us) |
 |---|---|---|
@@ -86,7 +90,7 @@ The transistors' settling in this table comes from the end of the model bench's 
 | 20 ns | 0.299 | 0.400 |
 | 100 ns (model bench's staircase) | 0.299 | 0.415 |
 
-Starting from code 1 instead of from the operating point at code 64 changed neither figure. The settling bench's 0.375 us is therefore the converged figure at tt, and the staircase's 0.416 us is about 40 ns late because of its time step.
+Starting from code 1 instead of from the operating point at code 64 changed neither figure. With that buffer the settling bench's 0.375 us was the converged figure at tt, and the staircase's 0.416 us was about 40 ns late because of its time step.
 
 ## Yield
 
@@ -108,7 +112,7 @@ A yield of 100 % from 30,000 parts means that at most 0.010 % miss, at 95 % conf
 
 ## Dynamic behaviour
 
-In the settling bench (benches/settling.sp: code pins through 1 kohm with 2 ns edges, 10 pF load, time step at most 5 ns), the step from code 64 to 128 and back settles to 2.3 mV within 0.40 us at every corner (electrical characteristics). It is timed from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, and the slower step is the one down.
+In the settling bench (benches/settling.sp: code pins through 1 kohm with 2 ns edges, 10 pF load, time step at most 5 ns), the step from code 64 to 128 and back settles to 2.3 mV within 0.43 us at every corner (electrical characteristics). It is timed from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, and the slower step is the one down.
 
 At a code step, gate feedthrough of the drivers kicks the taps and the tree's inner nodes, and VOUT glitches before it settles. `make carry` (runs/carry.md, no mismatch) steps the whole DAC one code up and back down at four places in the tree:
 
@@ -134,32 +138,32 @@ Each edge has a window of 2 us, and its final level is VOUT at the window's end.
 | 15 to 16 | -5.35 (ff_cold, up) | -0.65 (ff_cold, up) | 0.121 (ss_hot, down) | +0.674 (ss_hot, down) | 0.674 (ss_hot, down) |
 <!-- end of carry figures -->
 
-In the run of Fri Dec 25 19:39 UTC 2026 the carry from 127 to 128 gave the largest glitch: on the step down at ff_cold VOUT falls 4.69 mV below its new level and settles to 2.3 mV within 0.152 us. The steps into and within the tree's right column, whose level-2 nodes carry 67 to 116 fF each, overshoot by 0.25 mV at most. The steps between codes 7 and 8 (33 to 37 mV) settle slowest and carry the largest area, with 0.13 mV of overshoot at most: near ground the last millivolt settles with a time constant of about 0.2 us at tt and 0.34 us at ss_hot (from the run's waveforms), so the step takes up to 0.28 us to settle to 2.3 mV. A converter that samples its reference within about 0.3 us of a code step sees it.
+In the run above the carry from 127 to 128 gives the largest glitch: on the step down at ff_cold VOUT falls 6.15 mV below its new level and settles to 2.3 mV within 0.148 us. The steps into and within the tree's right column, whose level-2 nodes carry 67 to 116 fF each, overshoot by 0.89 mV at most. The steps between codes 7 and 8 (33 to 37 mV) settle slowest and carry the largest area, with 0.23 mV of overshoot at most, and take up to 0.23 us (ss_hot) to settle to 2.3 mV, because near ground the last millivolt settles slowly. In the run of 19:39 UTC with the release 0.4 buffer its time constant, read from the waveforms, was about 0.2 us at tt and 0.34 us at ss_hot. A converter that samples its reference within about 0.3 us of a code step sees it.
 
 Near ground the buffer's output device leaves saturation and the output settles slowly. After a step to code 1 the last millivolts settle with a time constant of about 4 us, and at code 0 of about 14 us, against tens of nanoseconds above code 8 (doc/notes/model-staircase-low-codes.md, model bench at tt). At code 0 the output rests at 1.19 mV (buffer DC sweep of the model bench at tt, runs/model_fault.md).
 
-![Settling of the 64 to 128 step and back at tt in the settling bench, extracted array, `make plots` of Dec 25 05:02 UTC](plots/settling.png)
+![Settling of the 64 to 128 step and back at tt in the settling bench, extracted array, `make plots` of Dec 25 2026, committed 20:14 UTC with the resized buffer](plots/settling.png)
 
-![Loop gain of the buffer at tt, extracted array, `make plots` of Dec 25 05:02 UTC](plots/loop_gain.png)
+![Loop gain of the buffer at tt, extracted array, `make plots` of Dec 25 2026, committed 20:14 UTC with the resized buffer](plots/loop_gain.png)
 
 ## Power-down
 
-Drive EN high to enable the DAC. With EN low the bias and the buffer draw no current and VOUT is pulled to VSS through a weak switch, with a time constant of 0.31 us (ff_cold) to 0.87 us (ss_hot) into 10 pF. The string stays on its reference: it draws VREFH over its resistance whatever EN is, so switch the reference off yourself if your standby budget needs it. EN is a 3.3 V CMOS input, and an EN high of 3.0 V on a 3.6 V supply gives the same output as a full-swing one.
+Drive EN high to enable the DAC. With EN low the bias and the buffer draw no current and VOUT is pulled to VSS through a weak switch, with a time constant of about 0.3 us (ff_cold) to 0.9 us (ss_hot) into 10 pF. The string stays on its reference: it draws VREFH over its resistance whatever EN is, so switch the reference off yourself if your standby budget needs it. EN is a 3.3 V CMOS input, and an EN high of 3.0 V on a 3.6 V supply gives the same output as a full-swing one.
 
-As EN rises, the bias's start-up path kicks its loop out of the zero-current state, and the buffer holds its output device on until the kick has passed, so VOUT comes up onto its level from below. It overshoots its level by at most 2 mV at codes 32 and 255. Below code 32 VOUT can rise by a few tens of millivolts during the kick, within about 30 ns of EN's edge (25 to 34 mV above the level at code 1, in a probe of the bias and buffer alone, doc/notes/wake-peak.md).
+As EN rises, the bias's start-up path kicks its loop out of the zero-current state, and the buffer holds its output device on until the kick has passed, so VOUT comes up onto its level from below. It overshoots its level by at most 2.4 mV at codes 32 and 255. Below code 32 VOUT can rise by a few tens of millivolts during the kick, within about 30 ns of EN's edge (25 to 34 mV above the level at code 1, in a probe of the bias and buffer alone, doc/notes/wake-peak.md).
 
-| Corner | VDD current, EN low (nA) | Reference current (uA) | EN falling to VOUT below 10 mV (us) | EN rising to VOUT within 2.3 mV (us) | Peak VOUT after EN rises (mV) |
-|---|---|---|---|---|---|
-| tt | 0.31 | 19.9 | 2.36 | 1.00 | 1195.6 |
-| ss_hot | 2.79 | 17.9 | 4.03 | 1.06 | 1195.0 |
-| ss_cold | 0.22 | 18.3 | 2.05 | 1.46 | 1195.3 |
-| ff_cold | 0.53 | 22.0 | 1.45 | 0.92 | 1196.9 |
+| Corner | VDD current, EN low (nA) | Reference current, EN low (uA) | EN falling to VOUT below 10 mV (us) | EN rising to VOUT within 2.3 mV (us) | Level error 30 us after EN rises (mV) | Largest overshoot after EN rises (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.36 | 19.9 | 2.46 | 0.85 | 0.40 | 0.5 |
+| ss_hot | 4.20 | 17.9 | 4.19 | 0.90 | 0.49 | 0.4 |
+| ss_cold | 0.26 | 18.3 | 2.14 | 1.29 | 0.32 | 0.1 |
+| ff_cold | 0.57 | 22.0 | 1.51 | 0.75 | 0.38 | 2.4 |
 
-Each figure is the worst of codes 32 and 255 (and, for the times and the peak, of code 255 with EN at 3.0 V on a 3.6 V supply), from `signoff sim` of the powerdown and wake benches with the array, tree and drivers extracted and the bias and buffer from their schematics, no mismatch (runs/powerdown.md). The wake benches ran at each corner on Fri Dec 25 2026 between 20:41 and 20:50 UTC, the powerdown bench at tt and ss_hot between 20:52 and 20:55 UTC and at ss_cold and ff_cold between 20:02 and 20:07 UTC, before the buffer's wake lift was added, which draws no current with EN low. The peak's level is 1194.9 to 1195.0 mV. The project's own limits are 100 nA at tt and 1 uA at every corner for the VDD current, 20 us for the wake and 5 us for the fall.
+Each figure is the worst of codes 32 and 255 (and, for the times, the level and the overshoot, of code 255 with EN at 3.0 V on a 3.6 V supply), from the powerdown and wake benches of the release 0.5 sign-off run (`.ci/run` of commit 1190783, Fri Dec 25 22:00 UTC 2026), with the array, tree and drivers extracted and the bias and buffer from their schematics, no mismatch (runs/powerdown.md). The overshoot is the highest VOUT after EN rises less the level at the end of the run. The project's own limits are 100 nA at tt and 1 uA at every corner for the VDD current, 20 us for the wake, 7 mV for the level and 5 us for the fall.
 
 ## Linearity
 
-![INL and DNL at tt, extracted array, nominal and four mismatch samples, `make plots` of Dec 25 05:02 UTC](plots/inl_dnl.png)
+![INL and DNL at tt, extracted array, nominal and four mismatch samples, `make plots` of Dec 25 2026, committed 20:14 UTC with the resized buffer](plots/inl_dnl.png)
 
 The nominal INL (0.019 LSB) and DNL (0.018 LSB), from the model bench's whole-DAC staircase in the release run at tt, come from the extracted array itself, where each fine string's crossover metal sits in its two middle steps. Mismatch of the units sets the rest. Codes 0 to 31 are outside the specified range, and there the output follows the buffer's own transfer curve, which the model describes with its knee equation.
 

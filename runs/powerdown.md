@@ -9,6 +9,19 @@ With EN low the bias holds its loop at zero current (VBP and VBPC pulled to VDD,
 
 EN is driven through 1 kohm with 2 ns edges, and the edges are taken at half of EN's high level. Both benches start enabled, because the whole DAC's operating point with EN low did not converge (doc/notes/powerdown-operating-point.md).
 
+## Release run
+
+The sign-off run of release 0.5, `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit 1190783 with an empty HOME (started Fri Dec 25 2026 22:00 UTC, SIGNOFF PASS), holds the resized buffer (doc/notes/buffer-offset-margin.md), its wake lift and the bias of the sets below. The array, tree and drivers were extracted from the GDS that the run's own `make test` drew, and the bias and buffer are their schematics, no mismatch. Figures as printed in each corner's run folder (build/signoff/leyladder/spec/powerdown and spec/wake):
+
+| Corner | VDD current, EN low, code 32 / 255 (nA) | Reference current (uA) | Fall, code 32 / 255 / EN 3.0 V (us) | Wake, code 32 / 255 / EN 3.0 V (us) | Level error, worst (mV) | Peak after EN rises, code 32 / 255 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.357 / 0.209 | 19.89 | 0.096 / 2.455 / 2.322 | 0.618 / 0.714 / 0.846 | 0.399 | 150.25 / 1195.41 |
+| ss_hot | 4.195 / 4.054 | 17.93 | 0.108 / 4.192 / 3.631 | 0.712 / 0.638 / 0.902 | 0.488 | 149.61 / 1195.25 |
+| ss_cold | 0.260 / 0.145 | 18.30 | 0.131 / 2.143 / 1.938 | 0.530 / 0.893 / 1.287 | 0.318 | 149.81 / 1195.04 |
+| ff_cold | 0.573 / 0.457 | 22.04 | 0.072 / 1.506 / 1.506 | 0.723 / 0.750 / 0.750 | 0.384 | 152.20 / 1196.41 |
+
+Rows: powerdown_current_typ 0.357 nA (at most 100 nA at tt), powerdown_current 4.195 nA at ss_hot (at most 1000 nA), wake 1.287 us at ss_cold (at most 20 us), wake_level 0.488 mV at ss_hot (at most 7 mV), fall 4.192 us at ss_hot (at most 5 us). The final levels lie 0.19 to 0.49 mV under code x 1.2 V / 256, which is the buffer's systematic offset and the 0.2 mV that VREFH sits under 1.2 V behind its 10 ohm. The largest overshoot after EN rises is 2.4 mV (ff_cold, code 32). The planted fault, the sense node's clamp gated from ENI, was caught by wake_level: VOUT ended 1195.31 mV from its level at code 255 at every corner (4 of 4 values outside the 7 mV limit), and no wake time was printed. The sets below were run earlier on the release 0.4 buffer sizes.
+
 ## Runs
 
 Every run below used `signoff sim signoff/leyladder.toml BENCH --corner CORNER -j 1 --out build/DIR` on the branch's working tree. The resistor array was extracted from build/gds/ladder.gds of 2026-12-25 16:26 UTC with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds of the same time with capacitance only. The bias and buffer are their schematics, and the routes between blocks carry the top level's estimated loads. No mismatch.
@@ -69,6 +82,8 @@ The code-255 falls moved by 6 to 30 ns, under 1.5 %, from the first set (2.347, 
 EN at 3.0 V on a 3.6 V supply changed no final level by more than 0.1 mV from the code-255 run at the corner's own supply, and the enabled current at 3.6 V moved by 2.9 nA in a probe of the bias and buffer alone at ff_cold (the first inverter's PMOS at 0.6 V of VSG).
 
 ## Planted fault
+
+The fault was first judged on the wake row, which signoff counts as a crash and not a catch when the row has no figure, and `.ci/run` of commit c3d669c failed on it (doc/notes/wake-fault-no-figure.md). measure/wake.py now ends well and prints the level error, and the fault is judged on the wake_level row (see Release run). The runs below were made before that change, when the script exited with 1.
 
 tests/faults/wake_clamp_wrong_line.patch gates the sense node's clamp from ENI in place of ENB. With the second set's netlists, the wake bench was run on a copy of the tree with the patch applied, at tt, with the same command, started 20:50 UTC. VOUT ended at -0.00 mV in all three cases, so measure/wake.py printed no wake time and exited with 1, and the wake and fall rows were "not measured: 1 of 1 runs gave no value". VOUT rose to 26.6 mV while the lift held out1 up and the bias stayed dead.
 

@@ -1,4 +1,45 @@
-# Release 0.4 sign-off
+# Release 0.5 sign-off
+
+The three configurations were run whole by `.ci/run` on a clean clone of commit 1190783, with an empty HOME and CI=true, on 8 cores with nothing else running. `make test` drew the array, the tree and the drivers, wrote the netlists and gm/ID tables, ran the project's rule scripts and the Python tests (629 passed), then ran `signoff run` on each configuration side by side, each with `-j 8`. The runs were not made with `--release`. `.ci/run` started at Fri Dec 25 2026 21:59 UTC and ended at 22:16 UTC (17 min 07 s, 112 CPU minutes), rc 0. signoff/pending held buffer-drawn, macro-drawn and make-sim-2-cores.
+
+An earlier `.ci/run`, of commit c3d669c at 21:08 UTC, ended in SIGNOFF FAIL on the whole DAC, because its wake fault left the wake row without a figure, which signoff does not count as a catch (doc/notes/wake-fault-no-figure.md). Its spec check passed with the same figures.
+
+## The whole DAC
+
+Last line: `SIGNOFF PASS leyladder: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Lock 2 of 2, spec 16 of 16 (778 s), faults 3 of 3 (217 s). The array is extracted with wire resistance and capacitance, the tree and drivers with capacitance, and the buffer and bias are simulated from their schematics, with the sizes of release 0.5 (doc/notes/buffer-offset-margin.md) and the power-down switches.
+
+| Row | Worst value (where) | Limit | Values |
+|---|---|---|---|
+| inl | 0.08451 LSB (ff_cold sample 4) | at most 0.5 | 48, from 0.03738 |
+| inl_stretch | 0.08451 LSB (ff_cold sample 4) | at most 0.25 | 48 |
+| dnl | 0.03128 LSB (ff_cold sample 8) | at most 0.25 | 48, from 0.02217 |
+| monotonic | 0.98313 LSB (ff_cold sample 8) | at least 0 | 48, up to 0.98699 |
+| offset | 0.73446 mV (ss_hot sample 2) | at most 4.7 | 48, from 0.067564; buffer and bias alone, schematic |
+| offset_stretch | 0.73446 mV (ss_hot sample 2) | at most 2.3 | 48 |
+| settle | 0.42604 us (ss_cold) | at most 1.5 | 4, from 0.35396 |
+| phase_margin | 65.483 deg (ff_cold) | at least 55 | 4, up to 75.597 |
+| startup | 0.75786 us (ss_hot) | at most 20 | 4, from 0.14314 |
+| current | 90.013 uA (tt) | at most 120 | tt only |
+| function_typ | 0.085013 LSB (tt) | at most 2 | tt only |
+| function | 0.104 LSB (ss_hot) | at most 2 | 4, from 0.067947 |
+| model | 0.014277 mV (tt) | at most 1 | tt only; worst at code 2 |
+| powerdown_current_typ (own) | 0.35743 nA (tt) | at most 100 | tt only |
+| powerdown_current (own) | 4.1955 nA (ss_hot) | at most 1000 | 4, from 0.26037 |
+| wake (own) | 1.287 us (ss_cold) | at most 20 | 4, from 0.74999 |
+| wake_level (own) | 0.48753 mV (ss_hot) | at most 7 | 4, from 0.31845 |
+| fall (own) | 4.1918 us (ss_hot) | at most 5 | 4, from 1.5059 |
+
+Planted faults: mirror_half_length was caught by offset (58.17 mV at ss_hot sample 8, 48 of 48 outside), miller_wrong_node by phase_margin (12.14 deg at ss_hot, 4 of 4 outside), and wake_clamp_wrong_line by wake_level (1195.31 mV at tt, 4 of 4 outside).
+
+## The tree and its drivers
+
+Last line: `SIGNOFF PASS tree: 6 passed; not applicable: lef, rebuilt, goals`. DRC without violation in both blocks, LVS 510 devices and 274 ports in the tree and 32 devices and 26 ports in the drivers, 1,871 fF and 31.6 fF of extracted wiring. tree_error 0.001112 LSB at ss_hot (at most 0.02, 4 values from 0.000169), against 0.000154 LSB at release 0.4; its bench holds the buffer, now resized, as the tree's load, and the rise was not traced further. The wrong_gate fault was caught by LVS (port B2 has one gate too many, B2N one too few).
+
+## The array
+
+Last line: `SIGNOFF PASS ladder: 6 passed; not applicable: lef, rebuilt, goals`. DRC without violation, LVS 320 devices and 258 ports, 1,979 fF and 1,391 resistors of extracted wiring, tap_inl 0.08505 LSB at ff_cold sample 4 (at most 0.5, 36 values from 0.03716 at tt, ss_hot and ff_cold). narrow_unit was caught by LVS and slim_string by tap_inl (0.83704 LSB at ss_hot sample 3, 36 of 36 outside).
+
+# Release 0.4 sign-off (earlier)
 
 The three configurations of the project were run with `--release` in a clean clone of the project, one after another, on six of the machine's eight cores (`taskset -c 2-7`, `-j 6`), after `make netlists layout gmid` had drawn the array, the tree and the drivers and written the netlists and gm/ID tables. The other two cores ran `make test JOBS=2` in another clone for most of that time. Each ended in SIGNOFF PASS. signoff/pending held only the rows buffer-drawn and macro-drawn, the buffer's and the macro's configurations of later releases.
 

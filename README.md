@@ -21,25 +21,25 @@ The datasheet (doc/datasheet.md) presents the IP to a user: pins, operating cond
 Every row of the specification is met with the drawn resistor array, switch tree and drivers extracted into every bench that holds them (the offset row's bench holds the buffer and bias alone). The buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. Release 0.5 resized the buffer's input pair and mirror load for offset margin and added the enable pin EN with its power-down mode, whose rows are the project's own. All three configurations, the array's, the tree's and the whole DAC's, ended in SIGNOFF PASS (runs/release.md).
 
 - Extracted: `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit 1190783 with an empty HOME, started Fri Dec 25 22:00 UTC 2026, the array extracted from build/gds/ladder.gds with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds with capacitance. It ended in SIGNOFF PASS, with its three planted faults caught.
-- Schematic: `make schematic-run`, started Fri Dec 25 22:16 UTC 2026 on commit 80689f9 (the circuits of 1190783), the same run with the schematics of the array, the drivers and the tree. The tree's schematic is its loaded view, which carries each net's capacitance from the tree's extraction, lumped to VSS (`make tree-loads`, runs/tree.md): 30.5 to 144.7 fF on the gate lines, 66.7 to 116.5 fF on the right column's 16 level-2 nodes, 0.8 to 8.4 fF on every other inner node and the output, and 0.6 to 1.2 fF on the tap pins. Its configuration has another name, so it signs nothing off; SCHEMATIC_VERDICT
+- Schematic: `make schematic-run`, started Fri Dec 25 22:16 UTC 2026 on commit 80689f9 (the circuits of 1190783), the same run with the schematics of the array, the drivers and the tree. The tree's schematic is its loaded view, which carries each net's capacitance from the tree's extraction, lumped to VSS (`make tree-loads`, runs/tree.md): 30.5 to 144.7 fF on the gate lines, 66.7 to 116.5 fF on the right column's 16 level-2 nodes, 0.8 to 8.4 fF on every other inner node and the output, and 0.6 to 1.2 fF on the tap pins. Its configuration has another name, so it signs nothing off; it ran from 22:16 to 22:27 UTC on cores 4 to 7 beside other runs and ended in SIGNOFF PASS, with its three planted faults caught.
 
 | Row | Limit | Schematic, worst (where) | Extracted array, tree and drivers, worst (where) | Status |
 |---|---|---|---|---|
-| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | S_INL | 0.085 LSB (ff_cold sample 4) | met, stretch met |
-| DNL at VOUT | at most 0.25 LSB | S_DNL | 0.031 LSB (ff_cold sample 8) | met |
-| smallest step (monotonic) | at least 0 LSB | S_MONO | 0.983 LSB (ff_cold sample 8) | met |
-| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | S_OFFSET | 0.73 mV (ss_hot sample 2), buffer and bias alone | met, stretch met |
-| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | S_SETTLE | 0.43 us (ss_cold) | met |
-| phase margin with 10 pF | at least 55 degrees | S_PM | 65.5 degrees (ff_cold) | met |
-| start-up after VDD ramps of 1 us and 100 us | at most 20 us | S_STARTUP | 0.76 us (ss_hot) | met |
-| VDD plus reference current | at most 120 uA | S_CURRENT | 90.0 uA (tt) | met |
-| whole DAC function at tt | at most 2 LSB | S_FUNCTYP | 0.085 LSB (tt) | met |
-| whole DAC function at every corner | at most 2 LSB | S_FUNC | 0.104 LSB (ss_hot) | met |
-| model against transistors, worst of 256 codes | at most 1 mV | S_MODEL | 0.0143 mV (tt, code 2) | met |
-| VDD current with EN low, codes 32 and 255 (project's own) | at most 100 nA at tt, 1000 nA at every corner | S_PD | 0.36 nA (tt), 4.2 nA (ss_hot) | met |
-| wake, EN rising to VOUT within 2.3 mV of a level within 7 mV of code x VREFH / 256 (project's own) | at most 20 us | S_WAKE | 1.29 us (ss_cold) | met |
-| level 30 us after EN rises, against code x VREFH / 256 (project's own) | at most 7 mV | S_LEVEL | 0.49 mV (ss_hot) | met |
-| fall, EN falling to VOUT below 10 mV (project's own) | at most 5 us | S_FALL | 4.19 us (ss_hot) | met |
+| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | 0.105 LSB (ss_hot sample 4) | 0.085 LSB (ff_cold sample 4) | met, stretch met |
+| DNL at VOUT | at most 0.25 LSB | 0.014 LSB (ss_hot sample 7) | 0.031 LSB (ff_cold sample 8) | met |
+| smallest step (monotonic) | at least 0 LSB | 0.987 LSB (ss_hot sample 8) | 0.983 LSB (ff_cold sample 8) | met |
+| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 0.73 mV (ss_hot sample 2) | 0.73 mV (ss_hot sample 2), buffer and bias alone | met, stretch met |
+| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | 0.42 us (ss_cold) | 0.43 us (ss_cold) | met |
+| phase margin with 10 pF | at least 55 degrees | 65.6 degrees (ff_cold) | 65.5 degrees (ff_cold) | met |
+| start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.76 us (ss_hot) | 0.76 us (ss_hot) | met |
+| VDD plus reference current | at most 120 uA | 90.1 uA (tt) | 90.0 uA (tt) | met |
+| whole DAC function at tt | at most 2 LSB | 0.088 LSB (tt) | 0.085 LSB (tt) | met |
+| whole DAC function at every corner | at most 2 LSB | 0.107 LSB (ss_hot) | 0.104 LSB (ss_hot) | met |
+| model against transistors, worst of 256 codes | at most 1 mV | 0.0143 mV (tt) | 0.0143 mV (tt, code 2) | met |
+| VDD current with EN low, codes 32 and 255 (project's own) | at most 100 nA at tt, 1000 nA at every corner | 0.36 nA (tt), 4.2 nA (ss_hot) | 0.36 nA (tt), 4.2 nA (ss_hot) | met |
+| wake, EN rising to VOUT within 2.3 mV of a level within 7 mV of code x VREFH / 256 (project's own) | at most 20 us | 1.29 us (ss_cold) | 1.29 us (ss_cold) | met |
+| level 30 us after EN rises, against code x VREFH / 256 (project's own) | at most 7 mV | 0.50 mV (ss_hot) | 0.49 mV (ss_hot) | met |
+| fall, EN falling to VOUT below 10 mV (project's own) | at most 5 us | 4.19 us (ss_hot) | 4.19 us (ss_hot) | met |
 
 The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 

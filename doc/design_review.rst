@@ -327,7 +327,7 @@ GDS and the model of equations perturbed term by term. No binding row was at ris
        extracted load on levels 3 to 6.
      - low
      - The loaded view takes each net's load from the tree's extraction (``make tree-loads``), citing its run. The
-       README's schematic column says that its figures were run with the earlier estimates.
+       README's schematic column comes from ``make schematic-run`` with that view.
      - ``tests/test_tree_views.py`` (the same switches in both views, every load from the committed table,
        known-answer sums); ``runs/tree.md``.
    * - N15

@@ -12,4 +12,4 @@ circuits/generate_tree.py types out two views from one list of switches: circuit
 
 ## Loads from the extraction
 
-The estimates did not match the drawn tree. Its extraction gives 99 to 145 fF on B0 to B2 and their complements, where the view put 80 fF, 67 to 116 fF on the right column's 16 level-2 nodes, which run around the array, where the view put 3.5 fF, and 5 to 10 times less than the estimate on levels 3 to 6. The loaded view now takes each net's capacitance from an extraction of the drawn tree, every coupling lumped to VSS (`make tree-loads`, circuits/tree_loads.csv, runs/tree.md), so it carries some charge on every node as before. With it the start-up bench of the schematic-only configuration gave 0.31 us at tt (`signoff sim` of the startup bench on the configuration that `make schematic-run` writes, Fri Dec 25 19:38 UTC 2026). The other benches and corners of `make schematic-run` were not run with this view.
+The estimates did not match the drawn tree. Its extraction gives 99 to 145 fF on B0 to B2 and their complements, where the view put 80 fF, 67 to 116 fF on the right column's 16 level-2 nodes, which run around the array, where the view put 3.5 fF, and 5 to 10 times less than the estimate on levels 3 to 6. The loaded view now takes each net's capacitance from an extraction of the drawn tree, every coupling lumped to VSS (`make tree-loads`, circuits/tree_loads.csv, runs/tree.md), so it carries some charge on every node as before. With it the start-up bench of the schematic-only configuration gave 0.31 us at tt (`signoff sim` of the startup bench on the configuration that `make schematic-run` writes, Fri Dec 25 19:38 UTC 2026). `make schematic-run` of Fri Dec 25 22:16 UTC 2026, with the resized buffer of release 0.5, then ran every bench at every corner with this view and ended in SIGNOFF PASS (the README's schematic column).

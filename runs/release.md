@@ -1,6 +1,6 @@
 # Release 0.5 sign-off
 
-The three configurations were run whole by `.ci/run` on a clean clone of commit 1190783, with an empty HOME and CI=true, on 8 cores with nothing else running. `make test` drew the array, the tree and the drivers, wrote the netlists and gm/ID tables, ran the project's rule scripts and the Python tests (629 passed), then ran `signoff run` on each configuration side by side, each with `-j 8`. The runs were not made with `--release`. `.ci/run` started at Fri Dec 25 2026 21:59 UTC and ended at 22:16 UTC (17 min 07 s, 112 CPU minutes), rc 0. signoff/pending held buffer-drawn, macro-drawn and make-sim-2-cores.
+The three configurations were run whole by `.ci/run` on a clean clone of commit 1190783, with an empty HOME and CI=true, on 8 cores with nothing else running. `make test` drew the array, the tree and the drivers, wrote the netlists and gm/ID tables, ran the project's rule scripts and the Python tests (629 passed), then ran `signoff run` on each configuration side by side, each with `-j 8`. The runs were not made with `--release`. The three `--release` runs were then made side by side in another clean clone, of commit 835f2c4 (the same circuits, benches and configurations as 1190783, with records and documents changed), after `make netlists layout gmid`, each with `-j 6` on cores 2 to 7 (`taskset -c 2-7`) while `make test JOBS=2` ran on cores 0 and 1 and, for the first four minutes, `make sim JOBS=2` on cores 2 and 3. They started at 22:29 UTC and each ended in SIGNOFF PASS: the array's in 4 min 34 s, the tree's in 9 min 33 s and the whole DAC's in 20 min 12 s (80.8 CPU minutes). Every row gave the figure below to the last digit, and the whole DAC's values.csv is identical to the one of `.ci/run`. `.ci/run` started at Fri Dec 25 2026 21:59 UTC and ended at 22:16 UTC (17 min 07 s, 112 CPU minutes), rc 0. signoff/pending held buffer-drawn, macro-drawn and make-sim-2-cores.
 
 An earlier `.ci/run`, of commit c3d669c at 21:08 UTC, ended in SIGNOFF FAIL on the whole DAC, because its wake fault left the wake row without a figure, which signoff does not count as a catch (doc/notes/wake-fault-no-figure.md). Its spec check passed with the same figures.
 

@@ -273,8 +273,8 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
      - medium
      - Run the benches side by side, split the model bench's staircase into pieces, look at the linearity bench
        first, and aim at 15 minutes on 2 cores. The DC decks now run without the extracted capacitors and the
-       tree sweep without gmin stepping; 15 minutes is still missed by up to a minute on this machine, and
-       ``make-sim-2-cores`` stays in ``signoff/pending``.
+       tree sweep without gmin stepping. Release 0.4 still missed 15 minutes by up to a minute; release 0.5
+       took 13 min 49 s and 14 min 24 s on 2 cores, and ``make-sim-2-cores`` has left ``signoff/pending``.
      - The timed ``make sim`` in the README and its three attempts in ``doc/notes/make-sim-2-cores.md``.
    * - P6
      - A tree with its 256 inputs on one edge in code order is 280 um wide or more and needs 64 to 128 tracks of

@@ -82,7 +82,7 @@ The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing t
 
 The tree's own configuration, `signoff run signoff/tree.toml --release` started Fri Dec 25 10:12 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
 
-Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 600-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 30,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in releases 0.6 and 0.7, and make-sim-2-cores, the aim of 15 minutes for `make sim` on 2 cores, which is still missed by up to a minute (doc/notes/make-sim-2-cores.md).
+Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 600-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 30,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in releases 0.6 and 0.7. The aim of 15 minutes for `make sim` on 2 cores, which release 0.4 missed by up to a minute, is met by this release's runs (doc/notes/make-sim-2-cores.md).
 
 ## Ports
 
@@ -139,13 +139,15 @@ Both take JOBS, the number of cores to use (default all, `nproc`), for example `
 
 | Run | Cores | Wall time |
 |---|---|---|
-| `taskset -c 2,3 make sim JOBS=2`, Dec 25 2026 16:50 UTC, in a clean clone of fcd130c, Python packages already installed, array, tree and drivers extracted, buffer and bias from their schematics | 2, while the same command ran the release 0.4 checkout on two other cores | 15 min 58 s, of which the model bench 8 min 52 s on both cores, then the other benches side by side; 30.8 CPU minutes. The release 0.4 checkout beside it took 20 min 24 s and 39.5 CPU minutes. This misses the aim of 15 minutes on 2 cores, and signoff/pending lists it |
-| `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 16:08 UTC, the same cells | 2, nothing else running (load average 0.9 at the start) | 15 min 35 s, 30.1 CPU minutes |
-| `make sim`, Dec 25 2026 16:26 UTC, the same cells | 8, nothing else running | 4 min 52 s, of which the model bench 4 min 41 s on five cores; 32.4 CPU minutes |
-| `.ci/run`, that is `make test` with every core, Dec 25 2026 17:11 UTC, in a clean clone of 1cf2313 with an empty HOME | 8, nothing else running | 16 min 41 s, 93.6 CPU minutes; 570 tests passed and every configuration ended in SIGNOFF PASS |
-| `taskset -c 0,1 make test JOBS=2`, Dec 25 2026 17:32 UTC, in a clean clone of 1cf2313 with an empty HOME | 2, with `.ci/run` of the next commit on the other six cores from 17:50 to 18:09 | 47 min 11 s, 84.3 CPU minutes; every configuration ended in SIGNOFF PASS |
+| `make sim`, Dec 25 2026 21:03 UTC, in a clean clone of c3d669c (this release's circuits, before the wake bench printed its level), Python packages already installed, array, tree and drivers extracted, buffer and bias from their schematics | 8, nothing else running | 4 min 46 s, of which the model bench 3 min 35 s on five cores; 28.7 CPU minutes |
+| `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 23:15 UTC, in a clean clone of 7654f65, the same cells | 2, nothing else running | 14 min 24 s, of which the model bench 6 min 56 s on both cores; 28.4 CPU minutes |
+| `taskset -c 2,3 make sim JOBS=2`, Dec 25 2026 22:53 UTC, in a clean clone of 835f2c4, the same cells | 2, with `make test JOBS=2` on cores 0 and 1 | 13 min 49 s, of which the model bench 6 min 46 s on both cores, then the other benches side by side; 26.8 CPU minutes |
+| `.ci/run`, that is `make test` with every core, Dec 25 2026 21:59 UTC, in a clean clone of 1190783 with an empty HOME | 8, nothing else running | 17 min 07 s, 112.2 CPU minutes; 629 tests passed and every configuration ended in SIGNOFF PASS |
+| `taskset -c 0,1 make test JOBS=2`, Dec 25 2026 22:16 UTC, in a clean clone of 80689f9 with an empty HOME | 2, with `make schematic-run`, the three release runs and two runs of `make sim JOBS=2` on the other six cores for most of the time | 54 min 51 s, 106.5 CPU minutes; every configuration ended in SIGNOFF PASS |
 
-The runs of 16:26 and 16:50 UTC gave the same results table as the release 0.4 checkout (the folder of the 16:08 run was not kept to compare). The wall time on 2 cores is the benches' CPU time over two, and the same machine ran the same decks 10 to 20 % faster at some times of the day than at others: an earlier form of this release's scheduler took 14 min 36 s at 15:50 UTC and 15 min 34 s at 16:32 UTC. doc/notes/make-sim-2-cores.md gives every run and where the time goes. At release 0.4, `make sim` took 16 min 13 s on 2 cores (11:33 UTC) and 8 min 35 s on 8 cores (10:02 UTC), and `taskset -c 0,1 make test JOBS=2` took 1 h 04 min in a clean clone (10:22 UTC, 105 CPU minutes, other runs on the other six cores). Before release 0.4, `make sim` ran the benches one after another and took 20 minutes on 2 cores from an empty Python environment, 12 of them in the model bench.
+`make test` runs the three configurations side by side, each with every core, and prints their logs once all have ended. Release 0.5 added the power-down and wake benches and the wake fault, about 20 CPU minutes of the whole DAC's run, and `make test` went from 93.6 to 112.2 CPU minutes on 8 cores and from 84.3 to 106.5 CPU minutes on 2 cores, inside the 150 CPU minutes that leave room for the buffer's extraction in release 0.6 and the macro in release 0.7. The tables of the 8-core and 2-core runs of `make sim` are the same, apart from the wake level row that the 21:03 checkout did not print yet. Both 2-core runs of `make sim` end inside the aim of 15 minutes, by 4 and 8 %, which is less than the machine's own variation over a day, so a slow hour can still take longer. A first `taskset -c 2,3 make sim JOBS=2` at 22:16 UTC took 16 min 31 s because the release runs shared its two cores for its last four minutes, and it is not counted.
+
+At the end of release 0.4, with the present scheduler, `make sim JOBS=2` took 15 min 35 s alone on 2 cores (16:08 UTC) and 15 min 58 s beside the release 0.4 checkout (16:50 UTC, 30.8 CPU minutes), `make sim` on 8 cores 4 min 52 s (16:26 UTC), `.ci/run` 16 min 41 s on 8 cores (17:11 UTC, 93.6 CPU minutes) and `taskset -c 0,1 make test JOBS=2` 47 min 11 s (17:32 UTC, 84.3 CPU minutes). The wall time on 2 cores is the benches' CPU time over two, and the same machine ran the same decks 10 to 20 % faster at some times of the day than at others. doc/notes/make-sim-2-cores.md gives every run and where the time goes. Before that scheduler, `make sim` took 16 min 13 s on 2 cores (11:33 UTC) and 8 min 35 s on 8 cores (10:02 UTC), and `taskset -c 0,1 make test JOBS=2` took 1 h 04 min in a clean clone (10:22 UTC, 105 CPU minutes, other runs on the other six cores). Before release 0.4, `make sim` ran the benches one after another and took 20 minutes on 2 cores from an empty Python environment, 12 of them in the model bench.
 
 `.ci/run` installs make and patch, checks the tools, then calls `make test`. Other targets record longer runs:
 

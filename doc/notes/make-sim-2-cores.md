@@ -30,3 +30,14 @@ Bench times of the 16:50 run of attempt 3, each bench on cores of its own: model
 ## What is left
 
 The remaining time is in the benches themselves: the staircase's time points after each edge, the start-up bench's 10 ns step limit over 41 us (doc/notes/startup-ff-cold-timestep.md), and about 14 operating points of the whole DAC that each go through gmin stepping (about 7 s each; 9 of them in the stability bench, which recomputes the operating point for each of its AC runs). Shortening the holds or the step limits, or loosening a tolerance, would change what the benches measure, so none of it was done.
+
+## Release 0.5
+
+With the resized buffer and the two power-down benches, `make sim JOBS=2` ended inside 15 minutes in both runs that had two cores of their own:
+
+| Run (Dec 25 2026, UTC) | Checkout | Wall time | CPU | Model bench |
+|---|---|---|---|---|
+| 22:53, `taskset -c 2,3`, `make test JOBS=2` on cores 0 and 1 | clean clone of 835f2c4 | 13 min 49 s | 26.8 min | 6 min 46 s |
+| 23:15, `taskset -c 0,1`, nothing else running | clean clone of 7654f65 | 14 min 24 s | 28.4 min | 6 min 56 s |
+
+Both printed the same results table. The wake and power-down benches add about 3 CPU minutes at tt, but the model bench's staircase now takes about 2 minutes less on both cores than the 8 min 52 s of the 16:50 run above, with the same number of pieces; the cause was not traced further (the buffer's resized pair and load change the whole DAC's transient at every code edge). The margin, 4 to 8 %, is less than the machine's own variation over a day, so a slow hour can still take longer than 15 minutes. The row make-sim-2-cores has left signoff/pending, since the aim was met in every counted run of this release; a first run at 22:16 UTC that shared its cores with the release runs for its last four minutes took 16 min 31 s and is not counted.

@@ -31,4 +31,6 @@ With the release 0.4 sizes the same seeds gave -0.153 ± 0.032 mV and 0.795 ± 0
 
 At the mean and sigma of the 600 samples, the stretch bar of 2.3 mV lies at 5.13 and 4.23 sigma on the two sides, so the Gaussian tail gives a yield of 99.9988 % at tt. The model's sigma is 0.466 mV at tt, 5 % under the 600 samples (1.8 standard errors). runs/yield.md gives the tail at every corner.
 
+The run above was made on the resized buffer before its power-down switches and its wake lift were merged. Those add devices to the bias and the buffer, and a seed then gives other mismatch draws: the first five seeds gave -0.376, 0.001, 0.781, -0.267 and -0.530 mV before and -0.493, -0.638, -0.146, 0.155 and 0.191 mV after. The same 600 seeds were therefore run again on the release as merged (`signoff sim signoff/leyladder.toml buffer --corner tt --samples 600 -j 8 --out build/off600m`, started Fri Dec 25 23:31 UTC 2026, 41 s wall on eight cores): mean -0.226 ± 0.019 mV, sigma 0.455 ± 0.013 mV, worst |offset| 1.55 mV, none of 600 above 2.3 mV. The two sigmas lie 1.9 standard errors of their difference apart. The sign-off run's 12 samples a corner (worst 0.73 mV at ss_hot sample 2) are draws of the merged netlist, and so are not seeds 1 to 12 of the table above. At the merged run's mean and sigma the Gaussian tail at 2.3 mV gives a yield of 99.9997 % at tt.
+
 The sigma follows from the sizes chosen. Each input device (627 um²) has a VT sigma of 0.18 mV. Each load segment (84 um²) has 0.76 mV, and reaches the input scaled by its share of the stack's current (about 0.49 for the bottom segment, which runs in triode, and 0.51 for the top) times its gm over the pair's: 0.13 mV for the bottom and 0.24 mV for the top. With the current-factor terms, two sides give sqrt(2) x 0.33 = 0.47 mV.

@@ -15,13 +15,17 @@ CODE = 192
 RAMPS = {"1us": ("startup_1us.txt", 1e-6), "100us": ("startup_100us.txt", 100e-6)}
 
 
+def final_level(time, volts, start):
+    """VOUT's mean over the last 2 % of the run after the start."""
+    tail = time >= time[-1] - 0.02 * (time[-1] - start)
+    return float(np.mean(volts[tail]))
+
+
 def ready_time(time, volts, ramp_end, expected):
     """Time from the ramp's end until VOUT stays within tolerance of a final level near the expected one."""
     if not time[0] <= ramp_end < time[-1]:
         raise MeasureError(f"the run ends at {time[-1]:g} s, before the ramp ends at {ramp_end:g} s")
-    # take the final level over the last 2 % of the run
-    tail = time >= time[-1] - 0.02 * (time[-1] - ramp_end)
-    final = float(np.mean(volts[tail]))
+    final = final_level(time, volts, ramp_end)
     if abs(final - expected) > LEVEL_TOLERANCE_V:
         raise MeasureError(f"VOUT ends at {final * 1e3:.2f} mV, more than {LEVEL_TOLERANCE_V * 1e3:g} mV "
                            f"from the expected {expected * 1e3:.2f} mV")

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure.startup import ready_time
+from measure.startup import final_level, ready_time
 from measure.waveform import MeasureError, read, run_folder
 
 OFF_V = 10e-3
@@ -72,8 +72,7 @@ def measure_case(time, volts, enable, expected):
         wake, final = None, None
     peak = float(np.max(volts[time >= rise]))
     # the level at the end of the run, taken as the start-up bench takes it, whether or not the DAC woke
-    tail = time >= time[-1] - 0.02 * (time[-1] - rise)
-    level = abs(float(np.mean(volts[tail])) - expected)
+    level = abs(final_level(time, volts, rise) - expected)
     return {"wake": wake, "final": final, "peak": peak, "fall": off, "level": level}
 
 

@@ -103,9 +103,9 @@ def test_garbled_figure_fails():
 def test_datasheet_without_its_markers_is_not_written(tmp_path):
     path = tmp_path / "datasheet.md"
     path.write_text("# Datasheet\n\nno markers\n")
-    assert not carry.write_datasheet(path, [carry.BEGIN, "table", carry.END])
+    assert not carry.write_datasheet(path, ["table"])
     path.write_text(f"head\n{carry.BEGIN}\nold\n{carry.END}\ntail\n")
-    assert carry.write_datasheet(path, [carry.BEGIN, "new", carry.END])
+    assert carry.write_datasheet(path, ["new"])
     assert path.read_text() == f"head\n{carry.BEGIN}\nnew\n{carry.END}\ntail\n"
 
 

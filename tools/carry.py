@@ -11,6 +11,7 @@ import tomllib
 
 from benches import generate_carry
 from tools.crossings import write_configuration
+from tools.datasheet import DatasheetError, replace_between
 from tools.linearity_check import project_configuration, table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -192,23 +193,19 @@ def record(results, chosen, command, started, drawn, schematic, folder, seconds)
 
 def datasheet_block(results, chosen, started):
     return [
-        BEGIN,
         f"`make carry` (runs/carry.md, run {started}, no mismatch), worst of the corners "
         f"{', '.join(chosen)} and of the step up and back down:",
         "",
         *summary(results),
-        END,
     ]
 
 
 def write_datasheet(path, block):
     """Put the block between the datasheet's markers; False when the markers are not there once each."""
-    text = path.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+    try:
+        replace_between(path, BEGIN, END, "\n".join(block))
+    except DatasheetError:
         return False
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    path.write_text(head + "\n".join(block) + tail)
     return True
 
 

@@ -156,14 +156,19 @@ def table(values, specs, config, root=ROOT):
     return "\n".join(lines)
 
 
-def rewrite(document, text):
+def replace_between(document, begin, end, text):
+    """Put the text between two marker lines of a document, which must stand once each and in order."""
     document = pathlib.Path(document)
     content = document.read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1:
-        raise DatasheetError(f"{document} must hold the table's markers once each")
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    document.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    if content.count(begin) != 1 or content.count(end) != 1 or content.index(begin) > content.index(end):
+        raise DatasheetError(f"{document} must hold the markers {begin!r} and {end!r} once each, in order")
+    head, rest = content.split(begin)
+    _, tail = rest.split(end)
+    document.write_text(f"{head}{begin}\n{text}\n{end}{tail}")
+
+
+def rewrite(document, text):
+    replace_between(document, BEGIN, END, text)
 
 
 def main(argv=None):

@@ -1,8 +1,8 @@
-# drawn blocks: resistor array, switch tree and its drivers
+# drawn blocks: resistor array, switch tree and its drivers, buffer and bias
 
 .PHONY: layout layout-plot floorplan
 
-GDS := build/gds/ladder.gds build/gds/tree.gds build/gds/drivers.gds
+GDS := build/gds/ladder.gds build/gds/tree.gds build/gds/drivers.gds build/gds/buffer.gds build/gds/bias.gds
 
 layout: $(GDS)
 
@@ -16,6 +16,13 @@ build/gds/tree.gds: layout/tree.py layout/ladder.py circuits/generate_tree.py ci
 # the drivers sit under the ends of the tree's gate lines
 build/gds/drivers.gds: layout/drivers.py layout/tree.py layout/ladder.py circuits/drivers.spice
 	$(PYTHON) -m layout.drivers
+
+# the buffer and bias take every device's size from their netlists
+build/gds/buffer.gds: layout/buffer.py layout/mos.py circuits/buffer.spice
+	$(PYTHON) -m layout.buffer
+
+build/gds/bias.gds: layout/bias.py layout/mos.py circuits/bias.spice
+	$(PYTHON) -m layout.bias
 
 # picture of the drawn array for the docs, drawn with the array
 layout-plot:

@@ -28,7 +28,7 @@ def test_project_prologue_fails_the_run(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["linearity", "buffer", "settling", "stability", "startup", "supply", "function",
-                                  "powerdown", "wake"])
+                                  "powerdown", "wake", "loop"])
 def test_every_bench_turns_fallback_off(name):
     text = (BENCHES / f"{name}.sp").read_text()
     control = text.lower().split(".control", 1)

@@ -7,10 +7,9 @@ vdd VDD 0 {vdd}
 
 * input behind the string's highest tap resistance and the tree's path
 * The string's Thevenin resistance peaks at taps 123 and 133, 15.07 kohm with typical units (model/allocation.py,
-* CHOSEN.tap_resistance), 0.4 % above mid-scale because each fine string adds its own share to the coarse
-* junctions' R/4. Simulated at ss_hot, where the wcs rppd is highest, the mid-scale tap is 16.65 kohm (runs/tree.md,
-* source resistance of the tree output), which puts the peak at 16.71 kohm. That value stands at every level and
-* corner, so the tap never sees less source resistance here than in the DAC.
+* CHOSEN.tap_resistance), 0.4 % above the mid-scale tap. The simulated string gives 16.65 kohm at mid-scale at
+* ss_hot, its highest corner (make tree-ron, run record "Switch tree"), so the peak is 16.71 kohm there. The bench
+* keeps it at every level and corner, because the phase margin falls as the source resistance rises.
 vin in 0 0.6
 rtap in T0 16.71k
 

@@ -6,6 +6,7 @@ import re
 import numpy as np
 import pytest
 
+from circuits import generate_tree as tree
 from measure import loop
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -62,10 +63,11 @@ def test_deck_opens_the_loop_at_inn():
     assert re.search(r"^cload VOUT 0 10p$", text, re.MULTILINE)
 
 
-def test_deck_feeds_the_input_through_eight_switches():
-    print("loop bench: eight tree switches in series, gates at VDD")
-    switches = re.findall(r"^xs(\d) (\S+) VDD (\S+) 0 sg13_hv_nmos w=1u l=0.45u ng=1$", DECK.read_text(), re.MULTILINE)
-    assert [int(index) for index, _, _ in switches] == list(range(8))
+def test_deck_feeds_the_input_through_the_tree_path():
+    print("loop bench: the tree's levels of unit switches in series, gates at VDD")
+    unit = f"w={tree.SWITCH_W_UM:g}u l={tree.SWITCH_L_UM:g}u ng=1"
+    switches = re.findall(rf"^xs(\d) (\S+) VDD (\S+) 0 sg13_hv_nmos {unit}$", DECK.read_text(), re.MULTILINE)
+    assert [int(index) for index, _, _ in switches] == list(range(tree.LEVELS))
     chain = [source for _, _, source in switches] + [switches[-1][1]]
     assert chain[0] == "T0" and chain[-1] == "TREE_OUT"
     assert all(drain == following for (_, drain, _), following in zip(switches, chain[1:]))

@@ -45,11 +45,18 @@ PLOT_LIMIT_BYTES = 100_000
 PAIR = ("xmp1", "xmp2")
 LOAD = ("xmn1", "xmn2")
 # a device longer than the kit's 10 um is a stack of instances named after it with a letter (xmn1a, xmn1b)
-DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_hv_[np]mos)\s+(.*)$", re.IGNORECASE)
+DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+buffer\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 SIZE = re.compile(r"\b(w|l)\s*=\s*([0-9.eE+-]+)u\b")
 MULTIPLIER = re.compile(r"\bm\s*=", re.IGNORECASE)
 KIT_PARAMETER = re.compile(r"^\.param\s+sg13g2_(hv_[np]mos)_(delvto|factuo|dw|dl)_mm\s*=\s*(\S+)\s*$", re.MULTILINE)
 OPERATING = re.compile(r"^(gm|id|gds|gmb)_(x\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+VOLTAGE = re.compile(r"^v_(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+# the buffer's ports as the operating deck wires them, in unity gain
+PORTS = {"vdd": "VDD", "vss": "0", "inp": "INP", "inn": "VOUT", "vout": "VOUT", "vbp": "VBP", "vbpc": "VBPC",
+         "enb": "ENB"}
+# the pair's current and its load's agree within this share, or a net was read wrongly
+BRANCH_TOLERANCE = 1e-3
 FIGURE = re.compile(r"^(inl_lsb|dnl_lsb|min_step_lsb|signed_offset_mv)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -99,6 +106,8 @@ class Device(typing.NamedTuple):
     drain: str
     gate: str
     source: str
+    bulk: str = "vss"
+    parameters: str = ""
 
 
 def owner(instance):
@@ -120,14 +129,15 @@ def buffer_devices(path=None):
         if not found or owner(found.group(1).lower()) is None:
             continue
         name = found.group(1).lower()
-        if MULTIPLIER.search(found.group(6)):
+        parameters = found.group(7).strip()
+        if MULTIPLIER.search(parameters):
             raise YieldError(f"{path}: {name} has m=, which gives every copy one mismatch draw")
-        sizes = dict(SIZE.findall(found.group(6)))
+        sizes = dict(SIZE.findall(parameters))
         if set(sizes) != {"w", "l"}:
             raise YieldError(f"{path}: no width and length in {line.strip()!r}")
-        drain, gate, source = (node.lower() for node in found.group(2, 3, 4))
-        devices[name] = Device(found.group(5).lower(), float(sizes["w"]), float(sizes["l"]), owner(name), drain, gate,
-                               source)
+        drain, gate, source, bulk = (node.lower() for node in found.group(2, 3, 4, 5))
+        devices[name] = Device(found.group(6).lower(), float(sizes["w"]), float(sizes["l"]), owner(name), drain, gate,
+                               source, bulk, parameters)
     missing = [name for name in PAIR + LOAD if not any(device.device == name for device in devices.values())]
     if missing:
         raise YieldError(f"{path} has no device {', '.join(missing)}")
@@ -248,30 +258,130 @@ def header(corner, folder):
     return path
 
 
-def operating_deck(header_path, netlist_path, names=PAIR + LOAD):
+def buffer_ports(path=None):
+    """The buffer's ports in the order of its subcircuit line."""
+    path = pathlib.Path(path or ROOT / "circuits" / "buffer.spice")
+    if not path.is_file():
+        raise YieldError(f"{path} is missing")
+    found = SUBCIRCUIT.search(path.read_text())
+    if found is None:
+        raise YieldError(f"{path} has no .subckt buffer line")
+    ports = [port.lower() for port in found.group(1).split()]
+    unknown = [port for port in ports if port not in PORTS]
+    if unknown or len(ports) != len(set(ports)):
+        raise YieldError(f"{path}: ports {', '.join(unknown) or ' '.join(ports)} are not the buffer's")
+    return ports
+
+
+def device_nets(devices):
+    """Every net that a terminal of the pair or load touches, in a fixed order."""
+    return sorted({net for device in devices.values() for net in (device.drain, device.gate, device.source, device.bulk)})
+
+
+def operating_deck(header_path, netlist_path, devices, ports):
+    """The buffer in unity gain at mid-scale, printing the voltage of every net of its pair and load.
+
+    Nets are read by name, which an extracted buffer keeps, and no device is named, since extraction renames them.
+    """
     lines = [
-        "buffer operating point at mid-scale, for the weights of the offset",
+        "buffer node voltages at mid-scale, for the weights of the offset",
         "* Written by model/yield_estimate.py; not committed, written again on every run.",
         f".include {header_path}",
         f".include {netlist_path}",
         "vdd VDD 0 {vdd}",
         f"vin INP 0 {MID_SCALE}",
         "xbias VDD 0 VDD VBP VBPC ENB bias",
-        "xbuffer VDD 0 INP VOUT VOUT VBP VBPC ENB buffer",
+        f"xbuffer {' '.join(PORTS[port] for port in ports)} buffer",
         "cload VOUT 0 10p",
         ".control",
         "* no transient fallback for a failed operating point",
         "optran 1 1 1 0 1u 0",
         "op",
     ]
-    for name in names:
-        kind = "pmos" if owner(name) in PAIR else "nmos"
-        probe = f"@n.xbuffer.{name}.nsg13_hv_{kind}"
+    for net in device_nets(devices):
+        outside = PORTS.get(net) if net in ports else None
+        if outside == "0":
+            continue
+        lines += [f"let v_{net} = v({outside or f'xbuffer.{net}'})", f"print v_{net}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_voltages(log, nets, ports):
+    """Voltage of every net, as the operating deck printed them; the ground net is 0 V."""
+    found = {name.lower(): value for name, value in VOLTAGE.findall(log)}
+    voltages = {}
+    for net in nets:
+        if net in ports and PORTS[net] == "0":
+            voltages[net] = 0.0
+            continue
+        try:
+            voltages[net] = float(found[net])
+        except (KeyError, ValueError):
+            raise YieldError(f"the operating point printed no voltage of net {net}") from None
+        if not math.isfinite(voltages[net]):
+            raise YieldError(f"the operating point printed {found[net]} for net {net}")
+    return voltages
+
+
+def replica_deck(header_path, devices, voltages):
+    """Each device of the pair and load alone, its terminals held at the buffer's node voltages.
+
+    Its gm, ID, gds and gmb there are those of the device in the buffer, read from a copy that this deck names itself.
+    """
+    lines = [
+        "buffer pair and load copied at their node voltages, for the weights of the offset",
+        "* Written by model/yield_estimate.py; not committed, written again on every run.",
+        f".include {header_path}",
+        "",
+        "* nets at the buffer's voltages",
+    ]
+    lines += [f"vnet_{net} net_{net} 0 {voltage:.12g}" for net, voltage in voltages.items()]
+    lines += ["", "* copies of the devices"]
+    for name, device in devices.items():
+        nets = " ".join(f"net_{net}" for net in (device.drain, device.gate, device.source, device.bulk))
+        lines.append(f"xcopy_{name} {nets} {device.model} {device.parameters}")
+    lines += [
+        ".control",
+        "* no transient fallback for a failed operating point",
+        "optran 1 1 1 0 1u 0",
+        "op",
+    ]
+    for name, device in devices.items():
+        probe = f"@n.xcopy_{name}.n{device.model}"
         lines += [f"let gm_{name} = abs({probe}[gm])", f"let id_{name} = abs({probe}[ids])",
                   f"let gds_{name} = abs({probe}[gds])", f"let gmb_{name} = abs({probe}[gmb])",
                   f"print gm_{name} id_{name} gds_{name} gmb_{name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def check_branches(devices, operating):
+    """Refuse an operating point whose pair device and load stack carry different currents."""
+    chains = stacks(devices)
+    for pair in PAIR:
+        drain = devices[chains[pair][-1]].drain
+        loads = [name for name in LOAD if devices[chains[name][-1]].drain == drain]
+        if len(loads) != 1:
+            raise YieldError(f"{pair} drives {len(loads)} load stacks on net {drain}, not one")
+        branch = chains[pair] + chains[loads[0]]
+        currents = np.array([operating[name][1] for name in branch])
+        spread = (currents.max() - currents.min()) / currents.max()
+        if not spread <= BRANCH_TOLERANCE:
+            raise YieldError(f"the currents of {', '.join(branch)} differ by {100 * spread:.3g} %, so a net voltage "
+                             "was read wrongly")
+
+
+def operating_point(header_path, netlist_path, devices, folder, ports=None):
+    """gm and ID, and gds and gmb, of every device of the pair and load, from the buffer's node voltages alone."""
+    ports = ports or buffer_ports()
+    nets = device_nets(devices)
+    log = spice.run(operating_deck(header_path, netlist_path, devices, ports), folder / "operating", minutes=5)
+    voltages = read_voltages(log, nets, ports)
+    log = spice.run(replica_deck(header_path, devices, voltages), folder / "copies", minutes=5)
+    operating = read_operating(log, tuple(devices))
+    check_branches(devices, operating)
+    return operating, read_conductances(log, tuple(devices))
 
 
 def read_operating(log, names=PAIR + LOAD):
@@ -303,7 +413,7 @@ def read_figures(log):
     return found
 
 
-def blocks(corner, jobs, names=PAIR + LOAD):
+def blocks(corner, jobs, devices):
     """Nominal taps, the buffer's equations and the operating point of its pair and load at one corner."""
     folder = FOLDER / corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -316,9 +426,9 @@ def blocks(corner, jobs, names=PAIR + LOAD):
         taps = bench.read_taps(taps_run.result(), vref)
         buffer, _, _ = bench.read_buffer(buffer_run.result())
     print(f"yield: {corner}: buffer operating point", flush=True)
-    log = spice.run(operating_deck(header_path, netlist_path, names), folder / "operating", minutes=5)
+    operating, conductances = operating_point(header_path, netlist_path, devices, folder)
     top = taps_measure.read(folder / "taps" / taps_measure.FILE)[1]
-    return taps, top, buffer, read_operating(log, names), read_conductances(log, names)
+    return taps, top, buffer, operating, conductances
 
 
 # samples
@@ -624,7 +734,7 @@ def main(argv=None):
         devices = buffer_devices()
         errors = string_errors(options.samples, options.seed)
         for corner in options.corners:
-            taps, top, buffer, operating, conductances = blocks(corner, options.jobs, tuple(devices))
+            taps, top, buffer, operating, conductances = blocks(corner, options.jobs, devices)
             terms = offset_terms(devices, kit, operating, conductances)
             print(f"yield: {corner}: gm and ID at mid-scale, "
                   + ", ".join(f"{name} {gm * 1e6:.2f} uS {current * 1e6:.3f} uA" for name, (gm, current)

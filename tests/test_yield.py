@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -356,3 +357,82 @@ def test_a_command_bench_figure_is_read_from_its_command_log(tmp_path):
     found = estimate.read_transistor_samples(tmp_path, "linearity", "tt", "inl_lsb")
     print(f"inl_lsb of the command bench's samples {found}")
     assert found == pytest.approx(0.01 * np.arange(1, estimate.TRANSISTOR_SAMPLES + 1))
+
+
+# operating point from node voltages
+SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "buffer.spice"
+INSTANCE = re.compile(r"^(x\w+)\s", re.IGNORECASE | re.MULTILINE)
+
+
+def renamed(text):
+    """The buffer with every instance renamed X0, X1 and so on, as an extraction names them."""
+    names = iter(range(10_000))
+    return INSTANCE.sub(lambda found: f"X{next(names)} ", text)
+
+
+def test_operating_deck_names_no_device_instance():
+    devices = estimate.buffer_devices()
+    deck = estimate.operating_deck("header.spice", "cells.spice", devices, estimate.buffer_ports())
+    instances = {name.lower() for name in INSTANCE.findall(SCHEMATIC.read_text())}
+    named = [name for name in instances if re.search(rf"\b{name}\b", deck, re.IGNORECASE)]
+    print(f"operating deck: {len(instances)} instances of the buffer, named in the deck: {named}")
+    assert len(instances) > 10
+    assert "@" not in deck
+    assert named == []
+    for net in ("tail", "mirror", "mirror_low", "out1", "out1_low"):
+        assert f"v(xbuffer.{net})" in deck
+
+
+def test_renamed_devices_give_the_same_operating_point(tmp_path):
+    devices = estimate.buffer_devices()
+    header = estimate.header("tt", tmp_path)
+    found = {}
+    for label, text in (("schematic", SCHEMATIC.read_text()), ("renamed", renamed(SCHEMATIC.read_text()))):
+        cells = tmp_path / f"{label}.spice"
+        cells.write_text((SCHEMATIC.parent / "bias.spice").read_text() + "\n" + text)
+        found[label] = estimate.operating_point(header, cells, devices, tmp_path / label)
+        print(f"{label}: xmp1 gm {found[label][0]['xmp1'][0] * 1e6:.3f} uS, "
+              f"xmn1a gds {found[label][1]['xmn1a'][0] * 1e6:.3f} uS")
+    assert all(re.fullmatch(r"X\d+", name) for name in INSTANCE.findall(renamed(SCHEMATIC.read_text())))
+    for part in range(2):
+        for name in devices:
+            assert found["renamed"][part][name] == pytest.approx(found["schematic"][part][name], rel=1e-6)
+    # the pair at its 3 uA and gm/ID near 14, the bottom load segment in triode
+    assert found["schematic"][0]["xmp1"][1] == pytest.approx(3e-6, rel=0.1)
+    assert found["schematic"][0]["xmp1"][0] / found["schematic"][0]["xmp1"][1] == pytest.approx(14, rel=0.1)
+    assert found["schematic"][1]["xmn1a"][0] > found["schematic"][1]["xmn1b"][0] * 10
+
+
+def test_missing_or_garbled_node_voltages_fail():
+    ports = ["vdd", "vss", "inp", "inn", "vout", "vbp", "vbpc"]
+    nets = ["tail", "vss", "vdd"]
+    log = "v_tail = 1.88\nv_vdd = 3.3\n"
+    assert estimate.read_voltages(log, nets, ports) == {"tail": 1.88, "vss": 0.0, "vdd": 3.3}
+    with pytest.raises(estimate.YieldError, match="tail"):
+        estimate.read_voltages("v_vdd = 3.3\n", nets, ports)
+    with pytest.raises(estimate.YieldError, match="tail"):
+        estimate.read_voltages("v_tail = nan\nv_vdd = 3.3\n", nets, ports)
+    print("node voltages: missing and garbled voltage refused")
+
+
+def test_unknown_buffer_ports_fail(tmp_path):
+    assert estimate.buffer_ports(BUFFER) == ["vdd", "vss", "inp", "inn", "vout", "vbp", "vbpc"]
+    odd = tmp_path / "buffer.spice"
+    odd.write_text(BUFFER.read_text().replace("VBPC\n", "VBPC TRIM\n", 1))
+    with pytest.raises(estimate.YieldError, match="trim"):
+        estimate.buffer_ports(odd)
+    odd.write_text(BUFFER.read_text().replace(".subckt buffer", ".subckt amplifier"))
+    with pytest.raises(estimate.YieldError, match="subckt"):
+        estimate.buffer_ports(odd)
+    print("buffer ports: unknown port and missing subcircuit refused")
+
+
+@pytest.mark.parametrize("side", ["1", "2"])
+def test_a_branch_whose_currents_differ_fails(side):
+    devices = estimate.buffer_devices(STACKED)
+    operating = {name: (20e-6, 3e-6) for name in devices}
+    estimate.check_branches(devices, operating)
+    operating[f"xmn{side}b"] = (20e-6, 3e-6 * (1 + 2 * estimate.BRANCH_TOLERANCE))
+    with pytest.raises(estimate.YieldError, match=f"xmn{side}b"):
+        estimate.check_branches(devices, operating)
+    print(f"branches: load side {side} off by twice the tolerance refused")

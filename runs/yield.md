@@ -17,6 +17,14 @@ The offset is drawn from the kit's per-device figures (sg13g2_moshv_mismatch.lib
 
 The 600 samples of the run record "Buffer offset" (seeds 1 to 600, tt, schematic, Fri Dec 25 19:37 UTC 2026) gave 0.491 ± 0.014 mV, so the model lies 5 % under them, 1.8 standard errors. With the release 0.4 sizes the model lay 1.5 % under the transistors.
 
+## Operating point from node voltages
+
+An extracted buffer is flat and its devices carry the extractor's names (X0, X1 and so on), so the yield script no longer reads gm, ID, gds and gmb from device probes. It runs the buffer in unity gain at 0.6 V in and reads the voltage of every net of the pair and the load (tail, mirror, mirror_low, out1, out1_low, INP, INN and VDD), which an extraction keeps by name. A second deck holds a copy of each device, with its model and sizes from circuits/buffer.spice, at those voltages, and reads the four figures from the copy. The currents of each pair device and of its load stack must agree within 0.1 %, or the run fails, since a net read wrongly breaks that agreement.
+
+The project's gm/ID tables (tools/gmid.py) were not used for this, because they hold VSB = 0 and |VDS| = 1 V at six lengths, none of them the pair's 5.6 um or the load's 7 um. The pair's source sits 1.42 V below its n-well at tt, and the bottom load segments run in triode with 67 mV across them, where gds (35.8 uS) sets their share of the stack's error.
+
+Command: `python3 -m model.yield_estimate --corners tt --samples 2000 --jobs 2`, on the extracted array of `signoff extract signoff/ladder.toml ladder` (00:34 UTC, build/gds/ladder.gds with MD5 323ce5073f65d44ab3df6685d26efb82), before the change (started Sat Dec 26 00:34:30 UTC 2026) and after it (00:36:05 UTC). Both runs printed the same figures to the last digit: gm 42.89 and 42.82 uS for the pair, offset sigma 0.466 mV, systematic offset -0.2278 mV, a tail yield of 99.9996 % (4.5 ppm missed) at the 2.3 mV stretch bar, and 2,000 of 2,000 parts within every bar. A script outside the project then compared both ways at all four corners: the 24 figures of each corner agree within 1e-9 of their value, and the offset sigma is 0.466, 0.470, 0.450 and 0.457 mV (tt, ss_hot, ss_cold, ff_cold) either way. These are figures of the model, fed by the extracted array and the buffer schematic; the extracted buffer did not exist yet.
+
 ## Yield
 
 The offset rows are judged from the Gaussian tail of the offset at each corner, Q((bar - mean)/sigma) + Q((bar + mean)/sigma), with the model's systematic offset as the mean and its sigma, because a miss rate of 1e-4 is too rare to count: zero misses in 30,000 samples bound it only to 0.010 % at 95 % confidence (Clopper-Pearson). The count of the 30,000 samples stands beside it as the confirmation. A bar is met with the value on it.

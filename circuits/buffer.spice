@@ -20,10 +20,11 @@ xmn1b mirror mirror mirror_low VSS sg13_hv_nmos w=12u l=7u ng=2
 xmn2a out1_low mirror VSS VSS sg13_hv_nmos w=12u l=7u ng=2
 xmn2b out1 mirror out1_low VSS sg13_hv_nmos w=12u l=7u ng=2
 
-* second-stage source, 55 uA
-* 27.5 bias units at the density of the tail source
-xmps out_s VBP VDD VDD sg13_hv_pmos w=165u l=2u ng=10
-xmpsc VOUT VBPC out_s VDD sg13_hv_pmos w=165u l=1u ng=10
+* second-stage source, 56 uA
+* 28 fingers of the tail's 6 um unit, so the drawn array matches the tail finger for finger; the 27.5 units
+* before it (165 um) could not be drawn from whole units
+xmps out_s VBP VDD VDD sg13_hv_pmos w=168u l=2u ng=28
+xmpsc VOUT VBPC out_s VDD sg13_hv_pmos w=168u l=1u ng=28
 
 * second stage
 * Weak inversion (gm/ID near 20 at L 1 um, 0.115 uA/um) so that the device stays saturated with VOUT at 0.15 V.

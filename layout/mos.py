@@ -257,8 +257,8 @@ def tie(drawing, x0, x1, y0, p_type):
     if p_type:
         drawing.rect("pSD", (x0 - 0.03, y0 - 0.03), (x1 + 0.03, y0 + TIE + 0.03))
     drawing.rect("Metal1", (x0, y0 + 0.09), (x1, y0 + TIE - 0.09))
-    count = int((x1 - x0 - 0.28) / TIE_CONT_PITCH) + 1
-    start = x0 + (x1 - x0 - (count - 1) * TIE_CONT_PITCH) / 2
+    count = int((x1 - x0 - 2 * CONT_END - CONT) / TIE_CONT_PITCH) + 1
+    start = snap(x0 + (x1 - x0 - (count - 1) * TIE_CONT_PITCH) / 2)
     for index in range(count):
         drawing.box("Cont", (start + index * TIE_CONT_PITCH, y0 + TIE / 2), (CONT, CONT))
 
@@ -269,8 +269,8 @@ def column_tie(drawing, x0, y0, y1, p_type):
     if p_type:
         drawing.rect("pSD", (x0 - 0.03, y0 - 0.03), (x0 + TIE + 0.03, y1 + 0.03))
     drawing.rect("Metal1", (x0 + 0.09, y0), (x0 + TIE - 0.09, y1))
-    count = int((y1 - y0 - 0.28) / TIE_CONT_PITCH) + 1
-    start = y0 + (y1 - y0 - (count - 1) * TIE_CONT_PITCH) / 2
+    count = int((y1 - y0 - 2 * CONT_END - CONT) / TIE_CONT_PITCH) + 1
+    start = snap(y0 + (y1 - y0 - (count - 1) * TIE_CONT_PITCH) / 2)
     for index in range(count):
         drawing.box("Cont", (x0 + TIE / 2, start + index * TIE_CONT_PITCH), (CONT, CONT))
 

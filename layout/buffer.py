@@ -167,9 +167,10 @@ def dummy_island(drawing, row, end, side):
 
     A dummy sharing the row's end column would connect to that column's net with its gate on a rail, which LVS
     counts as a device of its own; on its own Activ all its terminals sit on the bar's net and LVS drops it."""
-    width = mos.row_width(row.length, 1)
+    length = (row.lengths[0 if end < 0 else -1]) if row.lengths else row.length
+    width = mos.row_width(length, 1)
     x0 = row.left - ISLAND_GAP - width if end < 0 else row.right + ISLAND_GAP
-    dummy = mos.fingers(drawing, x0, row.bottom, row.top - row.bottom, row.length, 1, row.pmos)
+    dummy = mos.fingers(drawing, x0, row.bottom, row.top - row.bottom, length, 1, row.pmos)
     bar = mos.gate_bar(drawing, dummy, [0], side)
     edge = dummy.top if side > 0 else dummy.bottom
     half = mos.GATE_BAR / 2
@@ -361,27 +362,35 @@ class Buffer:
         tie_x0, tie_x1 = self.tie_column
         bridge_tie(d, tie_x0, mos.TIE, y)
 
-        side = found["xmn1a"]
-        count = 2 * side.ng
-        width = mos.row_width(side.l, count)
+        # each row holds one finger of every load device, so each device may have its own length
+        order_a = ("xmn1b", "xmn1a", "xmn2a", "xmn2b")
+        order_b = tuple(reversed(order_a))
+        load = [found[name] for name in order_a]
+        if any(device.ng != 2 or device.finger != load[0].finger for device in load):
+            raise LayoutError("the load's crossed rows need every load device as two fingers of one width")
+        lengths_a = [device.l for device in load]
+        lengths_b = list(reversed(lengths_a))
+        count = len(order_a)
+        width = 2 * mos.COLUMN_TO_EDGE + sum(mos.pitch(length) for length in lengths_a)
         x0 = mos.snap(self.centre - width / 2)
         below = lines_from(y + mos.TIE - 0.09 + 0.18 - LINE_GAP + PAD / 2, 4, 1)
         self.load_lines_a = dict(zip(("out1_low", "mirror_low", "out1", "mirror"), below))
-        row_a = fingers(d, x0, below[-1] + LINE_GAP, side, count)
-        row_b = fingers(d, x0, row_a.top + 2 * (mos.GATE_BAR_GAP + mos.GATE_BAR / 2), side, count)
+        row_a = mos.fingers_of(d, x0, below[-1] + LINE_GAP, load[0].finger, lengths_a, False)
+        row_b = mos.fingers_of(d, x0, row_a.top + 2 * (mos.GATE_BAR_GAP + mos.GATE_BAR / 2), load[0].finger,
+                               lengths_b, False)
         above = lines_from(row_b.top, 4, 1)
         self.load_lines_b = dict(zip(("mirror", "out1", "mirror_low", "out1_low"), above))
         top_tie = above[-1] + PAD / 2 + 0.18 + 0.09
         mos.tie(d, 0.3, self.width - 0.3, top_tie, True)
         self.p2 = top_tie + mos.TIE / 2
-        island = mos.row_width(side.l, 1) + ISLAND_GAP
+        island = mos.row_width(max(lengths_a), 1) + ISLAND_GAP
         for x in (x0 - island - 1.0 - mos.TIE, row_a.right + island + 1.0):
             bridge_tie(d, x, y + mos.TIE, top_tie)
 
         # fingers: row A is mirror side then output side, row B the other way round
         nets_a = ["mirror", "mirror_low", "VSS", "out1_low", "out1"]
         nets_b = ["out1", "out1_low", "VSS", "mirror_low", "mirror"]
-        for row, order in ((row_a, ("xmn1b", "xmn1a", "xmn2a", "xmn2b")), (row_b, ("xmn2b", "xmn2a", "xmn1a", "xmn1b"))):
+        for row, order in ((row_a, order_a), (row_b, order_b)):
             for index, name in enumerate(order):
                 tag(d, row, [index], name)
         for row, nets, lines in ((row_a, nets_a, self.load_lines_a), (row_b, nets_b, self.load_lines_b)):
@@ -394,15 +403,21 @@ class Buffer:
                 else:
                     taps(r, net, row, [index], lines[net])
 
-        # one gate bar for both rows: the mirror's through row B to its mirror line, the dummies' to the top strip
+        # one gate bar for both rows, out along the channel to the mirror trunk
         bar = mos.gate_bar(d, row_a, range(count), 1)
-        mos.gate_bar(d, row_b, range(count), -1)
-        for end in (-1, 1):
-            dummy, _ = dummy_island(d, row_a, end, 1)
-            dummy_island(d, row_b, end, -1)
-            x = dummy.gates[0]
-            r.rect("Metal1", "VSS", (x - mos.COLUMN / 2, bar), (x + mos.COLUMN / 2, self.p2))
-        r.stub("mirror", row_a.gates[1], bar, self.load_lines_b["mirror"])
+        if abs(mos.gate_bar(d, row_b, range(count), -1) - bar) > 1e-6:
+            raise LayoutError("the load rows' gate bars do not meet")
+        r.via("mirror", (row_a.gates[1], bar), "Metal1", "Metal2")
+        r.hline("mirror", bar, self.trunk["mirror"], row_a.gates[1])
+        r.via("mirror", (self.trunk["mirror"], bar), "Metal2", "Metal3")
+
+        # dummies on their own Activ, tied down to the strip beyond their row
+        for row, side, strap_y in ((row_a, 1, self.p1), (row_b, -1, self.p2)):
+            for end in (-1, 1):
+                dummy, _ = dummy_island(d, row, end, side)
+                x = dummy.columns[0 if end < 0 else 1]
+                d.rect("Metal1", (x - mos.COLUMN / 2, min(strap_y, dummy.bottom)),
+                       (x + mos.COLUMN / 2, max(strap_y, dummy.top)))
 
         # lines out to their trunks
         riser = self.return_foot[0]
@@ -415,6 +430,7 @@ class Buffer:
                 r.via(net, (self.trunk[net], line_y), "Metal2", "Metal3")
         for net in ("mirror_low", "out1_low"):
             r.vline(net, self.trunk[net], self.load_lines_a[net], self.load_lines_b[net])
+        r.vline("mirror", self.trunk["mirror"], self.load_lines_a["mirror"], self.load_lines_b["mirror"])
         r.vline("out1", self.trunk["out1"], self.channel[1], self.load_lines_b["out1"])
 
         # the zero resistor's return: one riser from its far end to the chosen net's line

@@ -184,6 +184,7 @@ class Row:
     top: float
     length: float
     pmos: bool
+    lengths: list = None    # one length a gate, for a row of fingers of several lengths
 
 
 def pitch(length):
@@ -220,20 +221,46 @@ def fingers(drawing, x0, y0, width, length, count, pmos):
     return Row(gates, columns, x0, right, y0, top, length, pmos)
 
 
+def fingers_of(drawing, x0, y0, width, lengths, pmos):
+    """Fingers of one width and each its own length side by side on one Activ, as fingers() draws them."""
+    if width < 0.3 or min(lengths) < (0.4 if pmos else 0.45):
+        raise LayoutError(f"finger {width} by {min(lengths)} um is under the kit's least size")
+    columns = [x0 + COLUMN_TO_EDGE]
+    for length in lengths:
+        columns.append(columns[-1] + pitch(length))
+    right = columns[-1] + COLUMN_TO_EDGE
+    top = y0 + width
+    drawing.rect("Activ", (x0, y0), (right, top))
+    gates = [(a + b) / 2 for a, b in zip(columns, columns[1:])]
+    for x, length in zip(gates, lengths):
+        drawing.rect("GatPoly", (x - length / 2, y0 - ENDCAP), (x + length / 2, top + ENDCAP))
+    contacts = int((width - 2 * CONT_END - CONT) / CONT_PITCH) + 1
+    first = (y0 + top) / 2 - (contacts - 1) * CONT_PITCH / 2
+    for x in columns:
+        drawing.rect("Metal1", (x - COLUMN / 2, y0), (x + COLUMN / 2, top))
+        for index in range(contacts):
+            drawing.box("Cont", (x, first + index * CONT_PITCH), (CONT, CONT))
+    if pmos:
+        drawing.rect("pSD", (x0 - PSD_SIDE, y0 - PSD_END), (right + PSD_SIDE, top + PSD_END))
+    return Row(gates, columns, x0, right, y0, top, max(lengths), pmos, list(lengths))
+
+
 def gate_bar(drawing, row, gates, side, metal_top="Metal1"):
     """A poly bar above (side 1) or below (side -1) the Activ joining the listed gates, with a contact on each
     gate and Metal1 along the bar; returns the bar's centre line y."""
     xs = [row.gates[index] for index in gates]
+    halves = [(row.lengths[index] if row.lengths else row.length) / 2 for index in gates]
     edge = row.top if side > 0 else row.bottom
     y = edge + side * (GATE_BAR_GAP + GATE_BAR / 2)
-    half = row.length / 2
-    for x in xs:
+    for x, half in zip(xs, halves):
         y0, y1 = sorted((edge + side * ENDCAP, y))
         drawing.rect("GatPoly", (x - half, y0), (x + half, y1))
-    drawing.rect("GatPoly", (min(xs) - half, y - GATE_BAR / 2), (max(xs) + half, y + GATE_BAR / 2))
+    low, high = xs.index(min(xs)), xs.index(max(xs))
+    drawing.rect("GatPoly", (xs[low] - halves[low], y - GATE_BAR / 2), (xs[high] + halves[high], y + GATE_BAR / 2))
     for x in xs:
         drawing.box("Cont", (x, y), (CONT, CONT))
-    drawing.rect("Metal1", (min(xs) - max(half, 0.15), y - GATE_BAR / 2), (max(xs) + max(half, 0.15), y + GATE_BAR / 2))
+    drawing.rect("Metal1", (xs[low] - max(halves[low], 0.15), y - GATE_BAR / 2),
+                 (xs[high] + max(halves[high], 0.15), y + GATE_BAR / 2))
     return y
 
 

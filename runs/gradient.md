@@ -76,3 +76,25 @@ TopMetal2 is not drawn, so its rule had nothing to check. LU.b passes with no N+
 ## Not run
 
 Magnitudes other than 1 % were not recorded. The figures scale about in proportion to the magnitude (a test on a small array checks that twice the map gives twice the INL within 2 %). Random mismatch is not added here. The gradient figures are not fed into any bench.
+
+## The buffer's input pair and mirror load
+
+layout/pair_gradient.py reads the buffer's drawn gate fingers from build/gds/buffer.gds. The layout script puts GDS property 1 on the GatPoly of every finger of the input pair and the mirror load, naming its device (xmp1, xmp2, xmn1a, xmn1b, xmn2a, xmn2b), so the script takes each finger's centre and gate area from the layout itself. It applies a linear threshold gradient along x, y or the diagonal and prints the offset at the input for the drawn placement and for a plain placement side by side. The pair's offset is the area-weighted threshold shift of xmp1 less that of xmp2. The load's share is the shift of the mirror side (xmn1a and xmn1b) less that of the output side (xmn2a and xmn2b), times the load's gm over the pair's (20.6 uS over 42.9 uS, 0.480, from the small-signal values at tt in the buffer's pole budget). All figures come from this arithmetic on the drawn placement. No gradient was simulated in ngspice.
+
+The plain placement keeps every drawn finger site and gives each row's sites, from the left, first to xmp1 and then to xmp2 (AABB), and for the load first to the mirror side and then to the output side.
+
+Command: `make pair-gradient` (that is, `python3 -m layout.pair_gradient build/gds/buffer.gds`), then the same with `--mv-per-um 0.01`
+
+Date: Sat Dec 26 00:53 UTC 2026, on build/gds/buffer.gds as `make build/gds/buffer.gds` had written it at 00:53 UTC (MD5 df3ac258e5e8ec4bbf9f1730d761b2a2, the drawn layout, 62.36 x 128.27 um, 8 fingers of xmp1 and of xmp2 and 2 of each load device).
+
+In the drawn layout the pair's two rows are ABBA and BAAB in units of two 14 by 5.6 um fingers, and the load's two rows each hold one finger of each of its four devices, in the order of the mirror side then the output side in the lower row and the reverse in the upper one. Both devices of the pair have their centroid at (31.18, 82.72) um, and both sides of the load at (31.18, 53.11) um.
+
+| Gradient along | Drawn pair | Drawn load share | Plain pair | Plain load share |
+|---|---|---|---|---|
+| x | -7e-18 mV | 0 | -0.0239 mV | -0.0071 mV |
+| y | -1e-17 mV | 0 | -1e-17 mV | 0 |
+| diagonal | 0 | -3e-18 mV | -0.0169 mV | -0.0050 mV |
+
+The gradient is 1 mV/mm (0.001 mV/um). At 0.01 mV/um every plain figure grows tenfold and the drawn ones stay at rounding (at most 1.1e-16 mV). The known answer holds: a linear gradient leaves no offset on the drawn pair and load beyond rounding, in every direction. tests/test_pair_gradient.py checks it below 1e-9 mV on a freshly drawn layout, and checks that the plain placement leaves more than 1e-3 mV along x and the diagonal.
+
+Along y the plain placement leaves no offset either, because each of its rows holds as many fingers of one device as of the other, so only the crossing of the two rows matters along x. At 1 mV/mm the plain pair would leave 24 uV and the load another 7 uV, against an untrimmed offset limit of 4.7 mV, so the gradient is a small share of the offset budget in any placement of these units. Quadratic gradients and random mismatch were not applied.

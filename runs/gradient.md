@@ -97,4 +97,4 @@ In the drawn layout the pair's two rows are ABBA and BAAB in units of two 14 by 
 
 The gradient is 1 mV/mm (0.001 mV/um). At 0.01 mV/um every plain figure grows tenfold and the drawn ones stay at rounding (at most 1.1e-16 mV). The known answer holds: a linear gradient leaves no offset on the drawn pair and load beyond rounding, in every direction. tests/test_pair_gradient.py checks it below 1e-9 mV on a freshly drawn layout, and checks that the plain placement leaves more than 1e-3 mV along x and the diagonal.
 
-Along y the plain placement leaves no offset either, because each of its rows holds as many fingers of one device as of the other, so only the crossing of the two rows matters along x. At 1 mV/mm the plain pair would leave 24 uV and the load another 7 uV, against an untrimmed offset limit of 4.7 mV, so the gradient is a small share of the offset budget in any placement of these units. Quadratic gradients and random mismatch were not applied.
+Along y the plain placement leaves no offset either, because each of its rows holds as many fingers of one device as of the other. Along x it leaves one, because there xmp1 takes the left half of both rows, where the drawn rows cross the halves over. At 1 mV/mm the plain pair would leave 24 uV and the load another 7 uV, against an untrimmed offset limit of 4.7 mV, so the gradient is a small share of the offset budget in any placement of these units. Quadratic gradients and random mismatch were not applied.

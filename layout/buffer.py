@@ -34,16 +34,23 @@ ISLAND_GAP = 0.21           # a dummy's Activ to its row's
 WELL_TIE = 0.8              # NWell beyond an ntap in thick oxide
 WELL_SPACE = 1.0            # NWell to the nearest substrate tie
 OXIDE = 0.34
+OXIDE_LOW = 0.3             # thick oxide below the bottom strip's Activ
 
 # block outline: the pair's row sets the width
 LEFT = mos.WELL
 TRUNK = 1.45                # first trunk from the block's edge
 RESISTOR_GAP = 1.0          # rppd body to body, SalBlocks 0.6 apart
+RESISTOR_MARGIN = 1.86      # tie column to the first resistor body, clear of the thick oxide
+HOLD_UNITS = 10             # hold resistor units, each as tall as the output device's fingers
+ZERO_UNITS = 2
 
 # cap_cmim top-plate connections
 TOPVIA = 0.42
 TOPVIA_METAL5 = 0.62
 TOP_STRIP = 1.64            # least TopMetal1 width
+ISLAND_CLEAR = 0.2          # top-plate island beyond the Metal5 plate's spacing
+HOLD_STEP = 2.4             # hold trunk right of the zero resistor's island
+HOLD_RISE = 5.0             # hold capacitor's island above the zero resistor's
 
 
 class Router:
@@ -121,11 +128,9 @@ def devices(path=NETLIST):
     return found
 
 
-def fingers(drawing, x0, y0, device, count=None, pmos=None):
-    """One Activ of `count` fingers of a device's size (all of its fingers by default)."""
-    count = device.ng if count is None else count
-    pmos = device.model.endswith("pmos") if pmos is None else pmos
-    return mos.fingers(drawing, x0, y0, device.finger, device.l, count, pmos)
+def fingers(drawing, x0, y0, device):
+    """All of a device's fingers on one Activ."""
+    return mos.fingers(drawing, x0, y0, device.finger, device.l, device.ng, device.model.endswith("pmos"))
 
 
 def tag(drawing, row, gates, name):
@@ -201,7 +206,7 @@ class Buffer:
         self.router = Router(self.drawing)
         self.labels = {}
 
-        # the pair's row sets the width, and every trunk sits over the dummies at its ends
+        # size the block on the pair's row and place every trunk over the dummies at its ends
         pair = found["xmp1"]
         self.island = mos.row_width(pair.l, 1) + ISLAND_GAP
         self.width = mos.row_width(pair.l, pair.ng) + 2 * self.island + 2 * LEFT
@@ -216,18 +221,16 @@ class Buffer:
         self.drawing.label(net, point, layer)
         self.labels[net] = point
 
-    # output device, zero and hold resistors, power-down switches
     def lower(self):
+        """Output device, zero and hold resistors, power-down switches, Miller capacitor."""
         d, r, found = self.drawing, self.router, self.devices
         y = 0.0
         mos.tie(d, 0.3, self.width - 0.3, y, True)
         self.bottom_strip = y + mos.TIE / 2
         self.label("VSS", (self.centre, self.bottom_strip), "Metal1.text")
 
-        # output device: sources down to the strip, drains up into the Miller capacitor's bottom plate
-        out = found["xmn5"]
-        row = fingers(d, 0.5, y + mos.TIE + TIE_GAP, out)
-        self.n5 = row
+        # draw the output device: sources down to the strip, drains up into the Miller capacitor's bottom plate
+        row = fingers(d, 0.5, y + mos.TIE + TIE_GAP, found["xmn5"])
         for index in range(0, len(row.columns), 2):
             x = row.columns[index]
             d.rect("Metal1", (x - mos.COLUMN / 2, y + mos.TIE / 2), (x + mos.COLUMN / 2, row.bottom))
@@ -238,43 +241,40 @@ class Buffer:
         tie_x = row.right + TIE_GAP
         self.tie_column = (tie_x, tie_x + mos.TIE)
 
-        # bottom channel beneath the resistors
+        # keep a channel of three lines beneath the resistors
         channel = [y + mos.TIE + TIE_GAP + 0.3 + index * LINE_PITCH for index in range(3)]
         enb_y, hold_y, low_y = channel
         body_y = low_y + PAD / 2 + 0.18 + mos.RPPD_METAL[1]
 
-        # hold resistor: straight units in series, both ends at the bottom
+        # split the hold resistor into straight units in series, both ends at the bottom; LVS adds them up
         hold = found["xrhold"]
-        units = 10
-        length = mos.snap(hold.l / units)
-        if abs(length * units - hold.l) > 1e-6:
-            raise LayoutError(f"xrhold: {hold.l:g} um does not split into {units} units on the grid")
-        x = tie_x + mos.TIE + 1.86
+        length = mos.snap(hold.l / HOLD_UNITS)
+        if abs(length * HOLD_UNITS - hold.l) > 1e-6:
+            raise LayoutError(f"xrhold: {hold.l:g} um does not split into {HOLD_UNITS} units on the grid")
+        x = tie_x + mos.TIE + RESISTOR_MARGIN
         heads = []
-        for index in range(units):
+        for index in range(HOLD_UNITS):
             heads.append(mos.rppd(d, x, body_y, hold.w, length))
             x += hold.w + RESISTOR_GAP
-        for index in range(units - 1):
+        for index in range(HOLD_UNITS - 1):
             end = 1 if index % 2 == 0 else 0
             (x0, y0), (x1, _) = heads[index][end], heads[index + 1][end]
             d.rect("Metal1", (x0 - hold.w / 2 + 0.02, y0 - 0.15), (x1 + hold.w / 2 - 0.02, y0 + 0.15))
-        self.hold_units = (units, length)
 
-        # zero resistor: two units joined at the bottom, the far end returns at the top
+        # split the zero resistor into two units joined at the bottom, its far end returning at the top
         zero = found["xrz"]
-        half = mos.snap(zero.l / 2)
+        half = mos.snap(zero.l / ZERO_UNITS)
         returning = mos.rppd(d, x, body_y, zero.w, half)
         plate = mos.rppd(d, x + zero.w + RESISTOR_GAP, body_y, zero.w, zero.l - half)
         d.rect("Metal1", (returning[0][0] - zero.w / 2 + 0.02, returning[0][1] - 0.15),
                (plate[0][0] + zero.w / 2 - 0.02, plate[0][1] + 0.15))
         self.return_foot = returning[1]
         self.zc_head = plate[1]
-        self.resistor_top = body_y + hold.l / units
+        self.resistor_top = body_y + length
 
-        # Miller capacitor over the output device and the resistors
+        # lay the Miller capacitor over the output device and the resistors, its Metal5 from the block's corner
         cap = found["xcc"]
-        mx, my = mos.MIM_METAL5, y - 0.3 + mos.MIM_METAL5
-        self.miller = (mx, my, cap.w, cap.l)
+        mx, my = mos.MIM_METAL5, y - OXIDE_LOW + mos.MIM_METAL5
         mos.cmim(d, mx, my, cap.w, cap.l)
         self.miller_metal5 = (mx - mos.MIM_METAL5, my - mos.MIM_METAL5, mx + cap.w + mos.MIM_METAL5,
                               my + cap.l + mos.MIM_METAL5)
@@ -282,22 +282,19 @@ class Buffer:
             for level in (0.15, 0.4, 0.65, 0.9):
                 r.via("VOUT", (x, row.bottom + level * (row.top - row.bottom)), "Metal1", "Metal5", lone=(0, 1))
 
-        # zero resistor to the top plate: Metal2 out past the bottom plate, up to an island, TopVia1 to TopMetal1
-        island = (self.miller_metal5[2] + mos.MIM_METAL5 + TOPVIA_METAL5 / 2 + 0.2, self.zc_head[1])
+        # join the zero resistor to the top plate: Metal2 out past the bottom plate, up to an island, TopVia1
+        island = (self.miller_metal5[2] + mos.MIM_METAL5 + TOPVIA_METAL5 / 2 + ISLAND_CLEAR, self.zc_head[1])
         r.stub("zc", self.zc_head[0], self.zc_head[1], self.zc_head[1])
         r.hline("zc", island[1], self.zc_head[0], island[0])
         r.via("zc", island, "Metal2", "Metal5")
         self.topvia(island)
         d.rect("TopMetal1", (mx + cap.w - 1.0, island[1] - TOP_STRIP / 2),
                (island[0] + TOP_STRIP / 2, island[1] + TOP_STRIP / 2))
-        self.zc_island = island
 
-        # power-down switches right of the capacitor, near the bottom strip
-        device_y = body_y
-        x = island[0] + 0.5
-        off2 = fingers(d, x, device_y, found["xmoff2"])
-        wake2 = fingers(d, off2.right + 0.7, device_y, found["xmwake2"])
-        off1 = fingers(d, wake2.right + 1.3, device_y, found["xmoff1"])
+        # place the power-down switches right of the capacitor, near the bottom strip
+        off2 = fingers(d, island[0] + 0.5, body_y, found["xmoff2"])
+        wake2 = fingers(d, off2.right + 0.7, body_y, found["xmwake2"])
+        off1 = fingers(d, wake2.right + 1.3, body_y, found["xmoff1"])
         for row_, index in ((off2, 0), (wake2, 0)):
             x = row_.columns[index]
             d.rect("Metal1", (x - mos.COLUMN / 2, y + mos.TIE / 2), (x + mos.COLUMN / 2, row_.bottom))
@@ -314,7 +311,7 @@ class Buffer:
             r.stub(net, row_.gates[0], bar + mos.GATE_BAR / 2, top)
         self.switches = (off2, wake2, off1)
 
-        # bottom channel and the switches' lines
+        # run the channel's lines and the switches' lines to their trunks
         drop = self.miller_metal5[2] - 0.4
         r.hline("VOUT", low_y, drop, off2.columns[1])
         r.via("VOUT", (drop, low_y), "Metal2", "Metal5")
@@ -330,39 +327,38 @@ class Buffer:
         r.hline("ENB", enb_top, off2.gates[0], self.trunk["ENB"])
         r.via("ENB", (self.trunk["ENB"], enb_top), "Metal2", "Metal3")
         self.label("ENB", (self.trunk["ENB"], enb_y), "Metal2.text")
-        self.hold_x = island[0] + 2.4
-        r.hline("hold", hold_y, hold_x, self.hold_x)
-        r.via("hold", (self.hold_x, hold_y), "Metal2", "Metal3")
-        r.hline("hold", hold_top, self.hold_x, off1.gates[0])
-        r.via("hold", (self.hold_x, hold_top), "Metal2", "Metal3")
-        self.hold_island = (self.hold_x, island[1] + 5.0)
-        r.vline("hold", self.hold_x, hold_y, self.hold_island[1])
+        trunk = island[0] + HOLD_STEP
+        r.hline("hold", hold_y, hold_x, trunk)
+        r.via("hold", (trunk, hold_y), "Metal2", "Metal3")
+        r.hline("hold", hold_top, trunk, off1.gates[0])
+        r.via("hold", (trunk, hold_top), "Metal2", "Metal3")
+        self.hold_island = (trunk, island[1] + HOLD_RISE)
+        r.vline("hold", trunk, hold_y, self.hold_island[1])
         r.via("hold", self.hold_island, "Metal3", "Metal5", lone=(0, 1))
         self.topvia(self.hold_island)
 
-        # out1 feed to the output device's gate, and the tie between the strips
+        # feed out1 to the output device's gate
         r.hline("out1", self.feed_y, row.gates[0], self.trunk["out1"])
         r.via("out1", (self.trunk["out1"], self.feed_y), "Metal2", "Metal3")
         self.channel = channel
-        self.pd_low = (y + mos.TIE / 2, hold_top)
-        top = max(self.feed_y + mos.GATE_BAR / 2, self.resistor_top + mos.RPPD_END, self.miller_metal5[3] - 0.6)
-        self.lower_top = top
+        self.switches_top = hold_top
+        self.lower_top = max(self.feed_y + mos.GATE_BAR / 2, self.resistor_top + mos.RPPD_END,
+                             self.miller_metal5[3] - mos.MIM_METAL5)
 
     def topvia(self, point):
         self.drawing.box("TopVia1", point, (TOPVIA, TOPVIA))
         self.drawing.box("Metal5", point, (TOPVIA_METAL5, TOPVIA_METAL5))
         self.drawing.box("TopMetal1", point, (TOP_STRIP, TOP_STRIP))
 
-    # mirror load: two crossed rows sharing one gate bar
     def load(self):
+        """Mirror load: two crossed rows sharing one gate bar, and the hold capacitor over them."""
         d, r, found = self.drawing, self.router, self.devices
         y = self.lower_top + TIE_GAP
         mos.tie(d, 0.3, self.width - 0.3, y, True)
         self.p1 = y + mos.TIE / 2
-        tie_x0, tie_x1 = self.tie_column
-        bridge_tie(d, tie_x0, mos.TIE, y)
+        bridge_tie(d, self.tie_column[0], mos.TIE, y)
 
-        # each row holds one finger of every load device, so each device may have its own length
+        # give each row one finger of every load device, each at its own device's length
         order_a = ("xmn1b", "xmn1a", "xmn2a", "xmn2b")
         order_b = tuple(reversed(order_a))
         load = [found[name] for name in order_a]
@@ -387,7 +383,7 @@ class Buffer:
         for x in (x0 - island - 1.0 - mos.TIE, row_a.right + island + 1.0):
             bridge_tie(d, x, y + mos.TIE, top_tie)
 
-        # fingers: row A is mirror side then output side, row B the other way round
+        # name the fingers: row A is the mirror side then the output side, row B the other way round
         nets_a = ["mirror", "mirror_low", "VSS", "out1_low", "out1"]
         nets_b = ["out1", "out1_low", "VSS", "mirror_low", "mirror"]
         for row, order in ((row_a, order_a), (row_b, order_b)):
@@ -403,7 +399,7 @@ class Buffer:
                 else:
                     taps(r, net, row, [index], lines[net])
 
-        # one gate bar for both rows, out along the channel to the mirror trunk
+        # join both rows on one gate bar, out along the channel to the mirror trunk
         bar = mos.gate_bar(d, row_a, range(count), 1)
         if abs(mos.gate_bar(d, row_b, range(count), -1) - bar) > 1e-6:
             raise LayoutError("the load rows' gate bars do not meet")
@@ -411,7 +407,7 @@ class Buffer:
         r.hline("mirror", bar, self.trunk["mirror"], row_a.gates[1])
         r.via("mirror", (self.trunk["mirror"], bar), "Metal2", "Metal3")
 
-        # dummies on their own Activ, tied down to the strip beyond their row
+        # tie the dummies on their own Activ to the strip beyond their row
         for row, side, strap_y in ((row_a, 1, self.p1), (row_b, -1, self.p2)):
             for end in (-1, 1):
                 dummy, _ = dummy_island(d, row, end, side)
@@ -419,7 +415,7 @@ class Buffer:
                 d.rect("Metal1", (x - mos.COLUMN / 2, min(strap_y, dummy.bottom)),
                        (x + mos.COLUMN / 2, max(strap_y, dummy.top)))
 
-        # lines out to their trunks
+        # run the lines out to their trunks
         riser = self.return_foot[0]
         for lines, row, nets in ((self.load_lines_a, row_a, nets_a), (self.load_lines_b, row_b, nets_b)):
             for net, line_y in lines.items():
@@ -433,36 +429,33 @@ class Buffer:
         r.vline("mirror", self.trunk["mirror"], self.load_lines_a["mirror"], self.load_lines_b["mirror"])
         r.vline("out1", self.trunk["out1"], self.channel[1], self.load_lines_b["out1"])
 
-        # the zero resistor's return: one riser from its far end to the chosen net's line
+        # return the zero resistor's far end on one riser to the line of the net that MILLER_RETURN names
         end = self.load_lines_a[MILLER_RETURN]
         r.via(MILLER_RETURN, self.return_foot, "Metal1", "Metal3", lone=(0, 1))
         r.vline(MILLER_RETURN, riser, self.return_foot[1], end)
         r.via(MILLER_RETURN, (riser, end), "Metal2", "Metal3")
 
-        # hold capacitor over the load, its bottom plate on the lower strip
+        # lay the hold capacitor over the load, its bottom plate down to the upper strip
         hold = self.devices["xchold"]
         hx = self.width - mos.MIM_METAL5 - hold.w
         hy = self.miller_metal5[3] + mos.MIM_METAL5 + 0.1 + mos.MIM_METAL5
         mos.cmim(d, hx, hy, hold.w, hold.l)
-        self.hold_cap = (hx, hy)
-        r.via("VSS", (hx + 4.0, self.p2), "Metal1", "Metal5")
+        r.via("VSS", (hx + HOLD_STEP, self.p2), "Metal1", "Metal5")
         island = self.hold_island
         d.rect("TopMetal1", (island[0] - TOP_STRIP / 2, island[1] - TOP_STRIP / 2),
                (island[0] + TOP_STRIP / 2, hy + 1.0))
 
-        self.load_rows = (row_a, row_b)
         self.load_top = top_tie + mos.TIE
-        self.oxide_load = (self.lower_top, self.load_top)
 
-    # PMOS: well, pair rows and the source arrays
     def upper(self):
+        """PMOS: the well, the pair's rows and the source arrays."""
         d, r, found = self.drawing, self.router, self.devices
         well_bottom = self.load_top + WELL_SPACE
         y = well_bottom + WELL_TIE
         mos.tie(d, WELL_TIE, self.width - WELL_TIE, y, False)
         self.ntap_low = y + mos.TIE / 2
 
-        # pair: row 2 below, row 1 above, their gate bars facing across the input lines
+        # stack the pair's rows, row 2 below row 1, their gate bars facing across the input lines
         pair = found["xmp1"]
         count = pair.ng
         unit = count // 4
@@ -476,7 +469,7 @@ class Buffer:
         row_1 = mos.fingers(d, x0, bar_1 + mos.GATE_BAR / 2 + mos.GATE_BAR_GAP, pair.finger, pair.l, count, True)
         lines_1 = dict(zip(("tail", "mirror", "out1"), lines_from(row_1.top, 3, 1)))
 
-        # units of two fingers: ABBA in row 1, BAAB in row 2
+        # split each device into units of two fingers: ABBA in row 1, BAAB in row 2
         outer = list(range(unit)) + list(range(count - unit, count))
         inner = list(range(unit, count - unit))
         for row, lines, side, (inn, inp) in ((row_1, lines_1, -1, (outer, inner)), (row_2, lines_2, 1, (inner, outer))):
@@ -495,8 +488,8 @@ class Buffer:
                 r.hline(net, lines[net], min(xs), max(xs))
                 r.via(net, (self.trunk[net], lines[net]), "Metal2", "Metal3")
 
-            # gate bars: one for each run of units of one device, a stub onto its input line; the two rows'
-            # stubs cross the input lines at different fingers
+            # bar each run of one device's units and drop a stub onto its input line; the two rows' stubs cross
+            # the input lines at different fingers
             runs = []
             for index in range(count):
                 net = "INN" if index in inn else "INP"
@@ -514,7 +507,7 @@ class Buffer:
                 bar = mos.gate_bar(d, row, gates, side)
                 r.stub(net, row.gates[pick], bar, inputs[net])
 
-            # dummies on their own Activ, every terminal on VDD through the trunks above them
+            # tie the dummies on their own Activ to VDD through the trunks above them
             for end, key in ((-1, "VDD_left"), (1, "VDD_right")):
                 dummy, bar = dummy_island(d, row, end, side)
                 if not dummy.columns[0] < self.trunk[key] < dummy.columns[1]:
@@ -523,19 +516,17 @@ class Buffer:
         for net, line_y in inputs.items():
             r.hline(net, line_y, row_1.gates[0], row_1.gates[-1])
             self.label(net, (self.centre, line_y), "Metal2.text")
-        self.pair_rows = (row_1, row_2)
-        self.pair_lines = (lines_1, lines_2)
 
-        # a well tie between the pair and the source rows, so that every P+ area lies within 20 um of one (LU.a)
+        # add a well tie between the pair and the source rows, so that every P+ area lies within 20 um of one (LU.a)
         middle_tie = lines_1["out1"] + PAD / 2 + 0.18 - 0.09
         mos.tie(d, WELL_TIE, self.width - WELL_TIE, middle_tie, False)
         self.ntap_middle = middle_tie + mos.TIE / 2
 
-        # trunks of the pair's drains and the tail down to the load
+        # run the pair's drains down to the load
         for net in ("mirror", "out1"):
             r.vline(net, self.trunk[net], self.load_lines_a[net], lines_1[net])
 
-        # S3: the second-stage cascodes, bar down onto the VBPC line, and the wake switch
+        # place S3, the second-stage cascodes with their bar down onto the VBPC line, and the wake switch
         cascode = found["xmpsc"]
         gate_lines = lines_from(middle_tie + mos.TIE - 0.09 + 0.18 - LINE_GAP + PAD / 2, 2, 1)
         enb_y, vbpc_y = gate_lines
@@ -546,7 +537,7 @@ class Buffer:
         shared = lines_from(s3.top, 4, 1)
         vout_y, out_s3_y, out_s_y, vdd_y = shared
 
-        # S2: stage sources (first half) and the tail cascodes, bar up
+        # place S2 (half the stage sources and the tail cascodes, bar up) and S1 (the other half and the tail source)
         source = found["xmps"]
         tail = found["xmpt"]
         tail_cascode = found["xmptc"]
@@ -568,7 +559,7 @@ class Buffer:
         self.label("VDD", (self.centre, self.ntap_high), "Metal1.text")
         self.well = (0.0, well_bottom, self.width, top_tie + mos.TIE + WELL_TIE)
 
-        # S3 columns: out_s at odd columns and both ends, VOUT at even ones
+        # wire S3: out_s at odd columns and both ends, VOUT at even ones
         last = len(s3.columns) - 1
         out_s = [0, last] + list(range(1, last, 2))
         taps(r, "out_s", s3, out_s, out_s3_y)
@@ -581,7 +572,7 @@ class Buffer:
         r.hline("VBPC", vbpc_y, s3.gates[middle], self.trunk["VBPC"])
         r.via("VBPC", (self.trunk["VBPC"], vbpc_y), "Metal2", "Metal3")
 
-        # wake switch: source to VDD, drain to wake, gate on ENB
+        # wire the wake switch: source to VDD, drain to wake, gate on ENB
         taps(r, "VDD", wake1, [0], vdd_y)
         taps(r, "wake", wake1, [1], vout_y)
         bar = mos.gate_bar(d, wake1, [0], -1)
@@ -593,7 +584,7 @@ class Buffer:
         r.hline("wake", vout_y, wake1.columns[1], self.trunk["wake"])
         r.via("wake", (self.trunk["wake"], vout_y), "Metal2", "Metal3")
 
-        # S2 columns: VDD and out_s for the stage, tail_s and tail for the tail cascodes
+        # wire S2: VDD and out_s for the stage, tail_s and tail for the tail cascodes
         last = len(s2.columns) - 1
         taps(r, "VDD", s2, [0, last] + list(range(1, last, 2)), vdd_y)
         taps(r, "out_s", s2, list(range(2, last, 2)), out_s_y)
@@ -606,7 +597,7 @@ class Buffer:
         shorted_dummy(d, s2c, 0, 0, 1)
         shorted_dummy(d, s2c, len(s2c.gates) - 1, last_c, 1)
 
-        # S1 columns: VDD straight up to the top tie, out_s and tail_s onto the line under it
+        # wire S1: VDD straight up to the top tie, out_s and tail_s onto the line above it
         last = len(s1.columns) - 1
         for row, vdd in ((s1, [0, last] + list(range(1, last, 2))), (s1t, [0, 1, 3])):
             for index in vdd:
@@ -619,7 +610,7 @@ class Buffer:
             shorted_dummy(d, row, 0, 0, -1)
             shorted_dummy(d, row, len(row.gates) - 1, last_column, -1)
 
-        # VBP and VBPC bars of S1 and S2 onto the channel between them
+        # drop the VBP and VBPC bars of S1 and S2 onto the channel between them
         s2_stage_bar = mos.gate_bar(d, s2, range(1, len(s2.gates) - 1), 1)
         s1_stage_bar = mos.gate_bar(d, s1, range(1, len(s1.gates) - 1), -1)
         s2c_bar = mos.gate_bar(d, s2c, range(1, len(s2c.gates) - 1), 1)
@@ -636,7 +627,7 @@ class Buffer:
         self.label("VBP", (stage_x, channel["VBP"]), "Metal2.text")
         self.label("VBPC", (s2c.gates[2], channel["VBPC"]), "Metal2.text")
 
-        # shared lines between S2 and S3, then the trunks that join the rows
+        # run the lines shared by S2 and S3, then the trunks that join the rows
         r.hline("VDD", vdd_y, s2.columns[0], s2.columns[-1])
         r.via("VDD", (self.trunk["VDD_left"], vdd_y), "Metal2", "Metal3")
         ts_trunk = mos.snap((s2c.columns[-2] + s2c.columns[-1]) / 2)
@@ -664,29 +655,28 @@ class Buffer:
         r.vline("wake", self.trunk["wake"], self.channel[2], vout_y)
         r.vline("ENB", self.trunk["ENB"], self.channel[0], enb_y)
 
-        # VDD trunks from tie to tie, past the pair's dummy bars
+        # run the VDD trunks from tie to tie, past the pair's dummy bars
         for key in ("VDD_left", "VDD_right"):
             x = self.trunk[key]
             r.vline("VDD", x, self.ntap_low, self.ntap_high)
             for point in ((x, self.ntap_low), (x, self.ntap_middle), (x, self.ntap_high)):
                 r.via("VDD", point, "Metal1", "Metal3")
-        self.sources = (s1, s1t, s2, s2c, s3, wake1)
 
     def finish(self):
         d = self.drawing
         x0, y0, x1, y1 = self.well
         d.rect("NWell", (x0, y0), (x1, y1))
 
-        # thick oxide over every MOS and tie, clear of the resistors
-        low = -0.3
+        # cover every MOS and tie with thick oxide, clear of the resistors
+        low = -OXIDE_LOW
         middle = self.lower_top + 0.2
         d.rect("ThickGateOx", (0.0, middle), (self.width, y1))
         d.rect("ThickGateOx", (0.0, low), (self.tie_column[1] + 0.6, middle))
         d.rect("ThickGateOx", (0.0, low), (self.width, mos.TIE + OXIDE))
         off2, wake2, off1 = self.switches
-        d.rect("ThickGateOx", (off2.left - 0.6, low), (off1.right + 0.6, self.pd_low[1] + 0.6))
+        d.rect("ThickGateOx", (off2.left - 0.6, low), (off1.right + 0.6, self.switches_top + 0.6))
 
-        # origin at the bounding box's corner
+        # move the origin to the bounding box's corner
         (bx0, by0), _ = d.cell.bounding_box()
         dx, dy = -mos.snap(bx0), -mos.snap(by0)
         for polygon in d.cell.polygons:

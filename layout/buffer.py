@@ -121,6 +121,12 @@ def devices(path=NETLIST):
     for name, nets in expected.items():
         if found[name].nets != nets:
             raise LayoutError(f"{path}: {name} connects {' '.join(found[name].nets)}, the drawing wires {' '.join(nets)}")
+    first, second = found["xmp1"], found["xmp2"]
+    if (first.w, first.l, first.ng) != (second.w, second.l, second.ng) or first.ng % 4:
+        raise LayoutError(f"{path}: the pair's crossed rows need xmp1 and xmp2 alike, each in units of two fingers "
+                          "on both rows")
+    if found["xmps"].ng % 2:
+        raise LayoutError(f"{path}: xmps is drawn in two rows of half its fingers, so its ng must be even")
     for pair in (("xmpt", "xmps"), ("xmptc", "xmpsc")):
         unit, array = (found[name] for name in pair)
         if unit.finger != array.finger or unit.l != array.l:

@@ -124,3 +124,11 @@ def test_miller_return_on_one_named_net(drawn):
     assert riser
     top = max(shape[5] for shape in riser)
     assert top == pytest.approx(drawn.load_lines_a["out1"] + mos.WIRE / 2, abs=1e-3)
+
+
+def test_unlike_pair_fails(tmp_path):
+    print("buffer: a pair whose two devices differ cannot be crossed and fails")
+    path = edited(tmp_path, "xmp2 out1 INP tail VDD sg13_hv_pmos w=112u l=5.6u ng=8",
+                  "xmp2 out1 INP tail VDD sg13_hv_pmos w=112u l=6u ng=8")
+    with pytest.raises(mos.LayoutError):
+        buffer.devices(path)

@@ -1,6 +1,6 @@
 # Second-stage source as whole tail units
 
-The tail source and the second-stage source are drawn as one array of identical 6 um fingers (L 2 um for the VBP devices, 1 um for the cascodes), so that both run at the same current density. The tail is three such fingers (18 um). The second-stage source of release 0.5 was 165 um, 27.5 fingers, which no array of whole fingers draws.
+The tail source and the second-stage source are drawn from one unit, a 6 um finger (L 2 um for the VBP devices, 1 um for the cascodes), side by side in the same rows, so that both run at the same current density. The tail is three such fingers (18 um). The second-stage source of release 0.5 was 165 um, 27.5 fingers, which no array of whole fingers draws.
 
 ## Fix
 

@@ -109,7 +109,7 @@ def devices(path=NETLIST):
         "xmn1a": ("mirror_low", "mirror", "VSS", "VSS"), "xmn1b": ("mirror", "mirror", "mirror_low", "VSS"),
         "xmn2a": ("out1_low", "mirror", "VSS", "VSS"), "xmn2b": ("out1", "mirror", "out1_low", "VSS"),
         "xmps": ("out_s", "VBP", "VDD", "VDD"), "xmpsc": ("VOUT", "VBPC", "out_s", "VDD"),
-        "xmn5": ("VOUT", "out1", "VSS", "VSS"), "xrz": ("out1", "zc", "VSS"),
+        "xmn5": ("VOUT", "out1", "VSS", "VSS"), "xrz": (MILLER_RETURN, "zc", "VSS"),
         "xcc": ("zc", "VOUT"), "xmoff2": ("VOUT", "ENB", "VSS", "VSS"), "xmwake1": ("wake", "ENB", "VDD", "VDD"),
         "xmwake2": ("wake", "ENB", "VSS", "VSS"), "xrhold": ("ENB", "hold", "VSS"), "xchold": ("hold", "VSS"),
         "xmoff1": ("wake", "hold", "out1", "VSS"),

@@ -311,3 +311,39 @@ def cmim(drawing, x0, y0, width, length):
             x = x0 + VMIM_START + i * VMIM_PITCH
             y = y0 + VMIM_START + j * VMIM_PITCH
             drawing.rect("Vmim", (x, y), (x + VMIM, y + VMIM))
+
+
+def rppd_across(drawing, x0, y0, width, length):
+    """A straight rppd unit lying along x, body from (x0, y0) to (x0 + length, y0 + width), the same shapes as
+    rppd turned a quarter; returns the centres of its left and right Metal1 heads."""
+    x1, y1 = x0 + length, y0 + width
+    drawing.rect("PolyRes", (x0, y0), (x1, y1))
+    drawing.rect("HeatRes", (x0, y0), (x1, y1))
+    drawing.rect("GatPoly", (x0 - RPPD_HEAD, y0), (x0, y1))
+    drawing.rect("GatPoly", (x1, y0), (x1 + RPPD_HEAD, y1))
+    drawing.rect("Cont", (x0 - RPPD_CONT[1], y0 + 0.07), (x0 - RPPD_CONT[0], y1 - 0.07))
+    drawing.rect("Cont", (x1 + RPPD_CONT[0], y0 + 0.07), (x1 + RPPD_CONT[1], y1 - 0.07))
+    drawing.rect("Metal1", (x0 - RPPD_METAL[1], y0 + 0.02), (x0 - RPPD_METAL[0], y1 - 0.02))
+    drawing.rect("Metal1", (x1 + RPPD_METAL[0], y0 + 0.02), (x1 + RPPD_METAL[1], y1 - 0.02))
+    for layer in ("pSD", "EXTBlock"):
+        drawing.rect(layer, (x0 - RPPD_END, y0 - RPPD_SIDE), (x1 + RPPD_END, y1 + RPPD_SIDE))
+    for layer in ("SalBlock", "EXTBlock"):
+        drawing.rect(layer, (x0, y0 - RPPD_SALBLOCK), (x1, y1 + RPPD_SALBLOCK))
+    middle = (y0 + y1) / 2
+    return (x0 - sum(RPPD_METAL) / 2, middle), (x1 + sum(RPPD_METAL) / 2, middle)
+
+
+def gate_tabs(drawing, row, gates, side):
+    """Each listed gate run past the Activ above (side 1) or below (side -1) to a contact at its own centre under
+    a Metal1 pad, with no bar between them, for long gates whose bar would crowd the end columns; returns the
+    pads' centre line y."""
+    edge = row.top if side > 0 else row.bottom
+    y = edge + side * (GATE_BAR_GAP + GATE_BAR / 2)
+    half = row.length / 2
+    for index in gates:
+        x = row.gates[index]
+        y0, y1 = sorted((edge + side * ENDCAP, y + side * GATE_BAR / 2))
+        drawing.rect("GatPoly", (x - half, y0), (x + half, y1))
+        drawing.box("Cont", (x, y), (CONT, CONT))
+        drawing.box("Metal1", (x, y), (GATE_BAR, GATE_BAR))
+    return y

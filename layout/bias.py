@@ -14,17 +14,18 @@ TARGET = ROOT / "build" / "gds" / "bias.gds"
 NETLIST = ROOT / "circuits" / "bias.spice"
 BLOCK = "bias"
 
-# rows from the bottom tie up; "dummy" closes a matched row, a tuple is the resistor or the start-up chain
+# rows from the bottom tie up, each with the device its dummies copy; "dummy" closes a matched row, a pair
+# shares the diffusion between the first's drain and the second's source, RESISTOR and CHAIN are drawn whole
 MIRROR = ("xmn2a", "xmn2b", "xmn1", "xmn2c", "xmn2d")
-PMOS_MIRROR = ("xmp1", "xmp2", "xmp3")
+PMOS_MIRROR = (("xmp1", "xmpc1"), ("xmp2", "xmpc2"), ("xmp3", "xmpc3"))
+RESISTOR = "xr1"
 CHAIN = tuple(f"xms1{letter}" for letter in "abcdefghij")
 ROWS = (
-    (False, (("xr1",),)),
-    (False, ("dummy",) + MIRROR + ("dummy",)),
-    (False, ("xmnc1", "xmnc2", "xmnc4", "xmn4", "xmn3", "xms4", "xms2", "xms3", "xmoff3", "xmoff4", "xmoff6",
-             "xmi1n", "xmi2n")),
-    (True, ("dummy",) + PMOS_MIRROR + ("dummy", "xmpc1", "xmpc2", "xmpc3", "xmp4")),
-    (True, (CHAIN, "xmoff5", "xmi1p", "xmi2p", "xmoff1", "xmoff2")),
+    (False, "xmn1", ("dummy",) + MIRROR + ("dummy",)),
+    (False, None, ("xmnc1", "xmnc2", ("xmn4", "xmnc4"), (RESISTOR,))),
+    (False, None, ("xmn3", "xms4", "xms2", "xms3", "xmoff3", "xmoff4", "xmoff6", "xmi1n", "xmi2n")),
+    (True, None, (CHAIN, "xmoff5", "xmi1p", "xmi2p", "xmoff1", "xmoff2")),
+    (True, "xmp1", ("dummy",) + PMOS_MIRROR + ("dummy", "xmp4")),
 )
 
 # The sense node's clamp must let go of s while EN is high, so its gate is wired to ENB; the start-up
@@ -33,7 +34,7 @@ SENSE_CLAMP = "xmoff6"
 SENSE_CLAMP_GATE = "ENB"
 
 # resistor: straight units in series, joined at alternate ends so that both ends sit on one side
-RESISTOR_UNITS = 4          # 34.5 um each for 138 um, about as long as the mirror row
+RESISTOR_UNITS = 6          # 23 um each for 138 um, about as tall as the cascodes when stacked
 RESISTOR_PITCH = 2.0        # body to body, SalBlocks 0.6 apart (Sal.b 0.42)
 
 # start-up chain: rows of fingers on thin Activ strips, the gates running through from row to row
@@ -42,6 +43,7 @@ CHAIN_PITCH = 1.0
 
 # placement (um)
 ISLAND_GAP = 0.4            # Activ to Activ between devices
+RESISTOR_GAP = 1.0          # MOS Activ to the resistor's implant
 TIE_GAP = 1.0               # tie Activ to a device's Activ
 WELL_MARGIN = 1.0           # NWell beyond a PMOS Activ
 OXIDE_MARGIN = 0.5          # ThickGateOx beyond the Activ of a row
@@ -85,7 +87,7 @@ def ports(path=NETLIST, subckt=BLOCK):
 def devices(path=NETLIST):
     """Every device of the bias with its nets, the sense clamp's gate taken from the routing choice above."""
     found = mos.read_devices(path, BLOCK)
-    drawn = [name for _, items in ROWS for item in items for name in (item if isinstance(item, tuple) else (item,))
+    drawn = [name for _, _, items in ROWS for item in items for name in (item if isinstance(item, tuple) else (item,))
              if name != "dummy"]
     if sorted(drawn) != sorted(found):
         missing = sorted(set(found) - set(drawn))
@@ -110,6 +112,21 @@ def draw_device(drawing, device, x, y0, pmos, side):
     return row, pins
 
 
+def draw_pair(drawing, first, second, x, y0, pmos, side):
+    """Two devices in series on one Activ, the first's drain and the second's source a shared column with no
+    pin; returns the two finger rows and the pins."""
+    if first.nets[0] != second.nets[2] or first.finger != second.finger or first.ng != 1 or second.ng != 1:
+        raise mos.LayoutError(f"bias: {first.name} and {second.name} cannot share a diffusion")
+    left = mos.fingers(drawing, x, y0, first.finger, first.l, 1, pmos)
+    right = mos.fingers(drawing, left.right - 2 * mos.COLUMN_TO_EDGE, y0, second.finger, second.l, 1, pmos)
+    edge = left.top if side > 0 else left.bottom
+    pins = [Pin(first.nets[2], left.columns[0], edge, side), Pin(second.nets[0], right.columns[-1], edge, side)]
+    for row, device in ((left, first), (right, second)):
+        y = mos.gate_bar(drawing, row, [0], -side)
+        pins.append(Pin(device.nets[1], row.gates[0], y, -side))
+    return left, right, pins
+
+
 def draw_dummy(drawing, unit, x, y0, pmos, side, rail):
     """A unit with gate, source and drain on the rail, closing a matched row."""
     row = mos.fingers(drawing, x, y0, unit.finger, unit.l, unit.ng, pmos)
@@ -123,8 +140,8 @@ def draw_dummy(drawing, unit, x, y0, pmos, side, rail):
 
 
 def draw_resistor(drawing, device, x, y0):
-    """The resistor as straight units stacked upwards, its first terminal leaving the top unit upwards and its
-    second the bottom unit downwards, both at the left heads."""
+    """The resistor as straight units stacked upwards, its first terminal leaving the bottom unit downwards and
+    its second the top unit upwards, both at the left heads."""
     if RESISTOR_UNITS % 2:
         raise mos.LayoutError("bias: the resistor needs an even number of units to end on the side it starts")
     length = mos.snap(device.l / RESISTOR_UNITS)
@@ -140,7 +157,7 @@ def draw_resistor(drawing, device, x, y0):
         drawing.rect("Metal1", (hx - width / 2, y_low), (hx + width / 2, y_high))
     first, second = device.nets[:2]
     (x_bottom, y_bottom), (x_top, y_top) = heads[0][0], heads[-1][0]
-    pins = [Pin(first, x_top, y_top, 1), Pin(second, x_bottom, y_bottom, -1)]
+    pins = [Pin(first, x_bottom, y_bottom, -1), Pin(second, x_top, y_top, 1)]
     return body + length + mos.RPPD_END, pins
 
 
@@ -182,18 +199,23 @@ def draw_chain(drawing, chain, x, y0):
     return rows[0].right, pins, activ
 
 
-def draw_row(drawing, found, pmos, items, x0, y0):
+def draw_row(drawing, found, pmos, template, items, x0, y0):
     """One row left to right; an NMOS row's columns leave downwards and its gates upwards, a PMOS row's the
     other way round."""
     side = 1 if pmos else -1
     rail = "VDD" if pmos else "VSS"
-    matched = [found[item] for item in items if isinstance(item, str) and item != "dummy"]
     x = x0
     placed = Placed([], x0, [], {})
     for item in items:
         if item == "dummy":
-            row, pins = draw_dummy(drawing, matched[0], x, y0, pmos, side, rail)
+            row, pins = draw_dummy(drawing, found[template], x, y0, pmos, side, rail)
+        elif isinstance(item, tuple) and len(item) == 2:
+            left, row, pins = draw_pair(drawing, found[item[0]], found[item[1]], x, y0, pmos, side)
+            for name, part in zip(item, (left, row)):
+                placed.centres[name] = (part.gates[0], (part.bottom + part.top) / 2)
+            row = dataclasses.replace(row, left=left.left)
         elif isinstance(item, tuple) and len(item) == 1:
+            x += RESISTOR_GAP - ISLAND_GAP
             right, pins = draw_resistor(drawing, found[item[0]], x, y0)
             placed.pins += pins
             x = right + ISLAND_GAP
@@ -222,20 +244,18 @@ class Channel:
     below: list             # pins leaving the row below upwards
     above: list             # pins leaving the row above downwards
     rail: str = ""          # the net of a rail that bounds the channel
-    tracks: dict = dataclasses.field(default_factory=dict)  # (net, half) to y
+    tracks: dict = dataclasses.field(default_factory=dict)  # (net, 0 below or 1 above) to y
 
 
-def spans(pins, rail, trunks):
-    """The x extent of each net's track in one half of a channel, its trunk included."""
+def spans(pins, rail, segments, half):
+    """The x extent of each net's track in one half of a channel, with the trunks that end on it."""
     extent = {}
-    for pin in pins:
-        if pin.net == rail:
-            continue
-        low, high = extent.get(pin.net, (pin.x, pin.x))
-        extent[pin.net] = (min(low, pin.x), max(high, pin.x))
+    xs = [(pin.net, pin.x) for pin in pins if pin.net != rail]
+    xs += [(segment.net, segment.x) for segment in segments if half in (segment.low, segment.high)]
+    for net, x in xs:
+        low, high = extent.get(net, (x, x))
+        extent[net] = (min(low, x), max(high, x))
     for net, (low, high) in extent.items():
-        if net in trunks:
-            low, high = min(low, trunks[net]), max(high, trunks[net])
         grow = max(0.0, TRACK_LEAST - (high - low)) / 2
         extent[net] = (low - grow, high + grow)
     return extent
@@ -258,10 +278,10 @@ def pack(extent):
     return order
 
 
-def channel_height(below, above, rail, least, trunks):
+def channel_height(index, below, above, rail, least, segments):
     count = 0
-    for pins in (below, above):
-        order = pack(spans(pins, rail, trunks))
+    for half, pins in ((2 * index, below), (2 * index + 1, above)):
+        order = pack(spans(pins, rail, segments, half))
         count += max(order.values()) + 1 if order else 0
     if count == 0:
         return least
@@ -276,9 +296,9 @@ def metal_extent(drawing):
 def plan_rows(found):
     """Each row drawn once at y 0 for its pins and Metal1 extent."""
     plans = []
-    for pmos, items in ROWS:
+    for pmos, template, items in ROWS:
         scratch = mos.Drawing("bias_scratch")
-        placed = draw_row(scratch, found, pmos, items, 0.0, 0.0)
+        placed = draw_row(scratch, found, pmos, template, items, 0.0, 0.0)
         plans.append((placed, metal_extent(scratch)))
     return plans
 
@@ -295,20 +315,64 @@ def groups(rows_pins):
     return found
 
 
-def place_trunks(channel_pins):
-    """A trunk for every net with tracks in more than one half of a channel, and for a rail's net with any
-    track, near the middle of its pins."""
-    halves = {}
-    for below, above, rail in channel_pins:
-        for pins in (below, above):
-            for net in {pin.net for pin in pins if pin.net != rail}:
-                halves[net] = halves.get(net, 0) + 1
-    wanted = {}
-    for net, count in halves.items():
-        if count > 1 or net in ("VSS", "VDD"):
-            xs = [pin.x for below, above, _ in channel_pins for pin in below + above if pin.net == net]
-            wanted[net] = statistics.median(xs)
-    return spread(wanted)
+@dataclasses.dataclass(frozen=True)
+class Segment:
+    net: str
+    x: float
+    low: int                # half of a channel (2 a channel, the lower half first), -1 for the bottom rail
+    high: int               # the same, or 2 channels for the top rail
+
+
+def plan_trunks(channel_pins):
+    """Metal3 trunks joining each net's tracks from one half of a channel to the next that holds the net, and
+    a rail's net to its rail; each is placed where the two tracks' pins overlap in x, or at the nearer end,
+    and at least a trunk pitch from every other net's trunk beside it."""
+    top = 2 * len(channel_pins)
+    ranges = {}
+    for index, (below, above, rail) in enumerate(channel_pins):
+        for half, pins in ((2 * index, below), (2 * index + 1, above)):
+            for pin in pins:
+                if pin.net != rail:
+                    low, high = ranges.setdefault((pin.net, half), (pin.x, pin.x))
+                    ranges[(pin.net, half)] = (min(low, pin.x), max(high, pin.x))
+    wanted = []
+    for net in sorted({net for net, _ in ranges}):
+        halves = sorted(half for name, half in ranges if name == net)
+        if net == "VSS":
+            halves.insert(0, -1)
+        if net == "VDD":
+            halves.append(top)
+        for low, high in zip(halves, halves[1:]):
+            if low < 0:
+                span = ranges[(net, high)]
+                x, reach = (span[0] + span[1]) / 2, span
+            elif high == top:
+                span = ranges[(net, low)]
+                x, reach = (span[0] + span[1]) / 2, span
+            else:
+                (a0, a1), (b0, b1) = ranges[(net, low)], ranges[(net, high)]
+                if max(a0, b0) <= min(a1, b1):
+                    reach = (max(a0, b0), min(a1, b1))
+                    x = sum(reach) / 2
+                else:
+                    x = a1 if a1 < b0 else a0
+                    reach = (x, x)
+            wanted.append((net, x, reach, low, high))
+
+    # longest first, each as near its wish as the trunks already placed allow
+    placed = []
+    for net, x, reach, low, high in sorted(wanted, key=lambda item: (item[3] - item[4], item[0])):
+        for step in range(800):
+            candidates = [mos.snap(x + sign * step * 0.05) for sign in (1, -1)]
+            free = [c for c in candidates
+                    if all(other.high < low or other.low > high or abs(other.x - c) >= TRUNK_PITCH
+                           or (other.net == net and abs(other.x - c) < 1e-6) for other in placed)]
+            if free:
+                placed.append(Segment(net, free[0], low, high))
+                break
+        else:
+            raise mos.LayoutError(f"bias: no room for a trunk of {net}")
+    return placed
 
 
 def draw(path=NETLIST):
@@ -316,7 +380,8 @@ def draw(path=NETLIST):
     found = devices(path)
     drawing = mos.Drawing(BLOCK)
     plans = plan_rows(found)
-    trunks = place_trunks(groups([placed.pins for placed, _ in plans]))
+    planned = groups([placed.pins for placed, _ in plans])
+    segments = plan_trunks(planned)
 
     # rows stacked over the bottom tie, each channel as tall as its tracks
     x0 = mos.TIE + TIE_GAP
@@ -324,22 +389,22 @@ def draw(path=NETLIST):
     rail_top = bottom_tie + mos.TIE - 0.09
     offsets = []
     level = rail_top
-    planned = groups([placed.pins for placed, _ in plans])
     for index, (placed, (low, high)) in enumerate(plans):
         below, above, rail = planned[index]
         least = WELL_CHANNEL if index > 0 and ROWS[index][0] and not ROWS[index - 1][0] else 1.0
-        offsets.append(level + channel_height(below, above, rail, least, trunks) - low)
+        offsets.append(level + channel_height(index, below, above, rail, least, segments) - low)
         level = offsets[-1] + high
     below, above, rail = planned[-1]
-    top_rail = level + channel_height(below, above, rail, 1.0, trunks)
+    top_rail = level + channel_height(len(plans), below, above, rail, 1.0, segments)
 
-    rows = [draw_row(drawing, found, pmos, items, x0, offset) for (pmos, items), offset in zip(ROWS, offsets)]
-    nmos_rows = [row for row, (pmos, _) in zip(rows, ROWS) if not pmos]
-    pmos_rows = [row for row, (pmos, _) in zip(rows, ROWS) if pmos]
+    rows = [draw_row(drawing, found, pmos, template, items, x0, offset)
+            for (pmos, template, items), offset in zip(ROWS, offsets)]
+    nmos_rows = [row for row, (pmos, _, _) in zip(rows, ROWS) if not pmos]
+    pmos_rows = [row for row, (pmos, _, _) in zip(rows, ROWS) if pmos]
     right = max(row.right for row in rows)
 
     # oxide over each row's MOS, pSD over each PMOS row, NWell over the PMOS rows and the top tie
-    for row, (pmos, _) in zip(rows, ROWS):
+    for row, (pmos, _, _) in zip(rows, ROWS):
         if not row.activ:
             continue
         xs = [a[0] for a in row.activ] + [a[2] for a in row.activ]
@@ -372,7 +437,7 @@ def draw(path=NETLIST):
         low = offsets[index - 1] + plans[index - 1][1][1] if index > 0 else rail_top
         high = offsets[index] + plans[index][1][0] if index < len(rows) else top_rail
         channels.append(Channel(low, high, below, above, rail))
-    route(drawing, channels, trunks)
+    route(drawing, channels, segments)
 
     # port labels on their tracks or rails
     for net in ports(path):
@@ -384,50 +449,40 @@ def draw(path=NETLIST):
     return drawing, centres
 
 
-def route(drawing, channels, trunks):
+def route(drawing, channels, segments):
     """Metal2 tracks packed in each half of each channel, Metal1 stubs from the pins to them, and the Metal3
-    trunks joining a net's tracks (and its rail, if it has one)."""
-    for channel in channels:
-        for half, pins, start, step in (("below", channel.below, channel.low + TRACK_OFFSET, TRACK_PITCH),
-                                        ("above", channel.above, channel.high - TRACK_OFFSET, -TRACK_PITCH)):
-            extent = spans(pins, channel.rail, trunks)
+    trunks between them and onto the rails."""
+    heights = {}
+    for index, channel in enumerate(channels):
+        for half, pins, start, step in ((2 * index, channel.below, channel.low + TRACK_OFFSET, TRACK_PITCH),
+                                        (2 * index + 1, channel.above, channel.high - TRACK_OFFSET, -TRACK_PITCH)):
+            extent = spans(pins, channel.rail, segments, half)
             for net, number in pack(extent).items():
                 y = start + number * step
-                channel.tracks[(net, half)] = y
+                heights[(net, half)] = y
+                channel.tracks[(net, half % 2)] = y
                 drawing.wire("Metal2", (extent[net][0], y), (extent[net][1], y))
             for pin in pins:
                 if pin.net == channel.rail:
                     end = channel.low - 0.1 if pin.side < 0 else channel.high + 0.1
                     drawing.rect("Metal1", (pin.x - STUB / 2, pin.y), (pin.x + STUB / 2, end))
                     continue
-                y = channel.tracks[(pin.net, half)]
+                y = heights[(pin.net, half)]
                 drawing.rect("Metal1", (pin.x - STUB / 2, pin.y), (pin.x + STUB / 2, y))
                 drawing.via((pin.x, y), "Metal1", "Metal2")
 
-    rails = {"VSS": channels[0].low - 0.3, "VDD": channels[-1].high + 0.3}
-    for net, x in trunks.items():
-        ys = [y for channel in channels for (name, _), y in channel.tracks.items() if name == net]
-        for y in ys:
-            drawing.via((x, y), "Metal2", "Metal3")
-        if net in rails:
-            ys.append(rails[net])
-            drawing.via((x, rails[net]), "Metal1", "Metal3", pad=RAIL_PAD)
-        drawing.wire("Metal3", (x, min(ys)), (x, max(ys)))
-
-
-def spread(wanted):
-    """Trunk positions near those wanted, at least a trunk pitch apart."""
-    placed = {}
-    for net, x in sorted(wanted.items(), key=lambda item: item[1]):
-        x = mos.snap(x)
-        for step in range(400):
-            for candidate in (x + step * 0.05, x - step * 0.05):
-                if all(abs(candidate - other) >= TRUNK_PITCH for other in placed.values()):
-                    placed[net] = mos.snap(candidate)
-                    break
-            if net in placed:
-                break
-    return placed
+    top = 2 * len(channels)
+    rails = {-1: channels[0].low - 0.3, top: channels[-1].high + 0.3}
+    for segment in segments:
+        ends = []
+        for half in (segment.low, segment.high):
+            if half in rails:
+                ends.append(rails[half])
+                drawing.via((segment.x, rails[half]), "Metal1", "Metal3", pad=RAIL_PAD)
+            else:
+                ends.append(heights[(segment.net, half)])
+                drawing.via((segment.x, ends[-1]), "Metal2", "Metal3")
+        drawing.wire("Metal3", (segment.x, ends[0]), (segment.x, ends[1]))
 
 
 def label_port(drawing, channels, net, rail_bottom, rail_top, x0):
@@ -438,7 +493,7 @@ def label_port(drawing, channels, net, rail_bottom, rail_top, x0):
         drawing.label(net, (x0 + 2.0, rail_top + 0.3), "Metal1.text")
         return
     for channel in channels:
-        for half, pins in (("below", channel.below), ("above", channel.above)):
+        for half, pins in ((0, channel.below), (1, channel.above)):
             if (net, half) in channel.tracks:
                 x = min(pin.x for pin in pins if pin.net == net)
                 drawing.label(net, (x, channel.tracks[(net, half)]), "Metal2.text")

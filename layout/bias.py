@@ -15,7 +15,8 @@ NETLIST = ROOT / "circuits" / "bias.spice"
 BLOCK = "bias"
 
 # rows from the bottom tie up, each with the device its dummies copy; "dummy" closes a matched row, a pair
-# shares the diffusion between the first's drain and the second's source, RESISTOR and CHAIN are drawn whole
+# shares the diffusion between the first's drain and the second's source, RESISTOR is drawn whole and CHAIN
+# with the device after it (the chain's cut) on its end
 MIRROR = ("xmn2a", "xmn2b", "xmn1", "xmn2c", "xmn2d")
 PMOS_MIRROR = (("xmp1", "xmpc1"), ("xmp2", "xmpc2"), ("xmp3", "xmpc3"))
 RESISTOR = "xr1"
@@ -24,7 +25,7 @@ ROWS = (
     (False, "xmn1", ("dummy",) + MIRROR + ("dummy",)),
     (False, None, ("xmnc1", "xmnc2", ("xmn4", "xmnc4"), (RESISTOR,))),
     (False, None, ("xmn3", "xms4", "xms2", "xms3", "xmoff3", "xmoff4", "xmoff6", "xmi1n", "xmi2n")),
-    (True, None, (CHAIN, "xmoff5", "xmi1p", "xmi2p", "xmoff1", "xmoff2")),
+    (True, None, ("xmi1p", "xmi2p", "xmoff1", "xmoff2", CHAIN + ("xmoff5",))),
     (True, "xmp1", ("dummy",) + PMOS_MIRROR + ("dummy", "xmp4")),
 )
 
@@ -35,7 +36,7 @@ SENSE_CLAMP_GATE = "ENB"
 
 # resistor: straight units in series, joined at alternate ends so that both ends sit on one side
 RESISTOR_UNITS = 6          # 23 um each for 138 um, about as tall as the cascodes when stacked
-RESISTOR_PITCH = 2.0        # body to body, SalBlocks 0.6 apart (Sal.b 0.42)
+RESISTOR_PITCH = 1.85       # body to body, SalBlocks 0.45 apart (Sal.b 0.42)
 
 # start-up chain: rows of fingers on thin Activ strips, the gates running through from row to row
 CHAIN_PER_ROW = 2
@@ -50,10 +51,11 @@ OXIDE_MARGIN = 0.5          # ThickGateOx beyond the Activ of a row
 WELL_CHANNEL = 4.0          # least channel between the NMOS rows and the PMOS rows, for the NWell's edge
 
 # channels between rows: Metal1 stubs from the pins, horizontal Metal2 tracks, vertical Metal3 trunks
-TRACK_PITCH = 0.55
-TRACK_OFFSET = 0.45         # a row's Metal1 to the nearest track
+TRACK_PITCH = 0.52          # via pads 0.23 apart on neighbouring tracks (M2.b 0.21)
+TRACK_OFFSET = 0.4          # a row's Metal1 to the nearest track
 TRACK_LEAST = 0.5           # a track's least length, for Metal2 area (M2.d)
 TRUNK_PITCH = 0.6
+TRACK = 0.29               # as wide as a via pad, so that pads leave no notch
 STUB = 0.16
 RAIL_PAD = (0.29, 0.52)     # Metal2 pad of a stack onto a rail, 0.15 um2 (M2.d)
 
@@ -161,10 +163,11 @@ def draw_resistor(drawing, device, x, y0):
     return body + length + mos.RPPD_END, pins
 
 
-def draw_chain(drawing, chain, x, y0):
+def draw_chain(drawing, chain, tail, x, y0):
     """PMOS in series on rows of thin Activ, each row turning back on the one below through a Metal1 link at
-    its end; the gates run through every row and end in tabs under the bottom row. The chain starts at the
-    bottom row's left column (leaving downwards) and ends at the top row's last column (leaving upwards)."""
+    its end; the gates run through every row and end in tabs under the bottom row. The chain's last device
+    sits at the bottom row's right end, where the tail device continues the Activ from the chain's end; the
+    chain's first terminal leaves the top row's left column upwards."""
     first = chain[0]
     if any(device.w != first.w or device.l != first.l or device.ng != 1 for device in chain):
         raise mos.LayoutError("bias: the start-up chain's devices differ in size or have fingers")
@@ -172,6 +175,8 @@ def draw_chain(drawing, chain, x, y0):
         raise mos.LayoutError("bias: the start-up chain's gates are not on one net")
     if any(a.nets[0] != b.nets[2] for a, b in zip(chain, chain[1:])):
         raise mos.LayoutError("bias: the start-up chain's devices are not in series in the netlist's order")
+    if tail.nets[2] != chain[-1].nets[0] or tail.finger != first.w or tail.ng != 1:
+        raise mos.LayoutError(f"bias: {tail.name} does not continue the start-up chain")
     rows_count = -(-len(chain) // CHAIN_PER_ROW)
     if rows_count % 2 == 0 or len(chain) % CHAIN_PER_ROW:
         raise mos.LayoutError("bias: the start-up chain must fill an odd number of rows")
@@ -188,15 +193,23 @@ def draw_chain(drawing, chain, x, y0):
         for column in row.columns[1:-1]:
             drawing.rect("Metal1", (column - mos.COLUMN / 2, row.bottom - 0.05), (column + mos.COLUMN / 2, row.top + 0.05))
         if index + 1 < len(rows):
-            column = row.columns[-1] if index % 2 == 0 else row.columns[0]
+            column = row.columns[0] if index % 2 == 0 else row.columns[-1]
             drawing.rect("Metal1", (column - mos.COLUMN / 2, row.bottom), (column + mos.COLUMN / 2, rows[index + 1].top))
 
-    y = mos.gate_tabs(drawing, rows[0], list(range(CHAIN_PER_ROW)), -1)
-    pins = [Pin(first.nets[1], gate, y, -1) for gate in rows[0].gates]
-    pins.append(Pin(first.nets[2], rows[0].columns[0], rows[0].bottom, -1))
-    pins.append(Pin(chain[-1].nets[0], rows[-1].columns[-1], rows[-1].top, 1))
-    activ = [(row.left, row.bottom, row.right, row.top) for row in rows]
-    return rows[0].right, pins, activ
+    # the tail on from the bottom row's last column
+    bottom = rows[0]
+    end = mos.fingers(drawing, bottom.right - 2 * mos.COLUMN_TO_EDGE, y0, tail.finger, tail.l, 1, True)
+    shared = bottom.columns[-1]
+    drawing.rect("Metal1", (shared - mos.COLUMN / 2, bottom.bottom - 0.05), (shared + mos.COLUMN / 2, bottom.top + 0.05))
+    y_bar = mos.gate_bar(drawing, end, [0], -1)
+
+    y = mos.gate_tabs(drawing, bottom, list(range(CHAIN_PER_ROW)), -1)
+    pins = [Pin(first.nets[1], gate, y, -1) for gate in bottom.gates]
+    pins.append(Pin(first.nets[2], rows[-1].columns[0], rows[-1].top, 1))
+    pins.append(Pin(tail.nets[1], end.gates[0], y_bar, -1))
+    pins.append(Pin(tail.nets[0], end.columns[-1], end.top, 1))
+    activ = [(row.left, row.bottom, row.right, row.top) for row in rows + [end]]
+    return end.right, pins, activ
 
 
 def draw_row(drawing, found, pmos, template, items, x0, y0):
@@ -221,7 +234,7 @@ def draw_row(drawing, found, pmos, template, items, x0, y0):
             x = right + ISLAND_GAP
             continue
         elif isinstance(item, tuple):
-            right, pins, activ = draw_chain(drawing, [found[name] for name in item], x, y0)
+            right, pins, activ = draw_chain(drawing, [found[name] for name in item[:-1]], found[item[-1]], x, y0)
             placed.pins += pins
             placed.activ += activ
             x = right + ISLAND_GAP
@@ -461,7 +474,7 @@ def route(drawing, channels, segments):
                 y = start + number * step
                 heights[(net, half)] = y
                 channel.tracks[(net, half % 2)] = y
-                drawing.wire("Metal2", (extent[net][0], y), (extent[net][1], y))
+                drawing.wire("Metal2", (extent[net][0], y), (extent[net][1], y), TRACK)
             for pin in pins:
                 if pin.net == channel.rail:
                     end = channel.low - 0.1 if pin.side < 0 else channel.high + 0.1

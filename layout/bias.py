@@ -87,7 +87,7 @@ def ports(path=NETLIST, subckt=BLOCK):
 
 
 def devices(path=NETLIST):
-    """Every device of the bias with its nets, the sense clamp's gate taken from the routing choice above."""
+    """Every device of the bias with its nets; the sense clamp's gate must be the one the routing above draws."""
     found = mos.read_devices(path, BLOCK)
     drawn = [name for _, _, items in ROWS for item in items for name in (item if isinstance(item, tuple) else (item,))
              if name != "dummy"]
@@ -96,8 +96,9 @@ def devices(path=NETLIST):
         extra = sorted(set(drawn) - set(found))
         raise mos.LayoutError(f"bias: the rows do not hold the netlist's devices (missing {missing}, unknown {extra})")
     clamp = found[SENSE_CLAMP]
-    nets = (clamp.nets[0], SENSE_CLAMP_GATE) + clamp.nets[2:]
-    found[SENSE_CLAMP] = dataclasses.replace(clamp, nets=nets)
+    if clamp.nets[1] != SENSE_CLAMP_GATE:
+        raise mos.LayoutError(f"bias: {SENSE_CLAMP}'s gate is {clamp.nets[1]} in {path}, the drawing routes it to "
+                              f"{SENSE_CLAMP_GATE}")
     return found
 
 

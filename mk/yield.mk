@@ -5,7 +5,9 @@
 # transistor comparison, for example YIELD_OPTIONS="--compare tt ss_hot"
 YIELD_OPTIONS ?=
 
-# the block runs simulate the extracted array, so extract it from the drawn array first
+# the block runs simulate every leaf block extracted, so extract them from their drawn GDS first
 yield: netlists layout
 	$(SIGNOFF) extract signoff/ladder.toml ladder
+	$(SIGNOFF) extract signoff/tree.toml tree drivers
+	$(SIGNOFF) extract signoff/buffer.toml buffer bias
 	$(PYTHON) -m model.yield_estimate $(YIELD_OPTIONS)

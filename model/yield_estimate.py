@@ -28,8 +28,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/leyladder.toml"
 LIMITS = ROOT / "signoff" / "leyladder.limits.toml"
 FOLDER = ROOT / "build" / "yield"
-EXTRACTED = ROOT / "build" / "extracted" / "ladder.spice"
-SCHEMATICS = ("tree", "drivers", "buffer", "bias")
+# every leaf block is drawn, and each configuration extracts its own
+EXTRACTED = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("ladder", "tree", "drivers", "buffer", "bias")}
+EXTRACTED_BY = {"ladder": "signoff/ladder.toml", "tree": "signoff/tree.toml", "drivers": "signoff/tree.toml",
+                "buffer": "signoff/buffer.toml", "bias": "signoff/buffer.toml"}
 KIT_MISMATCH = "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 PLOT = ROOT / "doc" / "plots" / "yield.png"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -236,14 +238,12 @@ def offset_sigma(terms):
 
 # block simulations
 def netlist(folder):
-    """The extracted array and the schematics of the other cells, in one file."""
-    if not EXTRACTED.is_file():
-        raise YieldError(f"{EXTRACTED} is missing: run `signoff extract signoff/ladder.toml ladder`")
-    parts = [f"* Written by model/yield_estimate.py: {EXTRACTED.relative_to(ROOT)} and the schematics of "
-             f"{', '.join(SCHEMATICS)}"]
-    parts.append(EXTRACTED.read_text())
-    for cell in SCHEMATICS:
-        parts.append((ROOT / "circuits" / f"{cell}.spice").read_text())
+    """The extracted leaf blocks in one file."""
+    parts = ["* Written by model/yield_estimate.py: the extractions of " + ", ".join(EXTRACTED)]
+    for cell, path in EXTRACTED.items():
+        if not path.is_file():
+            raise YieldError(f"{path} is missing: run `signoff extract {EXTRACTED_BY[cell]} {cell}`")
+        parts.append(path.read_text())
     path = folder / "cells.spice"
     path.write_text("\n".join(parts))
     return path

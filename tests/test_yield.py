@@ -233,7 +233,7 @@ def test_missing_or_garbled_transistor_logs_fail(tmp_path):
 
 
 def test_a_missing_extraction_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(estimate, "EXTRACTED", tmp_path / "ladder.spice")
+    monkeypatch.setattr(estimate, "EXTRACTED", dict(estimate.EXTRACTED, buffer=tmp_path / "buffer.spice"))
     with pytest.raises(estimate.YieldError, match="signoff extract"):
         estimate.netlist(tmp_path)
     print("netlist: missing extraction refused")

@@ -4,7 +4,6 @@ import argparse
 import dataclasses
 import pathlib
 import re
-import statistics
 import sys
 
 from layout import mos
@@ -55,7 +54,7 @@ TRACK_PITCH = 0.52          # via pads 0.23 apart on neighbouring tracks (M2.b 0
 TRACK_OFFSET = 0.4          # a row's Metal1 to the nearest track
 TRACK_LEAST = 0.5           # a track's least length, for Metal2 area (M2.d)
 TRUNK_PITCH = 0.6
-TRACK = 0.29               # as wide as a via pad, so that pads leave no notch
+TRACK = 0.29                # as wide as a via pad, so that pads leave no notch
 STUB = 0.16
 RAIL_PAD = (0.29, 0.52)     # Metal2 pad of a stack onto a rail, 0.15 um2 (M2.d)
 

@@ -4,14 +4,11 @@ import argparse
 import pathlib
 import sys
 
-from layout import drivers, ladder, tree
+from layout import bias, buffer, drivers, ladder, tree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PLOT = ROOT / "doc" / "plots" / "floorplan.png"
 
-# blocks not drawn yet, from their budgets (um): the buffer holds its 42 x 42 um Miller capacitor
-BUFFER = (60.0, 60.0)
-BIAS = (30.0, 40.0)
 BLOCK_GAP = 5.0
 RING = 5.0                     # supply ring and ties around the macro
 
@@ -34,11 +31,15 @@ def plan():
         "drivers": outline(driver_cell),
     }
     tree_box = outline(tree_cell)
-    out_y = layout.left.frame.point(next(iter(layout.left.outputs().values())), layout.left.bottom)[1]
+
+    # the drawn buffer in a column beside the tree, level with the tree's top; the bias under it, turned a quarter
+    buffer_size = size(outline(buffer.draw().drawing.cell))
+    bias_size = size(bias.draw()[0].bounds())[::-1]
     buffer_x1 = tree_box[0] - BLOCK_GAP
-    boxes["buffer (budget)"] = (buffer_x1 - BUFFER[0], out_y - BUFFER[1] / 2, buffer_x1, out_y + BUFFER[1] / 2)
-    bias_y1 = out_y - BUFFER[1] / 2 - BLOCK_GAP
-    boxes["bias (budget)"] = (buffer_x1 - BIAS[0], bias_y1 - BIAS[1], buffer_x1, bias_y1)
+    buffer_y1 = tree_box[3]
+    boxes["buffer (drawn)"] = (buffer_x1 - buffer_size[0], buffer_y1 - buffer_size[1], buffer_x1, buffer_y1)
+    bias_y1 = buffer_y1 - buffer_size[1] - BLOCK_GAP
+    boxes["bias (drawn, turned)"] = (buffer_x1 - bias_size[0], bias_y1 - bias_size[1], buffer_x1, bias_y1)
     corners = [box for box in boxes.values()] + [tree_box]
     macro = (min(b[0] for b in corners) - RING, min(b[1] for b in corners) - RING,
              max(b[2] for b in corners) + RING, max(b[3] for b in corners) + RING)

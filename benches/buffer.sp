@@ -3,6 +3,9 @@ buffer offset in unity gain at 0.6 V in
 .include $ROOT/circuits/buffer.spice
 .param vdd=3.3 vref=1.2
 
+* Sparse, since the deck holds no resistor array: KLU found no operating point for one extracted sample
+.option sparse
+
 * separate supplies for the bias and the buffer
 vdd vdd 0 {vdd}
 vbias vdd vddbias 0

@@ -246,8 +246,10 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
      - high
      - The mirror fault gains ``build = "make layout"``; the Miller fault becomes a patch of the buffer's layout
        script.
-     - Release 0.6, with the buffer's layout; until then both faults are caught in ``signoff run`` of the whole DAC
-       on the buffer's schematic.
+     - Release 0.6: both patches also carry ``build = "make layout"``, and the Miller fault patches the netlist and
+       the buffer's layout script alike, since signoff extracts no layout that fails to match its schematic
+       (``doc/notes/layout-faults-reach-the-benches.md``). Both are caught in ``signoff run`` of the whole DAC with
+       the buffer extracted (``runs/release.md``).
    * - P2
      - The macro's LVS cannot use the benches' top level, which holds estimated route capacitors, and a second top
        level written by hand could drift from it.
@@ -387,8 +389,8 @@ probe of the schematic bias and buffer with the proposed switches at tt.
        fault gates the sense node's clamp from ENI in place of ENB.
      - Wake bench (``benches/wake.sp``, ``measure/wake.py``) at every corner, rows wake, wake_level and fall;
        ``tests/test_wake_measure.py``, in which a flat trace at 0 V gives no wake time and a level error of the
-       whole level; the fault ``tests/faults/wake_clamp_wrong_line.patch``, which patches the bias's netlist while
-       the bias is simulated from its schematic and moves into its layout script in release 0.6. The fault is judged
+       whole level; the fault ``tests/faults/wake_clamp_wrong_line.patch``, which since release 0.6 patches the
+       bias's netlist and its layout script alike, with ``build = "make layout"``. The fault is judged
        on ``spec:wake_level``, because signoff counts a row left without a figure as a crash and not as a catch
        (``doc/notes/wake-fault-no-figure.md``). Recorded in ``runs/powerdown.md``.
    * - P9
@@ -397,7 +399,7 @@ probe of the schematic bias and buffer with the proposed switches at tt.
      - medium
      - Two inverters in the bias (EN to ENB to ENI); bias ports VDD VSS EN VBP VBPC ENB, and ENB added to the
        buffer. Every bench ties EN to VDD, through the top level's pin where it holds the top level.
-     - Every bench of ``signoff/leyladder.toml``; LVS of the drawn bias and buffer in release 0.6.
+     - Every bench of ``signoff/leyladder.toml``; LVS of the drawn bias and buffer in ``signoff/buffer.toml``.
 
 The lesser points: the switches hang on the two inverters, not on the pin, and the wake bench
 runs one case with EN driven at 3.0 V on a 3.6 V supply; the wake bench prints VOUT's peak after EN rises, which reached 1.25 V above the level at code 32 until the buffer lifted its first stage's output at wake and let it down through a 0.2 us RC (``doc/notes/wake-peak.md``); the VOUT
@@ -405,3 +407,52 @@ pull-down is weak (a time constant of 0.31 to 0.86 us over the corners), and the
 a few millivolts of VSS as VOUT falls (``runs/powerdown.md``). The configurations run side by side in ``make test`` (N16).
 The buffer's larger area is placed in release 0.6, and the load's area against its pole is recorded with the
 buffer's resizing (``doc/notes/buffer-offset-margin.md``).
+
+Findings of release 0.6
+-----------------------
+
+Drawing the buffer and bias and putting their extractions into every bench met the failures N18 to N21. No binding
+row was at risk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run here
+   * - N18
+     - With the extracted buffer, KLU found no operating point in the loop bench and the whole DAC's stability bench,
+       and later in one mismatch sample of the buffer bench under the planted mirror fault, although Sparse solved
+       the same decks.
+     - high
+     - The whole DAC's configuration runs KLU with a relative pivot threshold of 0.01 in place of 0.001. The buffer
+       bench and the buffer's own configuration, which hold no resistor array, run on Sparse.
+     - ``doc/notes/extracted-buffer-klu-pivot.md``; every bench of the release run, and the mirror fault's 48 buffer
+       runs.
+   * - N19
+     - signoff extracts no layout that fails to match its schematic, so a planted connection fault in a layout script
+       alone would leave the whole DAC's benches with no extracted block, a crash and not a catch.
+     - high
+     - The Miller and wake faults patch the netlist and the layout script alike; each script refuses a netlist whose
+       nets differ from those it draws. The buffer's own configuration keeps a fault in its layout script alone,
+       caught by LVS.
+     - ``doc/notes/layout-faults-reach-the-benches.md``; the faults of ``signoff/leyladder.toml`` and
+       ``signoff/buffer.toml``.
+   * - N20
+     - The second-stage source was 27.5 tail units, which no array of whole units draws.
+     - medium
+     - 28 units of 6 um (56 uA in place of 55 uA).
+     - ``doc/notes/second-stage-unit-array.md``: offset -0.2242 against -0.2255 mV and phase margin 70.94 against
+       70.71 degrees at tt (schematic).
+   * - N21
+     - The drawn buffer is 62.4 um wide and 128.3 um tall, and the drawn bias 39.1 by 57.2 um, against budgets of 60 by
+       60 and 30 by 40 um; with the bias turned under the buffer, the macro's estimated box is 60,036 um², 36 um² over
+       the aim of 60,000 um².
+     - low
+     - Left to the macro in release 0.7. The pair's row sets the buffer's width, and dummies that share the row's end
+       columns would take about 1 um (about 186 um² of the box) off it.
+     - ``make floorplan``, the README's floorplan table.
+

@@ -102,10 +102,10 @@ Other recorded runs: the array (runs/array.md), gradient maps on the drawn place
 | ladder (generated) | circuits/ladder.spice, layout from layout/ladder.py | VREFH VREFL T1..T255 VSS |
 | drivers | circuits/drivers.spice, layout from layout/drivers.py | VDD VSS D7..D0 B7..B0 B7N..B0N |
 | tree (generated) | circuits/tree.spice (circuits/tree_loaded.spice with the wire loads of its extraction, for schematic-only runs), layout from layout/tree.py | T0..T255 B7..B0 B7N..B0N OUT VSS |
-| buffer | circuits/buffer.spice | VDD VSS INP INN VOUT VBP VBPC ENB |
-| bias | circuits/bias.spice | VDD VSS EN VBP VBPC ENB |
+| buffer | circuits/buffer.spice, layout from layout/buffer.py | VDD VSS INP INN VOUT VBP VBPC ENB |
+| bias | circuits/bias.spice, layout from layout/bias.py | VDD VSS EN VBP VBPC ENB |
 
-The ladder, tree and top level are regular netlists typed out by the scripts beside them (generate_ladder.py, generate_tree.py, generate_top.py), as are the stability and linearity benches (benches/generate_stability.py, benches/generate_linearity.py) and the array's tap bench (benches/taps.sp, by generate_ladder.py). The array's layout is typed out by layout/ladder.py from the same sizes, which it imports from circuits/generate_ladder.py, and the tree's by layout/tree.py from circuits/generate_tree.py, so the schematic and the layout cannot disagree. layout/drivers.py reads every device's w, l and ng from the device lines of circuits/drivers.spice. The tree's own DC bench (benches/treedc.sp) is typed out by benches/generate_treedc.py. The drivers, buffer and bias are hand-written. Each transistor's size carries its reason, from the project's gm/ID tables, beside the device.
+The ladder, tree and top level are regular netlists typed out by the scripts beside them (generate_ladder.py, generate_tree.py, generate_top.py), as are the stability and linearity benches (benches/generate_stability.py, benches/generate_linearity.py) and the array's tap bench (benches/taps.sp, by generate_ladder.py). The array's layout is typed out by layout/ladder.py from the same sizes, which it imports from circuits/generate_ladder.py, and the tree's by layout/tree.py from circuits/generate_tree.py, so the schematic and the layout cannot disagree. layout/drivers.py reads every device's w, l and ng from the device lines of circuits/drivers.spice, and layout/buffer.py and layout/bias.py read theirs from circuits/buffer.spice and circuits/bias.spice through layout/mos.py, whose device pieces copy the shapes that the kit's PCells draw. Each of the two scripts also refuses a netlist whose nets differ from the ones it draws. The tree's own DC bench (benches/treedc.sp) is typed out by benches/generate_treedc.py. The drivers, buffer and bias are hand-written. Each transistor's size carries its reason, from the project's gm/ID tables, beside the device.
 
 There is no digital logic in the DAC. The code pins drive the switch gates through inverters alone, and EN drives the power-down switches through two inverters in the bias, so there is no synthesised block, and the logic checks (self-checking bench, reset test, OpenROAD flow, logic fault) have nothing to judge.
 
@@ -157,13 +157,14 @@ At the end of release 0.4, with the present scheduler, `make sim JOBS=2` took 15
 | `make string-mc` | ngspice Monte Carlo of the string alone, 200 samples (runs/string_mc.md) |
 | `make tree-ron`, `make tree-leakage` | path resistance of the tree at every corner and at ff, 3.6 V and 125 C, and the leakage error of its off switches (runs/tree.md) |
 | `make linearity-tt` | the transfer curve at tt with 12 mismatch samples |
-| `make layout`, `make layout-plot` | the layouts of the array, the tree and the drivers in build/gds/, and the array's picture in doc/plots/ |
+| `make layout`, `make layout-plot` | the layouts of the array, the tree, the drivers, the buffer and the bias in build/gds/, and the array's picture in doc/plots/ |
 | `make floorplan` | the macro's floorplan to scale, doc/plots/floorplan.png, with its table of block sizes |
 | `make layout-rules` | the kit's rules LU.b and wide-line spacing, checked on every drawn GDS by layout/rules.py (also in `make test`) |
 | `make gradient` | linear, quadratic and central-quadratic gradient maps on the drawn and on a plain placement (runs/gradient.md) |
+| `make pair-gradient` | the buffer's input pair and mirror load under a linear threshold gradient, drawn placement against a plain one, read from build/gds/buffer.gds (runs/gradient.md) |
 | `make linearity-check` | the linearity bench against the whole top level at single codes, every corner (runs/linearity.md) |
 | `make crossings` | every bench once at the corner crossings that the specification's ranges allow (runs/crossings.md) |
-| `make schematic-run` | the whole sign-off run with the schematics of the array, tree (its loaded view) and drivers in place of their extractions, for the table above |
+| `make schematic-run` | the whole sign-off run with the schematics of the array, tree (its loaded view), drivers, buffer and bias in place of their extractions, for the table above |
 | `make tree-loads` | each net's wire capacitance from an extraction of the drawn tree, for the tree's loaded view (circuits/tree_loads.csv, runs/tree.md) |
 | `make yield` | 30,000 parts on the model at every corner, fed by block simulations, with the offset's Gaussian tail at each corner, and the 12 transistor samples against it (runs/yield.md) |
 | `make area` | the area of the named allocations against the chosen one, from the model (runs/area.md) |

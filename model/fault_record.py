@@ -17,8 +17,14 @@ RECORD = ROOT / "runs" / "model_fault.md"
 CELLS = ("bias", "buffer")
 
 
+def run(command, what):
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise bench.BenchError(f"{what} failed: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+
 def netlist(folder, patched):
-    """The bias and buffer schematics, the buffer patched in a copy when asked."""
+    """The bias and buffer drawn from their netlists, the buffer's patched in a copy when asked, and extracted."""
     copy = folder / "circuits"
     copy.mkdir(parents=True, exist_ok=True)
     for cell in CELLS:
@@ -27,8 +33,27 @@ def netlist(folder, patched):
         done = subprocess.run(["patch", "-s", "-p1", "-i", str(PATCH)], cwd=folder, capture_output=True, text=True)
         if done.returncode != 0:
             raise bench.BenchError(f"the fault's patch does not apply: {done.stdout}{done.stderr}")
+
+    # draw both blocks from the copy's netlists, as the fault's build step does, and extract them
+    gds = folder / "gds"
+    run([sys.executable, "-m", "layout.buffer", "--netlist", str(copy / "buffer.spice"), "--output",
+         str(gds / "buffer.gds")], "drawing the buffer")
+    run([sys.executable, "-m", "layout.bias", "--output", str(gds / "bias.gds")], "drawing the bias")
+    config = folder / "extract.toml"
+    config.write_text("\n".join([
+        'include = "signoff/buffer.limits.toml"',
+        f'name = "model-fault-{folder.name}"',
+        "[library]",
+        'cells = ["buffer", "bias"]',
+        f'schematic = "{(copy / "{cell}.spice").relative_to(ROOT)}"',
+        f'layout = "{(gds / "{cell}.gds").relative_to(ROOT)}"',
+        "",
+    ]))
+    extracted = folder / "extracted"
+    run(["signoff", "extract", str(config.relative_to(ROOT)), *CELLS, "-j", "1", "--out",
+         str((folder / "signoff").relative_to(ROOT)), "--to", str(extracted.relative_to(ROOT))], "extracting")
     path = folder / "cells.spice"
-    path.write_text("".join((copy / f"{cell}.spice").read_text() for cell in CELLS))
+    path.write_text("".join((extracted / f"{cell}.spice").read_text() for cell in CELLS))
     return path
 
 
@@ -72,7 +97,8 @@ def main(argv=None):
         "This record shows that the model, which takes the buffer's offset, gain, knee, floor and response from the "
         "same block simulation that the model bench runs (benches/model_buffer.sp), moves with it.",
         "",
-        f"Corner {options.corner}, bias and buffer schematic, no mismatch. The figures are the buffer's equations, "
+        f"Corner {options.corner}, bias and buffer drawn from their netlists (the buffer's patched for the fault) "
+        "and extracted with capacitance, no mismatch. The figures are the buffer's equations, "
         "fitted by model/dac.py to the buffer runs as the model bench fits them.",
         "",
         "The buffer's output near ground follows (VOUT - VL) (VOUT - floor) = knee^2, VL being its straight part "

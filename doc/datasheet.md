@@ -41,45 +41,45 @@ The four corners of the sign-off are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C,
 
 ## Electrical characteristics
 
-The table is typed out by `python3 -m tools.datasheet` from the values of the release 0.5 sign-off run, `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit 1190783, started Fri Dec 25 22:00 UTC 2026, which ended in SIGNOFF PASS (runs/release.md). Every figure comes from ngspice on transistors. The column From names the drawn blocks that the row's bench held, each extracted from its layout: the resistor array with wire resistance and capacitance, the tree and its drivers with capacitance. The buffer and bias are always simulated from their schematics, and the routes between blocks carry estimated loads. The model row compares the Python model with the same circuit. Min and max are taken over the four corners and, where the row has them, over 12 mismatch samples at each corner (seeds 1 to 12, the same at every corner). Typ is the tt figure, or the median of the 12 tt samples; Min at and Max at say where the extremes fall.
+The table is typed out by `python3 -m tools.datasheet` from the values of the release 0.6 sign-off run, `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit d487140, started Sat Dec 26 01:45 UTC 2026, which ended in SIGNOFF PASS (runs/release.md). Every figure comes from ngspice on transistors. The column From names the drawn blocks that the row's bench held, each extracted from its layout: the resistor array with wire resistance and capacitance, the tree, the drivers, the buffer and the bias with capacitance. Every leaf block is drawn, and only the routes between blocks carry estimated loads. The model row compares the Python model with the same circuit. Min and max are taken over the four corners and, where the row has them, over 12 mismatch samples at each corner (seeds 1 to 12, the same at every corner). Typ is the tt figure, or the median of the 12 tt samples; Min at and Max at say where the extremes fall.
 
 <!-- electrical characteristics: written by tools/datasheet.py, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Min at | Max at | From |
 |---|---|---|---|---|---|---|---|---|---|
-| Integral nonlinearity, endpoint, codes 32 to 255 | 12 mismatch samples a corner | 0.0374 | 0.0644 | 0.0845 | LSB | at most 0.5 | ss_cold sample 5 | ff_cold sample 4 | transistors, array, tree and drivers extracted |
-| Differential nonlinearity, codes 32 to 255 | 12 mismatch samples a corner | 0.0222 | 0.0258 | 0.0313 | LSB | at most 0.25 | ss_hot sample 11 | ff_cold sample 8 | transistors, array, tree and drivers extracted |
-| Smallest code step, codes 32 to 255 | 12 mismatch samples a corner | 0.983 | 0.986 | 0.987 | LSB | at least 0 | ff_cold sample 8 | ss_cold sample 1 | transistors, array, tree and drivers extracted |
-| Buffer offset, untrimmed, magnitude | 0.6 V in, 12 mismatch samples a corner | 0.0676 | 0.348 | 0.734 | mV | at most 4.7 | ss_cold sample 3 | ss_hot sample 2 | transistors, schematic |
-| Settling to 2.3 mV, code 64 to 128 and back | settling bench, 10 pF load, code pins through 1 kohm with 2 ns edges, time step at most 5 ns, from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, slower of the two steps | 0.354 | 0.401 | 0.426 | us | at most 1.5 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
-| Buffer phase margin | 10 pF load, codes 32, 128 and 255 | 65.5 | 70.7 | 75.6 | deg | at least 55 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
-| Start-up, ramp end to VOUT settled | code 192, VDD ramps of 1 us and 100 us | 0.143 | 0.414 | 0.758 | us | at most 20 | ff_cold | ss_hot | transistors, array, tree and drivers extracted |
-| VDD plus reference current | 3.3 V, 27 C | 90 | 90 | 90 | uA | at most 120 | tt | tt | transistors, array, tree and drivers extracted |
-| Output error against code x VREF/256 | codes 32, 85, 128, 170 and 255 | 0.0679 | 0.085 | 0.104 | LSB | at most 2 | ss_cold | ss_hot | transistors, array, tree and drivers extracted |
-| Model against transistors, worst over 256 codes | typical corner | 0.0143 | 0.0143 | 0.0143 | mV | at most 1 | tt | tt | model against transistors, array, tree and drivers extracted |
-| VDD current with EN low | codes 32 and 255, after the switches settle, reference current not included | 0.26 | 0.357 | 4.2 | nA | at most 1000 | ss_cold | ss_hot | transistors, array, tree and drivers extracted |
-| Wake, EN rising to VOUT settled | codes 32 and 255, and EN at 3.0 V on a 3.6 V supply, VDD up | 0.75 | 0.846 | 1.29 | us | at most 20 | ff_cold | ss_cold | transistors, array, tree and drivers extracted |
-| Output level after wake, error against code x VREFH/256 | 30 us after EN rises, the same cases | 0.318 | 0.399 | 0.488 | mV | at most 7 | ss_cold | ss_hot | transistors, array, tree and drivers extracted |
-| Power-down, EN falling to VOUT below 10 mV | codes 32 and 255, and EN at 3.0 V on a 3.6 V supply | 1.51 | 2.46 | 4.19 | us | at most 5 | ff_cold | ss_hot | transistors, array, tree and drivers extracted |
+| Integral nonlinearity, endpoint, codes 32 to 255 | 12 mismatch samples a corner | 0.0374 | 0.0642 | 0.0846 | LSB | at most 0.5 | ss_cold sample 5 | ff_cold sample 4 | transistors, array, tree, drivers, buffer and bias extracted |
+| Differential nonlinearity, codes 32 to 255 | 12 mismatch samples a corner | 0.0222 | 0.0258 | 0.0313 | LSB | at most 0.25 | ss_hot sample 11 | ff_cold sample 8 | transistors, array, tree, drivers, buffer and bias extracted |
+| Smallest code step, codes 32 to 255 | 12 mismatch samples a corner | 0.983 | 0.986 | 0.987 | LSB | at least 0 | ff_cold sample 8 | ss_cold sample 1 | transistors, array, tree, drivers, buffer and bias extracted |
+| Buffer offset, untrimmed, magnitude | 0.6 V in, 12 mismatch samples a corner | 0.0171 | 0.421 | 1.05 | mV | at most 4.7 | tt sample 3 | ss_hot sample 6 | transistors, buffer and bias extracted |
+| Settling to 2.3 mV, code 64 to 128 and back | settling bench, 10 pF load, code pins through 1 kohm with 2 ns edges, time step at most 5 ns, from the start of each code edge until VOUT stays within 2.3 mV of its level 3 us after the edge, slower of the two steps | 0.364 | 0.418 | 0.464 | us | at most 1.5 | ff_cold | ss_hot | transistors, array, tree, drivers, buffer and bias extracted |
+| Buffer phase margin | 10 pF load, codes 32, 128 and 255 | 65.1 | 70.1 | 74.9 | deg | at least 55 | ff_cold | ss_cold | transistors, array, tree, drivers, buffer and bias extracted |
+| Start-up, ramp end to VOUT settled | code 192, VDD ramps of 1 us and 100 us | 0.158 | 0.209 | 0.499 | us | at most 20 | ff_cold | ss_hot | transistors, array, tree, drivers, buffer and bias extracted |
+| VDD plus reference current | 3.3 V, 27 C | 90.5 | 90.5 | 90.5 | uA | at most 120 | tt | tt | transistors, array, tree, drivers, buffer and bias extracted |
+| Output error against code x VREF/256 | codes 32, 85, 128, 170 and 255 | 0.0675 | 0.0844 | 0.103 | LSB | at most 2 | ss_cold | ss_hot | transistors, array, tree, drivers, buffer and bias extracted |
+| Model against transistors, worst over 256 codes | typical corner | 0.0143 | 0.0143 | 0.0143 | mV | at most 1 | tt | tt | model against transistors, array, tree, drivers, buffer and bias extracted |
+| VDD current with EN low | codes 32 and 255, after the switches settle, reference current not included | 0.158 | 0.32 | 4.32 | nA | at most 1000 | ss_cold | ss_hot | transistors, array, tree, drivers, buffer and bias extracted |
+| Wake, EN rising to VOUT settled | codes 32 and 255, and EN at 3.0 V on a 3.6 V supply, VDD up | 0.771 | 0.858 | 1.31 | us | at most 20 | ff_cold | ss_cold | transistors, array, tree, drivers, buffer and bias extracted |
+| Output level after wake, error against code x VREFH/256 | 30 us after EN rises, the same cases | 0.317 | 0.396 | 0.484 | mV | at most 7 | ss_cold | ss_hot | transistors, array, tree, drivers, buffer and bias extracted |
+| Power-down, EN falling to VOUT below 10 mV | codes 32 and 255, and EN at 3.0 V on a 3.6 V supply | 1.52 | 2.48 | 4.24 | us | at most 5 | ff_cold | ss_hot | transistors, array, tree, drivers, buffer and bias extracted |
 <!-- end of electrical characteristics -->
 
 The current is specified and simulated at tt only. At the corner crossings of the supply and temperature ranges, with no mismatch and every block from its schematic, it reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md, `make crossings` of Dec 25 02:36 UTC).
 
 ### Model against the transistors
 
-The Python model (model/dac.py) predicts VOUT at every code from numbers that block simulations at the same corner give. The string is solved as a resistor network: each coarse resistor with its fine string across it, fed from 1.2 V through 10 ohm, with the resistances read from two operating points of the extracted string. The tree is its path resistance and the leakage of its off switches. The buffer is an offset, a closed-loop gain and, near ground, a floor: the output device sinks the second-stage current in triode, so VOUT follows (VOUT - VL)(VOUT - floor) = knee² below about 0.1 V, where VL is the straight part's value. The model bench (model/bench.py) runs these blocks and the whole DAC on transistors over all 256 codes, and prints the model's figures beside the transistors'. It also keeps the earlier model, in which the buffer was a table of its own DC sweep, as a cross-check. From the release 0.5 run at tt (Fri Dec 25 22:00 UTC 2026), array, tree and drivers extracted, buffer and bias schematic, no mismatch:
+The Python model (model/dac.py) predicts VOUT at every code from numbers that block simulations at the same corner give. The string is solved as a resistor network: each coarse resistor with its fine string across it, fed from 1.2 V through 10 ohm, with the resistances read from two operating points of the extracted string. The tree is its path resistance and the leakage of its off switches. The buffer is an offset, a closed-loop gain and, near ground, a floor: the output device sinks the second-stage current in triode, so VOUT follows (VOUT - VL)(VOUT - floor) = knee² below about 0.1 V, where VL is the straight part's value. The model bench (model/bench.py) runs these blocks and the whole DAC on transistors over all 256 codes, and prints the model's figures beside the transistors'. It also keeps the earlier model, in which the buffer was a table of its own DC sweep, as a cross-check. From the release 0.6 run at tt (Sat Dec 26 01:45 UTC 2026), every leaf block extracted, no mismatch:
 
 | Figure | Model | Transistors |
 |---|---|---|
 | worst \|model - transistors\| over codes 0 to 255 (the model row) | 0.0143 mV (code 2) | |
-| worst \|model - transistors\| over codes 32 to 255 | 0.0064 mV | |
-| the same with the buffer as a table of its DC sweep (cross-check) | 0.0171 mV (code 1) | |
+| worst \|model - transistors\| over codes 32 to 255 | 0.0063 mV | |
+| the same with the buffer as a table of its DC sweep (cross-check) | 0.0172 mV (code 1) | |
 | endpoint INL, codes 32 to 255 | 0.0191 LSB | 0.0193 LSB |
 | DNL, codes 32 to 255 | 0.0176 LSB | 0.0177 LSB |
-| buffer offset at code 128 | -0.228 mV | -0.226 mV |
-| VOUT at code 0 | 1.148 mV | 1.148 mV |
-| settling to 2.3 mV, code 64 to 128 and back, slower step (model bench's staircase, see below) | 0.259 us | 0.409 us |
+| buffer offset at code 128 | -0.225 mV | -0.222 mV |
+| VOUT at code 0 | 1.162 mV | 1.162 mV |
+| settling to 2.3 mV, code 64 to 128 and back, slower step (model bench's staircase, see below) | 0.270 us | 0.434 us |
 
-The buffer's numbers at tt are an offset of -0.229 mV at 0.6 V in, a closed-loop gain of 1.0000259, a knee of 0.97 mV and a floor of 0.48 mV. The closed-loop gain lies above 1 because the input pair's common-mode error outweighs the error of the finite open-loop gain, and the model carries their sum in its one gain figure. The model's settling comes from a single pole at the closed-loop bandwidth (3.27 MHz) and the slew rates of the buffer alone (2.71 V/us up, 3.56 V/us down). It leaves out the switching of the tree, the second pole and the mirror's pole and zero near 2.8 MHz, whose slow part sets the tail of the resized buffer's step, and reads 37 % fast against the staircase and 35 % fast against the settling bench (0.401 us at tt). With the release 0.4 buffer it read 16 % and 7 % fast.
+The buffer's numbers at tt are an offset of -0.226 mV at 0.6 V in, a closed-loop gain of 1.0000254, a knee of 0.97 mV and a floor of 0.49 mV. The closed-loop gain lies above 1 because the input pair's common-mode error outweighs the error of the finite open-loop gain, and the model carries their sum in its one gain figure. The model's settling comes from a single pole at the closed-loop bandwidth (3.15 MHz) and the slew rates of the buffer alone (2.58 V/us up, 4.08 V/us down). It leaves out the switching of the tree, the second pole and the mirror's pole and zero near 2.8 MHz, whose slow part sets the tail of the resized buffer's step, and reads 38 % fast against the staircase and 35 % fast against the settling bench (0.418 us at tt). With the release 0.4 buffer and both from schematics it read 16 % and 7 % fast.
 
 The transistors' settling in this table comes from the end of the model bench's staircase, not from the settling bench. After code 1, the staircase steps the whole DAC to code 64, 128 and 64 again, each held 3 us, with the code pins through 1 kohm and 2 ns edges into 10 pF. Each step is timed from the start of its code edge until VOUT stays within 2.3 mV of its level at the end of the 3 us window, as in the settling bench. The drive, load and window are the same, and the two benches differ in their time step. The staircase runs for 544 us and lets ngspice take steps of up to 100 ns, while the settling bench takes at most 5 ns. The slower step is the one from 128 down to 64, which ends in an undershoot of about 2.6 mV that returns into the 2.3 mV band only at 0.37 us. With coarse steps the simulated tail lags, and it crosses the band later. The settling bench's deck at tt was rerun with the release 0.4 buffer, with only its time step changed, and with the staircase's code 1 before the steps (copies of the deck that `make sim` ran, Dec 25 2026 08:54 UTC, extracted array, tree, drivers, buffer and bias schematic). It was not run again with the resized buffer:
 
@@ -154,12 +154,12 @@ As EN rises, the bias's start-up path kicks its loop out of the zero-current sta
 
 | Corner | VDD current, EN low (nA) | Reference current, EN low (uA) | EN falling to VOUT below 10 mV (us) | EN rising to VOUT within 2.3 mV (us) | Level error 30 us after EN rises (mV) | Largest overshoot after EN rises (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.36 | 19.9 | 2.46 | 0.85 | 0.40 | 0.5 |
-| ss_hot | 4.20 | 17.9 | 4.19 | 0.90 | 0.49 | 0.4 |
-| ss_cold | 0.26 | 18.3 | 2.14 | 1.29 | 0.32 | 0.1 |
-| ff_cold | 0.57 | 22.0 | 1.51 | 0.75 | 0.38 | 2.4 |
+| tt | 0.32 | 19.9 | 2.48 | 0.86 | 0.40 | 1.5 |
+| ss_hot | 4.32 | 17.9 | 4.24 | 0.90 | 0.48 | 2.2 |
+| ss_cold | 0.16 | 18.3 | 2.17 | 1.31 | 0.32 | 0.4 |
+| ff_cold | 0.28 | 22.0 | 1.52 | 0.77 | 0.38 | 3.1 |
 
-Each figure is the worst of codes 32 and 255 (and, for the times, the level and the overshoot, of code 255 with EN at 3.0 V on a 3.6 V supply), from the powerdown and wake benches of the release 0.5 sign-off run (`.ci/run` of commit 1190783, Fri Dec 25 22:00 UTC 2026), with the array, tree and drivers extracted and the bias and buffer from their schematics, no mismatch (runs/powerdown.md). The overshoot is the highest VOUT after EN rises less the level at the end of the run. The project's own limits are 100 nA at tt and 1 uA at every corner for the VDD current, 20 us for the wake, 7 mV for the level and 5 us for the fall.
+Each figure is the worst of codes 32 and 255 (and, for the times, the level and the overshoot, of code 255 with EN at 3.0 V on a 3.6 V supply), from the powerdown and wake benches of the release 0.6 sign-off run (`.ci/run` of commit d487140, Sat Dec 26 01:45 UTC 2026), with every leaf block extracted, no mismatch. runs/powerdown.md records the earlier runs with the buffer and bias from their schematics, in which the largest overshoot was 2.4 mV. The overshoot is the highest VOUT after EN rises less the level at the end of the run. The project's own limits are 100 nA at tt and 1 uA at every corner for the VDD current, 20 us for the wake, 7 mV for the level and 5 us for the fall.
 
 ## Linearity
 
@@ -169,7 +169,7 @@ The nominal INL (0.019 LSB) and DNL (0.018 LSB), from the model bench's whole-DA
 
 ## Area
 
-The resistor array is drawn (layout/ladder.py): 152.5 um x 119.9 um, 18,303 um² as the array's release run measures it (ladder.area_um2, runs/release.md), with 256 fine, 64 coarse and 106 dummy units. The switch tree and its drivers are drawn too (layout/tree.py, layout/drivers.py): the tree's levels 0 to 2 sit in two columns beside the array, one group of eight inputs at each row end, with levels 3 to 7 outside the left column; the columns take 5,007 and 2,092 um² and the drivers 367 um², and the tree with its routes spans 246.2 um x 175.5 um around the array. The buffer and bias are not drawn yet. With them at their budgets (3,600 and 1,200 um²), the floorplan (`make floorplan`, doc/plots/floorplan.png) puts the whole macro at about 321 um x 186 um, 59,600 um² as a bounding box. That figure is an estimate until the macro is drawn.
+The resistor array is drawn (layout/ladder.py): 152.5 um x 119.9 um, 18,303 um² as the array's release run measures it (ladder.area_um2, runs/release.md), with 256 fine, 64 coarse and 106 dummy units. The switch tree and its drivers are drawn too (layout/tree.py, layout/drivers.py): the tree's levels 0 to 2 sit in two columns beside the array, one group of eight inputs at each row end, with levels 3 to 7 outside the left column; the columns take 5,007 and 2,092 um² and the drivers 367 um², and the tree with its routes spans 246.2 um x 175.5 um around the array. The buffer and bias are drawn (layout/buffer.py, layout/bias.py): the buffer is 62.4 um x 128.3 um (7,999 um²) with its Miller capacitor over the output device, and the bias 39.1 um x 57.2 um (2,235 um²). With the buffer in a column beside the tree and the bias under it, turned a quarter, the floorplan (`make floorplan`, doc/plots/floorplan.png) puts the whole macro at about 323.6 um x 185.5 um, 60,036 um² as a bounding box, 36 um² over the aim of 60,000 um². That figure is an estimate until the macro is drawn.
 
 ![Drawn resistor array, `make layout-plot` of Dec 25 05:02 UTC](plots/ladder_layout.png)
 
@@ -189,7 +189,7 @@ Most of the 1.80 against large coarse resistors (1.75 of it) comes from the fine
 
 - Noise. ngspice's transistors are silent in transient, and no .noise run was made.
 - Power-supply and reference rejection, and the output's response to a load step.
-- The layout of the buffer and bias and of the routes between blocks, so those routes carry estimated loads and the block's area is the floorplan's estimate. The tree and its drivers are drawn and extracted with capacitance only; the mismatch of the tree's switches is in no bench, because the tree carries no DC current.
+- The layout of the routes between blocks, so those routes carry estimated loads and the block's area is the floorplan's estimate. The tree, drivers, buffer and bias are drawn and extracted with capacitance only; the mismatch of the tree's switches is in no bench, because the tree carries no DC current.
 - The extracted array's metal at 125 C. Extraction gives typical metal at every corner with no temperature coefficient, and runs/array.md estimates the effect by hand (DNL near 0.02 to 0.03 LSB at ss_hot).
 - Mismatch beyond 12 samples a corner on transistors, except the buffer's 600-sample offset run at tt. The 30,000-part yield is a model figure, and the same 12 seeds serve every corner.
 - The carry glitch under mismatch, and the dynamic figures at the corner crossings other than the sign-off corners.

@@ -34,3 +34,7 @@ At the mean and sigma of the 600 samples, the stretch bar of 2.3 mV lies at 5.13
 The run above was made on the resized buffer before its power-down switches and its wake lift were merged. Those add devices to the bias and the buffer, and a seed then gives other mismatch draws: the first five seeds gave -0.376, 0.001, 0.781, -0.267 and -0.530 mV before and -0.493, -0.638, -0.146, 0.155 and 0.191 mV after. The same 600 seeds were therefore run again on the release as merged (`signoff sim signoff/leyladder.toml buffer --corner tt --samples 600 -j 8 --out build/off600m`, started Fri Dec 25 23:31 UTC 2026, 41 s wall on eight cores): mean -0.226 ± 0.019 mV, sigma 0.455 ± 0.013 mV, worst |offset| 1.55 mV, none of 600 above 2.3 mV. The two sigmas lie 1.9 standard errors of their difference apart. The sign-off run's 12 samples a corner (worst 0.73 mV at ss_hot sample 2) are draws of the merged netlist, and so are not seeds 1 to 12 of the table above. At the merged run's mean and sigma the Gaussian tail at 2.3 mV gives a yield of 99.9997 % at tt.
 
 The sigma follows from the sizes chosen. Each input device (627 um²) has a VT sigma of 0.18 mV. Each load segment (84 um²) has 0.76 mV, and reaches the input scaled by its share of the stack's current (about 0.49 for the bottom segment, which runs in triode, and 0.51 for the top) times its gm over the pair's: 0.13 mV for the bottom and 0.24 mV for the top. With the current-factor terms, two sides give sqrt(2) x 0.33 = 0.47 mV.
+
+## Release 0.6: the buffer and bias extracted
+
+With the buffer and bias drawn (layout/buffer.py, layout/bias.py), every bench simulates their extractions, capacitance only. The second-stage source is now 28 whole tail units (168 um, 56 uA) in place of 27.5 (doc/notes/second-stage-unit-array.md). The extracted buffer holds each finger as its own device, and each finger draws its own mismatch, so a seed gives other draws again. The same 600 seeds were run on the extracted buffer and bias (`signoff sim signoff/leyladder.toml buffer --corner tt --samples 600 -j 6 --out build/off600x`, started Sat Dec 26 02:04:03 UTC 2026 on commit d487140, 1 min 47 s wall on cores 2 to 7 while `make test JOBS=2` ran on cores 0 and 1): mean -0.230 ± 0.019 mV, sigma 0.456 ± 0.013 mV, worst |offset| 1.64 mV, none of 600 above 2.3 mV. At that mean and sigma the Gaussian tail at 2.3 mV gives a yield of 99.9997 % at tt. The sigma is the schematic's (0.455 ± 0.013 mV) within its standard error. The release run's 12 samples a corner gave a worst of 1.047 mV at ss_hot sample 6 (runs/release.md).

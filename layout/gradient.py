@@ -151,18 +151,25 @@ def walk(cell, frame, found, cache, depth=0):
         found.append((name, centre, body, where))
 
 
+def read_library(path, error=None):
+    """A GDS file read with gdstk; a missing file, a file with no HEADER record or one gdstk refuses is an error."""
+    error = error or LayoutError
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        if handle.read(4) != GDS_HEADER:
+            raise error(f"{path}: not a GDS file (no HEADER record)")
+    try:
+        return gdstk.read_gds(str(path))
+    except (OSError, RuntimeError) as failure:
+        raise error(f"{path}: gdstk can't read it ({failure})") from failure
+
+
 def read_placement(path, top=TOP):
     """Unit centres of the drawn array, each the centre of its PolyRes body."""
     path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such file")
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise LayoutError(f"{path}: not a GDS file (no HEADER record)")
-    try:
-        library = gdstk.read_gds(str(path))
-    except OSError as error:
-        raise LayoutError(f"{path}: gdstk can't read it ({error})") from error
+    library = read_library(path)
     cells = {cell.name: cell for cell in library.cells}
     if top not in cells:
         raise LayoutError(f"{path}: no cell {top} (top cells: {', '.join(c.name for c in library.top_level()) or 'none'})")

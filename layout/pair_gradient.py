@@ -6,15 +6,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import gdstk
 import numpy as np
+
+from layout import gradient
 
 TOP = "buffer"
 LAYOUT = Path("build/gds/buffer.gds")
 PROPERTY = 1
 GATPOLY = (5, 0)
 ENDCAP = 0.18
-GDS_HEADER = b"\x00\x06\x00\x02"
 PAIR = ("xmp1", "xmp2")
 SIDES = {"mirror": ("xmn1a", "xmn1b"), "output": ("xmn2a", "xmn2b")}
 DEVICES = PAIR + SIDES["mirror"] + SIDES["output"]
@@ -43,15 +43,7 @@ class Placement:
 def read_placement(path, top=TOP):
     """Every gate finger of the pair and the load, from the GatPoly shapes that carry their device's name."""
     path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such file")
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise LayoutError(f"{path}: not a GDS file (no HEADER record)")
-    try:
-        library = gdstk.read_gds(str(path))
-    except (OSError, RuntimeError) as error:
-        raise LayoutError(f"{path}: gdstk can't read it ({error})") from error
+    library = gradient.read_library(path, LayoutError)
     cells = {cell.name: cell for cell in library.cells}
     if top not in cells:
         raise LayoutError(f"{path}: no cell {top} (top cells: {', '.join(c.name for c in library.top_level()) or 'none'})")

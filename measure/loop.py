@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import sys
 
-from measure.phase_margin import margin, read_loop
+from measure.phase_margin import margin, read_loop, report
 from measure.waveform import MeasureError, run_folder
 
 LEVELS_MV = [150, 600, 1200]
@@ -29,10 +29,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    for level, (degrees, hertz) in results.items():
-        print(f"pm{level}mv_deg = {degrees:.6g}")
-        print(f"ugf{level}mv_mhz = {hertz / 1e6:.6g}")
-    print(f"pm_deg = {min(degrees for degrees, _ in results.values()):.6g}")
+    report(results, "mv")
     return 0
 
 

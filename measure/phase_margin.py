@@ -68,11 +68,16 @@ def main(argv=None):
     except MeasureError as error:
         print(f"phase_margin: {error}", file=sys.stderr)
         return 1
-    for code, (degrees, hertz) in results.items():
-        print(f"pm{code}_deg = {degrees:.6g}")
-        print(f"ugf{code}_mhz = {hertz / 1e6:.6g}")
-    print(f"pm_deg = {min(degrees for degrees, _ in results.values()):.6g}")
+    report(results)
     return 0
+
+
+def report(results, unit=""):
+    """Each case's margin and unity-gain frequency, then the worst margin as pm_deg."""
+    for case, (degrees, hertz) in results.items():
+        print(f"pm{case}{unit}_deg = {degrees:.6g}")
+        print(f"ugf{case}{unit}_mhz = {hertz / 1e6:.6g}")
+    print(f"pm_deg = {min(degrees for degrees, _ in results.values()):.6g}")
 
 
 if __name__ == "__main__":

@@ -18,34 +18,36 @@ The datasheet (doc/datasheet.md) presents the IP to a user: pins, operating cond
 
 ## Results
 
-Every row of the specification is met with the drawn resistor array, switch tree and drivers extracted into every bench that holds them (the offset row's bench holds the buffer and bias alone). The buffer and bias are not drawn yet and are simulated from their schematics, with estimated loads for the routes between blocks. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. Release 0.5 resized the buffer's input pair and mirror load for offset margin and added the enable pin EN with its power-down mode, whose rows are the project's own. All three configurations, the array's, the tree's and the whole DAC's, ended in SIGNOFF PASS (runs/release.md).
+Every row of the specification is met with every leaf block drawn and extracted into every bench that holds it: the resistor array, the switch tree and its drivers, and, from release 0.6, the buffer and its bias. Only the routes between blocks carry estimated loads, until the whole DAC is drawn as one macro. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. All four configurations, the array's, the tree's, the buffer's and the whole DAC's, ended in SIGNOFF PASS (runs/release.md).
 
-- Extracted: `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit 1190783 with an empty HOME, started Fri Dec 25 22:00 UTC 2026, the array extracted from build/gds/ladder.gds with wire resistance and capacitance, the tree and drivers from build/gds/tree.gds and build/gds/drivers.gds with capacitance. It ended in SIGNOFF PASS, with its three planted faults caught.
-- Schematic: `make schematic-run`, started Fri Dec 25 22:16 UTC 2026 on commit 80689f9 (the circuits of 1190783), the same run with the schematics of the array, the drivers and the tree. The tree's schematic is its loaded view, which carries each net's capacitance from the tree's extraction, lumped to VSS (`make tree-loads`, runs/tree.md): 30.5 to 144.7 fF on the gate lines, 66.7 to 116.5 fF on the right column's 16 level-2 nodes, 0.8 to 8.4 fF on every other inner node and the output, and 0.6 to 1.2 fF on the tap pins. Its configuration has another name, so it signs nothing off; it ran from 22:16 to 22:27 UTC on cores 4 to 7 beside other runs and ended in SIGNOFF PASS, with its three planted faults caught.
+- Extracted: `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit d487140 with an empty HOME, started Sat Dec 26 01:45 UTC 2026, the array extracted from build/gds/ladder.gds with wire resistance and capacitance, the tree, drivers, buffer and bias from their GDS with capacitance. It ended in SIGNOFF PASS, with its three planted faults caught.
+- Schematic: SCHEMATIC_RUN
 
-| Row | Limit | Schematic, worst (where) | Extracted array, tree and drivers, worst (where) | Status |
+| Row | Limit | Schematic, worst (where) | Extracted, worst (where) | Status |
 |---|---|---|---|---|
-| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | 0.105 LSB (ss_hot sample 4) | 0.085 LSB (ff_cold sample 4) | met, stretch met |
-| DNL at VOUT | at most 0.25 LSB | 0.014 LSB (ss_hot sample 7) | 0.031 LSB (ff_cold sample 8) | met |
-| smallest step (monotonic) | at least 0 LSB | 0.987 LSB (ss_hot sample 8) | 0.983 LSB (ff_cold sample 8) | met |
-| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 0.73 mV (ss_hot sample 2) | 0.73 mV (ss_hot sample 2), buffer and bias alone | met, stretch met |
-| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | 0.42 us (ss_cold) | 0.43 us (ss_cold) | met |
-| phase margin with 10 pF | at least 55 degrees | 65.6 degrees (ff_cold) | 65.5 degrees (ff_cold) | met |
-| start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.76 us (ss_hot) | 0.76 us (ss_hot) | met |
-| VDD plus reference current | at most 120 uA | 90.1 uA (tt) | 90.0 uA (tt) | met |
-| whole DAC function at tt | at most 2 LSB | 0.088 LSB (tt) | 0.085 LSB (tt) | met |
-| whole DAC function at every corner | at most 2 LSB | 0.107 LSB (ss_hot) | 0.104 LSB (ss_hot) | met |
-| model against transistors, worst of 256 codes | at most 1 mV | 0.0143 mV (tt) | 0.0143 mV (tt, code 2) | met |
-| VDD current with EN low, codes 32 and 255 (project's own) | at most 100 nA at tt, 1000 nA at every corner | 0.36 nA (tt), 4.2 nA (ss_hot) | 0.36 nA (tt), 4.2 nA (ss_hot) | met |
-| wake, EN rising to VOUT within 2.3 mV of a level within 7 mV of code x VREFH / 256 (project's own) | at most 20 us | 1.29 us (ss_cold) | 1.29 us (ss_cold) | met |
-| level 30 us after EN rises, against code x VREFH / 256 (project's own) | at most 7 mV | 0.50 mV (ss_hot) | 0.49 mV (ss_hot) | met |
-| fall, EN falling to VOUT below 10 mV (project's own) | at most 5 us | 4.19 us (ss_hot) | 4.19 us (ss_hot) | met |
+| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | S_INL | 0.085 LSB (ff_cold sample 4) | met, stretch met |
+| DNL at VOUT | at most 0.25 LSB | S_DNL | 0.031 LSB (ff_cold sample 8) | met |
+| smallest step (monotonic) | at least 0 LSB | S_MONO | 0.983 LSB (ff_cold sample 8) | met |
+| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | S_OFF | 1.05 mV (ss_hot sample 6), buffer and bias alone | met, stretch met |
+| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | S_SET | 0.46 us (ss_hot) | met |
+| phase margin with 10 pF | at least 55 degrees | S_PM | 65.1 degrees (ff_cold) | met |
+| start-up after VDD ramps of 1 us and 100 us | at most 20 us | S_SU | 0.50 us (ss_hot) | met |
+| VDD plus reference current | at most 120 uA | S_CUR | 90.5 uA (tt) | met |
+| whole DAC function at tt | at most 2 LSB | S_FT | 0.084 LSB (tt) | met |
+| whole DAC function at every corner | at most 2 LSB | S_FN | 0.103 LSB (ss_hot) | met |
+| model against transistors, worst of 256 codes | at most 1 mV | S_MOD | 0.0143 mV (tt, code 2) | met |
+| VDD current with EN low, codes 32 and 255 (project's own) | at most 100 nA at tt, 1000 nA at every corner | S_PD | 0.32 nA (tt), 4.3 nA (ss_hot) | met |
+| wake, EN rising to VOUT within 2.3 mV of a level within 7 mV of code x VREFH / 256 (project's own) | at most 20 us | S_WK | 1.31 us (ss_cold) | met |
+| level 30 us after EN rises, against code x VREFH / 256 (project's own) | at most 7 mV | S_WL | 0.48 mV (ss_hot) | met |
+| fall, EN falling to VOUT below 10 mV (project's own) | at most 5 us | S_FALL | 4.24 us (ss_hot) | met |
+
+The buffer's own row, loop_pm, holds the drawn buffer and bias alone in unity gain behind the tree's eight switches and the string's highest tap resistance (16.71 kohm), with 10 pF of load and the input at 0.15, 0.6 and 1.2 V: the worst phase margin is 61.6 degrees at ff_cold, extracted, against at least 55 (`signoff run signoff/buffer.toml` in the same `.ci/run`, runs/loop.md and runs/release.md).
 
 The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 
-The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). The bench runs DC analyses alone, so it runs as a command (tools/dc_bench.py) on signoff's extracted netlist without its capacitors, which are open at DC and took half of each sweep's time in the matrix; the figures are the same to every printed digit (doc/notes/dc-benches-without-capacitors.md). The model bench's two DC block decks run the same way. `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Three planted faults are run by `signoff run` on copies: the Miller capacitor returned to the mirror node fails the phase-margin row, the output side of the buffer's mirror load drawn at half its length fails the offset row, and the start-up sense node's clamp gated from the wrong line, which leaves the DAC dead after EN rises, fails the wake level row (the wake row itself is left without a figure, which signoff counts as a crash and not a catch, doc/notes/wake-fault-no-figure.md). The mirror fault also moves a figure that the model takes: the model's offset goes from -0.23 mV to +44.9 mV with it (`make model-fault`, runs/model_fault.md).
+The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). The bench runs DC analyses alone, so it runs as a command (tools/dc_bench.py) on signoff's extracted netlist without its capacitors, which are open at DC and took half of each sweep's time in the matrix; the figures are the same to every printed digit (doc/notes/dc-benches-without-capacitors.md). The model bench's two DC block decks run the same way. `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Three planted faults are run by `signoff run` on copies, each drawn again by `make layout` before its run: the Miller capacitor returned to the mirror node, in the buffer's netlist and layout script alike, fails the phase-margin row, the output side of the buffer's mirror load drawn at half its length fails the offset row, and the start-up sense node's clamp gated from the wrong line, in the bias's netlist and layout script alike, which leaves the DAC dead after EN rises, fails the wake level row (the wake row itself is left without a figure, which signoff counts as a crash and not a catch, doc/notes/wake-fault-no-figure.md). A connection fault in a layout script alone would not reach the benches, because signoff extracts no layout that fails to match its schematic (doc/notes/layout-faults-reach-the-benches.md). The mirror fault also moves a figure that the model takes: with the buffer drawn from the patched netlist and extracted, the model's offset goes from -0.23 mV to +44.6 mV (`make model-fault`, Dec 26 02:05 UTC, runs/model_fault.md).
 
-The model row holds the Python model (model/dac.py) to the whole DAC on transistors over all 256 codes at tt. The model is one of numbers and equations, each number from block simulations at the same corner: the string solved from its resistances, the tree's path and leakage, and the buffer as an offset, a closed-loop gain and an output floor near ground, where its output device sinks the second-stage current in triode. The worst difference is 0.0143 mV at code 2, and 0.0064 mV over codes 32 to 255, in the extracted release run. Note that the string's resistances are read from two operating points of the simulated string itself (its taps with the reference alone and with test currents pushed into them), so the model's string reproduces the string's simulated taps by construction. The agreement over codes 32 to 255 therefore tests the tree and buffer terms of the model, not its string. The earlier model, with the buffer as a table of its own DC sweep, stays beside it as a cross-check and misses by 0.0171 mV (code 1); the model bench prints both. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md). With the resized buffer, the stability, settling, supply and buffer benches were run again at every crossing: the phase margin stays at or above 63.6 degrees and the settling within 0.454 us. The supply bench stopped with a time step too small at two cold crossings, whose tree is its schematic without wire loads, and ran at both with the tree's loaded view; the start-up, wake, power-down, linearity, function and model benches were not run again at the crossings.
+The model row holds the Python model (model/dac.py) to the whole DAC on transistors over all 256 codes at tt. The model is one of numbers and equations, each number from block simulations at the same corner: the string solved from its resistances, the tree's path and leakage, and the buffer as an offset, a closed-loop gain and an output floor near ground, where its output device sinks the second-stage current in triode. The worst difference is 0.0143 mV at code 2, and 0.0063 mV over codes 32 to 255, in the extracted release run. Note that the string's resistances are read from two operating points of the simulated string itself (its taps with the reference alone and with test currents pushed into them), so the model's string reproduces the string's simulated taps by construction. The agreement over codes 32 to 255 therefore tests the tree and buffer terms of the model, not its string. The earlier model, with the buffer as a table of its own DC sweep, stays beside it as a cross-check and misses by 0.0172 mV (code 1); the model bench prints both. The datasheet gives the model's INL, offset and settling beside the transistors'. At the eight corner crossings that the supply and temperature ranges allow (`make crossings`, schematic, no mismatch), every row that `signoff sim` judged held, and the linearity and offset rows, which are judged only over mismatch samples, gave nominal figures far inside their limits; the supply current, a row stated at typical only, reached 121 to 125 uA at 125 C with bcs resistors (runs/crossings.md). With the resized buffer, the stability, settling, supply and buffer benches were run again at every crossing on the schematics of release 0.5: the phase margin stays at or above 63.6 degrees and the settling within 0.454 us. The supply bench stopped with a time step too small at two cold crossings, whose tree is its schematic without wire loads, and ran at both with the tree's loaded view; the start-up, wake, power-down, linearity, function and model benches were not run again at the crossings, and the crossings were not run with the buffer and bias extracted.
 
 ### Buffer offset and power-down
 
@@ -61,7 +63,7 @@ The array (layout/ladder.py, `make layout`) is 152.5 um x 119.9 um, 18,303 um² 
 
 ### The floorplan and the drawn tree
 
-The floorplan (layout/floorplan.py, `make floorplan`) is drawn to scale from the drawn blocks and the budgets of the blocks not drawn yet. The taps do not leave the array in code order. Each row of the array holds, on each side, the seven row taps of one group of eight (T8g+1 to T8g+7); the group's eighth tap is a coarse junction at the array's edge (T16k) or the middle of its fine string's diagonal crossover strap (T16k+8). The 16 crossover taps lie on those straps in the array's upper half, 11.2 to 53.5 um above its centre (`make floorplan`, from the taps' labels in the drawn array). The three lowest levels of the tree therefore sit beside the array in two columns, one group of eight inputs at the end of each row, facing its taps, and only 16 routes cross under the array.
+The floorplan (layout/floorplan.py, `make floorplan`) is drawn to scale from the drawn blocks, with the buffer in a column beside the tree and the bias under it, turned a quarter. The taps do not leave the array in code order. Each row of the array holds, on each side, the seven row taps of one group of eight (T8g+1 to T8g+7); the group's eighth tap is a coarse junction at the array's edge (T16k) or the middle of its fine string's diagonal crossover strap (T16k+8). The 16 crossover taps lie on those straps in the array's upper half, 11.2 to 53.5 um above its centre (`make floorplan`, from the taps' labels in the drawn array). The three lowest levels of the tree therefore sit beside the array in two columns, one group of eight inputs at the end of each row, facing its taps, and only 16 routes cross under the array.
 
 ![floorplan](doc/plots/floorplan.png)
 
@@ -72,9 +74,11 @@ The floorplan (layout/floorplan.py, `make floorplan`) is drawn to scale from the
 | tree, right column: levels 0 to 2 of the right rows' 16 groups (drawn) | 14.4 x 145.7 | 2,092 |
 | drivers, under the left column (drawn) | 35.0 x 10.5 | 367 |
 | tree with its routes, bounding box (drawn; the array sits inside it) | 246.2 x 175.5 | 43,221 |
-| buffer, with its 42 x 42 um Miller capacitor (budget) | 60 x 60 | 3,600 |
-| bias (budget) | 30 x 40 | 1,200 |
-| macro, bounding box with a 5 um ring (estimate) | 321 x 186 | 59,600 |
+| buffer, with its 42 x 42 um Miller capacitor over the output device (drawn) | 62.4 x 128.3 | 7,999 |
+| bias, turned a quarter (drawn) | 57.2 x 39.1 | 2,235 |
+| macro, bounding box with a 5 um ring (estimate) | 323.6 x 185.5 | 60,036 |
+
+The macro's estimated bounding box is 60,036 um², 36 um² (0.06 %) over the aim of 60,000 um² that the release 0.4 floorplan set at 59,600 um² with the buffer and bias at their budgets of 60 x 60 and 30 x 40 um. The buffer is 2.4 um wider than its column's budget, which costs about 440 um² of the box, and the bias, taller than its budget, fits under the buffer once turned. The input pair's row sets the buffer's width; dummies that share the row's end columns would take about 1 um off it (about 186 um²), which is left to the macro's layout in release 0.7. These are `make floorplan` figures of the drawn blocks (Dec 26 2026, commit d487140), not of a drawn macro.
 
 The tree (layout/tree.py, `make layout`) takes its unit size, levels and node names from circuits/generate_tree.py. Every switch is the same cell, tree_unit, an hv NMOS of 1 um by 0.45 um typed out from the geometry that the kit's nmosHV PCell draws. Each level of a column is a row of units gated by two straight Metal2 lines, BkN for the even input and Bk for the odd one, with a unit whose gate, source and drain are tied to VSS at each end of the row. A pair's two sources sit under its two inputs and its output lies halfway between them, so each level joins the next on straight Metal3. Substrate ties run along both long edges of each column (worst N+ area 15.2 um from a tie, LU.b 20 um). The right column's 16 outputs run on their own Metal4 and Metal5 tracks under the array to the level-3 sources of the left column, and its gate lines join the left column's on Metal3 below the columns.
 
@@ -82,7 +86,13 @@ The inputs T0 to T255 are Metal3 pins on the inner edge of each column, facing t
 
 The tree's own configuration, `signoff run signoff/tree.toml --release` started Fri Dec 25 10:12 UTC 2026, ended in SIGNOFF PASS: no DRC violation in either block, LVS matching (510 devices and 274 ports in the tree, 32 devices and 26 ports in the drivers), 1,871 fF of extracted wiring in the tree, and a worst tree error of 0.00015 LSB at ss_hot (row tree_error, limit 0.02 LSB, extracted tree and drivers, over codes 32 to 255 at the four corners). Its planted fault, one level-2 switch's gate wired to B2 in place of B2N in the layout script, was caught by LVS. The row's bench (benches/treedc.sp) holds the tree and drivers as extracted, the string's schematic fed from 1.2 V through 10 ohm, and the buffer and bias in unity gain into 10 pF; it steps the code pins through 1 kohm, one code a microsecond, because a DC sweep through the drivers with the buffer's loop closed needs gmin stepping at every code (doc/notes/treedc-staircase.md).
 
-Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 600-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 30,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md). signoff/pending, which CI prints, lists what is not done yet; it holds buffer-drawn and macro-drawn, the configurations of the buffer and of the whole macro, which come with their layouts in releases 0.6 and 0.7. The aim of 15 minutes for `make sim` on 2 cores, which release 0.4 missed by up to a minute, is met by this release's runs (doc/notes/make-sim-2-cores.md).
+### The drawn buffer and bias
+
+The buffer (layout/buffer.py) and the bias (layout/bias.py) take every device's w, l and ng from circuits/buffer.spice and circuits/bias.spice, and each script refuses a netlist whose devices or nets differ from those it draws. From the bottom up, the buffer holds its output stage, its mirror load and one n-well on VDD with every PMOS. The input pair is drawn as units of two 14 by 5.6 um fingers, ABBA in one row and BAAB in the other, so that both devices have their centroid at the same point, with a dummy finger on its own Activ at each row end. Each row of the mirror load holds one finger of each of its four stacked devices, the second row in the reverse order, so both sides share a centroid too. The tail and second-stage sources are arrays of one 6 by 2 um unit (3 and 28 units), since 27.5 units, the second stage's earlier size, is no array of whole units; the change moved the offset at tt from -0.2255 to -0.2242 mV and the phase margin from 70.71 to 70.94 degrees (schematic, doc/notes/second-stage-unit-array.md). The Miller capacitor lies over the output device with its Metal5 plate on VOUT, and the zero and hold resistors are straight rppd units. The bias holds its 1 to 4 NMOS mirror as seven 10 by 4 um units in one row (dummy, four of the 4, the single one in the centre, dummy), its PMOS mirror with dummies, its 138 um resistor as six straight 23 um units and its start-up chain on thin rows. Both pass DRC and LVS, and every N+ area lies within 18.72 um of a substrate tie (layout/rules.py).
+
+Under a linear threshold gradient the drawn pair and load leave no offset beyond rounding (at most 1e-17 mV), where a plain AABB placement of the same units leaves 24 uV on the pair and 7 uV from the load at 1 mV/mm along x (`make pair-gradient`, arithmetic on build/gds/buffer.gds, runs/gradient.md). The buffer's own configuration (signoff/buffer.toml) judges the drawn pair by LVS and by loop_pm, and its planted fault, the Miller capacitor's top plate joined to the wrong end of the zero resistor in the layout script, is caught by LVS. runs/buffer_layout.md and runs/bias_layout.md describe both layouts and their extracted capacitance (697.8 fF of wiring in the buffer, 186.5 fF in the bias).
+
+Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 600-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 30,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md), the buffer's loop bench (runs/loop.md), the drawn buffer and bias (runs/buffer_layout.md, runs/bias_layout.md). signoff/pending, which CI prints, lists what is not done yet; it holds macro-drawn alone, the configuration of the whole macro, which comes with its layout in release 0.7. The aim of 15 minutes for `make sim` on 2 cores, which release 0.4 missed by up to a minute, is met by this release's runs (doc/notes/make-sim-2-cores.md).
 
 ## Ports
 
@@ -130,8 +140,8 @@ Two commands do the set-up on a fresh machine that has the tools above; each ins
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the array, the tree and the drivers, then simulates the whole DAC at tt with every bench side by side (`signoff sim` at tt, with the extracted array, tree and drivers and the mismatch samples where a row has them), prints each bench as it starts and ends with its time, and prints the results table (build/sim/table.md) |
-| `make test` | what CI runs: netlists, gm/ID tables, the layouts of the array, the tree and the drivers, the project's rule scripts on each, the Python tests, `signoff run` on each configuration in signoff/, and signoff/pending |
+| `make sim` | draws the array, the tree, the drivers, the buffer and the bias, then simulates the whole DAC at tt with every bench side by side (`signoff sim` at tt, with every leaf block extracted and the mismatch samples where a row has them), prints each bench as it starts and ends with its time, and prints the results table (build/sim/table.md) |
+| `make test` | what CI runs: netlists, gm/ID tables, the layouts of the array, the tree, the drivers, the buffer and the bias, the project's rule scripts on each, the Python tests, `signoff run` on each configuration in signoff/, and signoff/pending |
 
 Both take JOBS, the number of cores to use (default all, `nproc`), for example `make sim JOBS=2`. It goes to `signoff sim -j` and `signoff run -j`, to the gm/ID tables, and to benches that split their own work, such as the model bench. `make sim` starts the benches longest first, each in its own folder under build/signoff/ with its log in build/sim/, and gives each the cores that are free when it starts: the model bench two thirds of JOBS and at least two (it runs that many simulations of its own), a bench with mismatch samples every free core (its samples run side by side), and any other bench one. No bench starts on a core that another holds, because two simulations sharing a core took 6 % more CPU each.
 

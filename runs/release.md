@@ -1,4 +1,60 @@
-# Release 0.5 sign-off
+# Release 0.6 sign-off
+
+The four configurations were run whole by `.ci/run` on a clean clone of commit d487140, with an empty HOME and CI=true, on 8 cores with nothing else running. `make test` drew the array, the tree, the drivers, the buffer and the bias, wrote the netlists and gm/ID tables, ran the project's rule scripts and the Python tests (683 passed), then ran `signoff run` on each configuration side by side, each with `-j 8`. The runs were not made with `--release`. `.ci/run` started at Sat Dec 26 2026 01:44:30 UTC and ended at 02:01:51 UTC (17 min 20 s, 114.5 CPU minutes), rc 0. signoff/pending held macro-drawn alone.
+
+An earlier `.ci/run`, of commit 448969b at 01:10 UTC (the same design and the same pivot threshold of 0.01, with the buffer bench on KLU), ended in SIGNOFF FAIL on the whole DAC, because one of the 48 buffer runs under the mirror fault found no operating point, which signoff does not count as a catch (doc/notes/extracted-buffer-klu-pivot.md). Its spec check passed.
+
+## The whole DAC
+
+Last line: `SIGNOFF PASS leyladder: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Lock 2 of 2, spec 16 of 16 (770 s), faults 3 of 3 (233 s). Every leaf block is extracted: the array with wire resistance and capacitance, the tree, drivers, buffer and bias with capacitance. Only the routes between blocks carry estimated loads.
+
+| Row | Worst value (where) | Limit | Values |
+|---|---|---|---|
+| inl | 0.08456 LSB (ff_cold sample 4) | at most 0.5 | 48, from 0.03741 |
+| inl_stretch | 0.08456 LSB (ff_cold sample 4) | at most 0.25 | 48 |
+| dnl | 0.03128 LSB (ff_cold sample 8) | at most 0.25 | 48, from 0.02217 |
+| monotonic | 0.98313 LSB (ff_cold sample 8) | at least 0 | 48, up to 0.98699 |
+| offset | 1.04709 mV (ss_hot sample 6) | at most 4.7 | 48, from 0.017135; buffer and bias alone |
+| offset_stretch | 1.04709 mV (ss_hot sample 6) | at most 2.3 | 48 |
+| settle | 0.46435 us (ss_hot) | at most 1.5 | 4, from 0.36433 |
+| phase_margin | 65.069 deg (ff_cold) | at least 55 | 4, up to 74.944 |
+| startup | 0.49912 us (ss_hot) | at most 20 | 4, from 0.15826 |
+| current | 90.494 uA (tt) | at most 120 | tt only |
+| function_typ | 0.084373 LSB (tt) | at most 2 | tt only |
+| function | 0.10315 LSB (ss_hot) | at most 2 | 4, from 0.06752 |
+| model | 0.014329 mV (tt) | at most 1 | tt only; worst at code 2 |
+| powerdown_current_typ (own) | 0.32033 nA (tt) | at most 100 | tt only |
+| powerdown_current (own) | 4.3228 nA (ss_hot) | at most 1000 | 4, from 0.15808 |
+| wake (own) | 1.3087 us (ss_cold) | at most 20 | 4, from 0.77125 |
+| wake_level (own) | 0.48351 mV (ss_hot) | at most 7 | 4, from 0.31651 |
+| fall (own) | 4.2393 us (ss_hot) | at most 5 | 4, from 1.5243 |
+
+Planted faults, each with `build = "make layout"`: mirror_half_length was caught by offset (58.68 mV at ss_hot sample 9, 48 of 48 outside), miller_wrong_node by phase_margin (11.87 deg at ss_hot, 4 of 4 outside) and wake_clamp_wrong_line by wake_level (1195.31 mV at tt, 4 of 4 outside). The Miller and wake faults patch the netlist and the layout script alike (doc/notes/layout-faults-reach-the-benches.md).
+
+Against release 0.5 (buffer and bias from their schematics), the settling went from 0.426 us at ss_cold to 0.464 us at ss_hot, the worst phase margin from 65.48 to 65.07 degrees, the start-up from 0.758 to 0.499 us, and the offset's worst sample from 0.734 to 1.047 mV; the extracted buffer holds each finger as a device with its own mismatch draw, so the samples are other draws, and the 600-sample run gives the same sigma (runs/buffer_offset.md).
+
+## The buffer and bias
+
+Last line: `SIGNOFF PASS buffer: 6 passed; not applicable: lef, rebuilt, goals`. DRC without violation in both blocks; LVS 19 devices and 8 ports in the buffer, 41 devices and 6 ports in the bias; 697.8 fF and 186.5 fF of extracted wiring; areas 7,998.6 and 2,234.6 um². loop_pm 61.607 deg at ff_cold (at least 55), from benches/loop.sp with the input held at 0.15, 0.6 and 1.2 V behind the tree's eight switches and 16.71 kohm:
+
+| Corner | Worst phase margin (deg) | Unity-gain frequency at 0.15 / 0.6 / 1.2 V (MHz) |
+|---|---|---|
+| tt | 67.82 | 2.14 / 2.19 / 2.18 |
+| ss_hot | 71.76 | 1.69 / 1.76 / 1.70 |
+| ss_cold | 72.70 | 1.99 / 2.03 / 2.01 |
+| ff_cold | 61.61 | 2.64 / 2.70 / 2.72 |
+
+On the schematics the same bench gave 68.25, 72.28, 73.24 and 61.81 degrees (runs/loop.md). The fault miller_plate_wrong_node, which joins the Miller capacitor's top plate to the zero resistor's out1 end in the layout script alone, was caught by LVS (unmatched nets out1 and zc).
+
+## The tree and its drivers
+
+Last line: `SIGNOFF PASS tree: 6 passed; not applicable: lef, rebuilt, goals`. DRC without violation in both blocks, LVS 510 devices and 274 ports in the tree and 32 devices and 26 ports in the drivers, 1,871 fF and 31.6 fF of extracted wiring. tree_error 0.001055 LSB at ss_hot (at most 0.02, 4 values from 0.000158). The wrong_gate fault was caught by LVS.
+
+## The array
+
+Last line: `SIGNOFF PASS ladder: 6 passed; not applicable: lef, rebuilt, goals`. DRC without violation, LVS 320 devices and 258 ports, 1,979 fF and 1,391 resistors of extracted wiring, tap_inl 0.08505 LSB at ff_cold sample 4 (at most 0.5, 36 values from 0.03716). narrow_unit was caught by LVS and slim_string by tap_inl (0.83704 LSB at ss_hot sample 3, 36 of 36 outside).
+
+# Release 0.5 sign-off (earlier)
 
 The three configurations were run whole by `.ci/run` on a clean clone of commit 1190783, with an empty HOME and CI=true, on 8 cores with nothing else running. `make test` drew the array, the tree and the drivers, wrote the netlists and gm/ID tables, ran the project's rule scripts and the Python tests (629 passed), then ran `signoff run` on each configuration side by side, each with `-j 8`. The runs were not made with `--release`. The three `--release` runs were then made side by side in another clean clone, of commit 835f2c4 (the same circuits, benches and configurations as 1190783, with records and documents changed), after `make netlists layout gmid`, each with `-j 6` on cores 2 to 7 (`taskset -c 2-7`) while `make test JOBS=2` ran on cores 0 and 1 and, for the first four minutes, `make sim JOBS=2` on cores 2 and 3. They started at 22:29 UTC and each ended in SIGNOFF PASS: the array's in 4 min 34 s, the tree's in 9 min 33 s and the whole DAC's in 20 min 12 s (80.8 CPU minutes). Every row gave the figure below to the last digit, and the whole DAC's values.csv is identical to the one of `.ci/run`. `.ci/run` started at Fri Dec 25 2026 21:59 UTC and ended at 22:16 UTC (17 min 07 s, 112 CPU minutes), rc 0. signoff/pending held buffer-drawn, macro-drawn and make-sim-2-cores.
 

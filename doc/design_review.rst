@@ -290,7 +290,8 @@ P1, P2 and P4 are covered by the releases that draw the buffer and the macro.
 
 The lesser points: the project's LU.b and wide-metal script runs on every drawn GDS (``make layout-rules``); every
 cell name in the tree's and the drivers' GDS begins with its block's name (``tests/test_tree_layout.py``); the
-second-stage source ratio, the model's device names and the macro's route loads belong to releases 0.6 and 0.7.
+second-stage source ratio (N20) and the model's device names belong to release 0.6, where the yield script reads the
+buffer's pair and load from node voltages and copies of the devices at them, and the macro's route loads to release 0.7.
 
 Review of release 0.4
 ---------------------
@@ -405,7 +406,7 @@ The lesser points: the switches hang on the two inverters, not on the pin, and t
 runs one case with EN driven at 3.0 V on a 3.6 V supply; the wake bench prints VOUT's peak after EN rises, which reached 1.25 V above the level at code 32 until the buffer lifted its first stage's output at wake and let it down through a 0.2 us RC (``doc/notes/wake-peak.md``); the VOUT
 pull-down is weak (a time constant of 0.31 to 0.86 us over the corners), and the first stage's output stays within
 a few millivolts of VSS as VOUT falls (``runs/powerdown.md``). The configurations run side by side in ``make test`` (N16).
-The buffer's larger area is placed in release 0.6, and the load's area against its pole is recorded with the
+The buffer's larger area is placed in release 0.6 (N21), and the load's area against its pole is recorded with the
 buffer's resizing (``doc/notes/buffer-offset-margin.md``).
 
 Findings of release 0.6

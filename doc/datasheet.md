@@ -140,11 +140,11 @@ Each edge has a window of 2 us, and its final level is VOUT at the window's end.
 
 In the run above the carry from 127 to 128 gives the largest glitch: on the step down at ff_cold VOUT falls 6.15 mV below its new level and settles to 2.3 mV within 0.148 us. The steps into and within the tree's right column, whose level-2 nodes carry 67 to 116 fF each, overshoot by 0.89 mV at most. The steps between codes 7 and 8 (33 to 37 mV) settle slowest and carry the largest area, with 0.23 mV of overshoot at most, and take up to 0.23 us (ss_hot) to settle to 2.3 mV, because near ground the last millivolt settles slowly. In the run of 19:39 UTC with the release 0.4 buffer its time constant, read from the waveforms, was about 0.2 us at tt and 0.34 us at ss_hot. A converter that samples its reference within about 0.3 us of a code step sees it.
 
-Near ground the buffer's output device leaves saturation and the output settles slowly. After a step to code 1 the last millivolts settle with a time constant of about 4 us, and at code 0 of about 14 us, against tens of nanoseconds above code 8 (doc/notes/model-staircase-low-codes.md, model bench at tt). At code 0 the output rests at 1.19 mV (buffer DC sweep of the model bench at tt, runs/model_fault.md).
+Near ground the buffer's output device leaves saturation and the output settles slowly. After a step to code 1 the last millivolts settle with a time constant of about 4 us, and at code 0 of about 14 us, against tens of nanoseconds above code 8 (doc/notes/model-staircase-low-codes.md, model bench at tt). At code 0 the output rests at 1.16 mV (buffer DC sweep at tt with the buffer and bias extracted, runs/model_fault.md).
 
-![Settling of the 64 to 128 step and back at tt in the settling bench, extracted array, `make plots` of Dec 25 2026, committed 20:14 UTC with the resized buffer](plots/settling.png)
+![Settling of the 64 to 128 step and back at tt in the settling bench, every leaf block extracted, `make plots` of Dec 26 2026 02:07 UTC](plots/settling.png)
 
-![Loop gain of the buffer at tt, extracted array, `make plots` of Dec 25 2026, committed 20:14 UTC with the resized buffer](plots/loop_gain.png)
+![Loop gain of the buffer at tt, every leaf block extracted, `make plots` of Dec 26 2026 02:07 UTC](plots/loop_gain.png)
 
 ## Power-down
 
@@ -163,7 +163,7 @@ Each figure is the worst of codes 32 and 255 (and, for the times, the level and 
 
 ## Linearity
 
-![INL and DNL at tt, extracted array, nominal and four mismatch samples, `make plots` of Dec 25 2026, committed 20:14 UTC with the resized buffer](plots/inl_dnl.png)
+![INL and DNL at tt, every leaf block extracted, nominal and four mismatch samples, `make plots` of Dec 26 2026 02:07 UTC](plots/inl_dnl.png)
 
 The nominal INL (0.019 LSB) and DNL (0.018 LSB), from the model bench's whole-DAC staircase in the release run at tt, come from the extracted array itself, where each fine string's crossover metal sits in its two middle steps. Mismatch of the units sets the rest. Codes 0 to 31 are outside the specified range, and there the output follows the buffer's own transfer curve, which the model describes with its knee equation.
 

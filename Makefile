@@ -46,7 +46,7 @@ include $(sort $(wildcard mk/*.mk))
 # every target that runs python waits for the packages
 PYTHON_TARGETS := circuits/leyladder.spice benches/stability.sp benches/linearity.sp circuits/ladder.spice \
 	circuits/tree.spice build/gmid/sg13_hv_nmos_tt.csv sim pytest signoff ladder string-mc ladder-op tree-ron tree-leakage \
-	benches/taps.sp build/gds/ladder.gds layout layout-plot gradient layout-rules crossings schematic-run \
+	benches/taps.sp build/gds/ladder.gds layout layout-plot gradient pair-gradient layout-rules crossings schematic-run \
 	linearity-tt linearity-check benches/model_dac.sp area carry plots yield model-fault datasheet
 $(PYTHON_TARGETS): | $(REQUIREMENTS)
 

@@ -29,3 +29,16 @@ Command: the same bench with the tap resistor set to 10 ohm, 13.6 kohm and 40 ko
 | 40 kohm | 59.64 deg | 60.37 deg | 61.48 deg | 59.64 deg |
 
 The loop loses phase as the source resistance rises, so the highest tap resistance is the worst case, and using the ss_hot value at ff_cold costs 0.7 degrees against the tap's own value there.
+
+## The buffer and bias extracted
+
+`signoff run signoff/buffer.toml` within `.ci/run` on a clean clone of commit d487140 (Sat Dec 26 2026 01:45 UTC), the buffer and bias extracted from their GDS with capacitance, the deck on Sparse (doc/notes/extracted-buffer-klu-pivot.md), ended in SIGNOFF PASS with loop_pm 61.607 degrees at ff_cold.
+
+| Corner | Worst phase margin, extracted | Schematic (above) |
+|---|---|---|
+| tt | 67.82 deg | 68.25 deg |
+| ss_hot | 71.76 deg | 72.28 deg |
+| ss_cold | 72.70 deg | 73.24 deg |
+| ff_cold | 61.61 deg | 61.81 deg |
+
+The extracted wiring (93 fF on the mirror node, 145 fF on the first stage's output, runs/buffer_layout.md) takes 0.2 to 0.5 degrees.

@@ -21,29 +21,29 @@ The datasheet (doc/datasheet.md) presents the IP to a user: pins, operating cond
 Every row of the specification is met with every leaf block drawn and extracted into every bench that holds it: the resistor array, the switch tree and its drivers, and, from release 0.6, the buffer and its bias. Only the routes between blocks carry estimated loads, until the whole DAC is drawn as one macro. The worst value is over the corners tt, ss_hot, ss_cold and ff_cold, and over the 12 mismatch samples where a row has them. All four configurations, the array's, the tree's, the buffer's and the whole DAC's, ended in SIGNOFF PASS (runs/release.md).
 
 - Extracted: `signoff run signoff/leyladder.toml` within `.ci/run` on a clean clone of commit d487140 with an empty HOME, started Sat Dec 26 01:45 UTC 2026, the array extracted from build/gds/ladder.gds with wire resistance and capacitance, the tree, drivers, buffer and bias from their GDS with capacitance. It ended in SIGNOFF PASS, with its three planted faults caught.
-- Schematic: SCHEMATIC_RUN
+- Schematic: `make schematic-run`, started Sat Dec 26 02:09 UTC 2026 in the project's working tree with the circuits of d487140, the same run with the schematics of every leaf block. The tree's schematic is its loaded view, which carries each net's capacitance from the tree's extraction, lumped to VSS (`make tree-loads`, runs/tree.md): 30.5 to 144.7 fF on the gate lines, 66.7 to 116.5 fF on the right column's 16 level-2 nodes, 0.8 to 8.4 fF on every other inner node and the output, and 0.6 to 1.2 fF on the tap pins. The buffer and bias schematics carry no wire loads. Its configuration has another name, so it signs nothing off; it ran from 02:09 to 02:19 UTC on cores 2 to 7 beside `make test JOBS=2` on cores 0 and 1, and ended in SIGNOFF PASS, with its three planted faults caught.
 
 | Row | Limit | Schematic, worst (where) | Extracted, worst (where) | Status |
 |---|---|---|---|---|
-| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | S_INL | 0.085 LSB (ff_cold sample 4) | met, stretch met |
-| DNL at VOUT | at most 0.25 LSB | S_DNL | 0.031 LSB (ff_cold sample 8) | met |
-| smallest step (monotonic) | at least 0 LSB | S_MONO | 0.983 LSB (ff_cold sample 8) | met |
-| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | S_OFF | 1.05 mV (ss_hot sample 6), buffer and bias alone | met, stretch met |
-| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | S_SET | 0.46 us (ss_hot) | met |
-| phase margin with 10 pF | at least 55 degrees | S_PM | 65.1 degrees (ff_cold) | met |
-| start-up after VDD ramps of 1 us and 100 us | at most 20 us | S_SU | 0.50 us (ss_hot) | met |
-| VDD plus reference current | at most 120 uA | S_CUR | 90.5 uA (tt) | met |
-| whole DAC function at tt | at most 2 LSB | S_FT | 0.084 LSB (tt) | met |
-| whole DAC function at every corner | at most 2 LSB | S_FN | 0.103 LSB (ss_hot) | met |
-| model against transistors, worst of 256 codes | at most 1 mV | S_MOD | 0.0143 mV (tt, code 2) | met |
-| VDD current with EN low, codes 32 and 255 (project's own) | at most 100 nA at tt, 1000 nA at every corner | S_PD | 0.32 nA (tt), 4.3 nA (ss_hot) | met |
-| wake, EN rising to VOUT within 2.3 mV of a level within 7 mV of code x VREFH / 256 (project's own) | at most 20 us | S_WK | 1.31 us (ss_cold) | met |
-| level 30 us after EN rises, against code x VREFH / 256 (project's own) | at most 7 mV | S_WL | 0.48 mV (ss_hot) | met |
-| fall, EN falling to VOUT below 10 mV (project's own) | at most 5 us | S_FALL | 4.24 us (ss_hot) | met |
+| INL at VOUT, codes 32 to 255 | at most 0.5 LSB (stretch 0.25) | 0.105 LSB (ss_hot sample 4) | 0.085 LSB (ff_cold sample 4) | met, stretch met |
+| DNL at VOUT | at most 0.25 LSB | 0.014 LSB (ss_hot sample 7) | 0.031 LSB (ff_cold sample 8) | met |
+| smallest step (monotonic) | at least 0 LSB | 0.987 LSB (ss_hot sample 8) | 0.983 LSB (ff_cold sample 8) | met |
+| buffer offset, untrimmed | at most 4.7 mV (stretch 2.3) | 0.73 mV (ss_hot sample 2) | 1.05 mV (ss_hot sample 6), buffer and bias alone | met, stretch met |
+| settling, code 64 to 128 and back, to 2.3 mV into 10 pF (settling bench: code pins through 1 kohm with 2 ns edges, from the start of each code edge to within 2.3 mV of the level 3 us later) | at most 1.5 us | 0.42 us (ss_cold) | 0.46 us (ss_hot) | met |
+| phase margin with 10 pF | at least 55 degrees | 65.9 degrees (ff_cold) | 65.1 degrees (ff_cold) | met |
+| start-up after VDD ramps of 1 us and 100 us | at most 20 us | 0.77 us (ss_hot) | 0.50 us (ss_hot) | met |
+| VDD plus reference current | at most 120 uA | 91.6 uA (tt) | 90.5 uA (tt) | met |
+| whole DAC function at tt | at most 2 LSB | 0.088 LSB (tt) | 0.084 LSB (tt) | met |
+| whole DAC function at every corner | at most 2 LSB | 0.107 LSB (ss_hot) | 0.103 LSB (ss_hot) | met |
+| model against transistors, worst of 256 codes | at most 1 mV | 0.0146 mV (tt) | 0.0143 mV (tt, code 2) | met |
+| VDD current with EN low, codes 32 and 255 (project's own) | at most 100 nA at tt, 1000 nA at every corner | 0.36 nA (tt), 4.2 nA (ss_hot) | 0.32 nA (tt), 4.3 nA (ss_hot) | met |
+| wake, EN rising to VOUT within 2.3 mV of a level within 7 mV of code x VREFH / 256 (project's own) | at most 20 us | 1.28 us (ss_cold) | 1.31 us (ss_cold) | met |
+| level 30 us after EN rises, against code x VREFH / 256 (project's own) | at most 7 mV | 0.50 mV (ss_hot) | 0.48 mV (ss_hot) | met |
+| fall, EN falling to VOUT below 10 mV (project's own) | at most 5 us | 4.19 us (ss_hot) | 4.24 us (ss_hot) | met |
 
 The buffer's own row, loop_pm, holds the drawn buffer and bias alone in unity gain behind the tree's eight switches and the string's highest tap resistance (16.71 kohm), with 10 pF of load and the input at 0.15, 0.6 and 1.2 V: the worst phase margin is 61.6 degrees at ff_cold, extracted, against at least 55 (`signoff run signoff/buffer.toml` in the same `.ci/run`, runs/loop.md and runs/release.md).
 
-The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order), so their INL samples are not the same draws. The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
+The two runs draw their mismatch over different netlists (the extracted array has its dummies and its own device order, and the extracted buffer holds each finger as a device with its own draw), so their INL and offset samples are not the same draws; the 600-sample offset runs give the same sigma on both (runs/buffer_offset.md). The DNL of the extracted array is higher because each fine string's crossover metal sits in its two middle steps (runs/array.md). The extracted netlist carries the kit's typical metal at every corner, with no temperature coefficient, so the metal at 125 C is not simulated; runs/array.md gives the estimate.
 
 The linearity rows come from a bench in which the code pins drive the drivers and the tree, and the buffer's own transfer curve, swept in the same deck, gives VOUT at each code (doc/notes/linearity-split-drivers.md). The bench runs DC analyses alone, so it runs as a command (tools/dc_bench.py) on signoff's extracted netlist without its capacitors, which are open at DC and took half of each sweep's time in the matrix; the figures are the same to every printed digit (doc/notes/dc-benches-without-capacitors.md). The model bench's two DC block decks run the same way. `make linearity-check` compares it with the whole top level solved alone at single codes at every corner (runs/linearity.md). Three planted faults are run by `signoff run` on copies, each drawn again by `make layout` before its run: the Miller capacitor returned to the mirror node, in the buffer's netlist and layout script alike, fails the phase-margin row, the output side of the buffer's mirror load drawn at half its length fails the offset row, and the start-up sense node's clamp gated from the wrong line, in the bias's netlist and layout script alike, which leaves the DAC dead after EN rises, fails the wake level row (the wake row itself is left without a figure, which signoff counts as a crash and not a catch, doc/notes/wake-fault-no-figure.md). A connection fault in a layout script alone would not reach the benches, because signoff extracts no layout that fails to match its schematic (doc/notes/layout-faults-reach-the-benches.md). The mirror fault also moves a figure that the model takes: with the buffer drawn from the patched netlist and extracted, the model's offset goes from -0.23 mV to +44.6 mV (`make model-fault`, Dec 26 02:05 UTC, runs/model_fault.md).
 

@@ -94,7 +94,7 @@ Starting from code 1 instead of from the operating point at code 64 changed neit
 
 ## Yield
 
-`make yield` builds 30,000 parts on the model at each corner (runs/yield.md, `python3 -m model.yield_estimate --compare tt ss_hot ss_cold ff_cold` of Dec 25 20:01 UTC, seed 2000). Each part adds to the extracted array's systematic taps a random string drawn unit by unit from the kit's rppd mismatch, and a random buffer offset from the kit's threshold and current-factor mismatch of the input pair and mirror load. These are model figures, fed by block simulations of the extracted array and the buffer's schematic.
+`make yield` builds 30,000 parts on the model at each corner (runs/yield.md, `make yield YIELD_OPTIONS="--compare tt ss_hot ss_cold ff_cold --jobs 2"` of Dec 26 02:06 UTC, seed 2000). Each part adds to the extracted array's systematic taps a random string drawn unit by unit from the kit's rppd mismatch, and a random buffer offset from the kit's threshold and current-factor mismatch of the input pair and mirror load. These are model figures, fed by block simulations of the extracted array, buffer and bias.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -106,9 +106,9 @@ Starting from code 1 instead of from the operating point at code 64 changed neit
 | offset, stretch, parts | 2.3 mV | 100 % | 100 % | 100 % | 100 % |
 | offset, stretch, Gaussian tail | 2.3 mV | 100.000 % | 99.998 % | 100.000 % | 100.000 % |
 
-A yield of 100 % from 30,000 parts means that at most 0.010 % miss, at 95 % confidence, which is too coarse for the offset's stretch bar. That row is therefore judged from the Gaussian tail of the offset at each corner, Q((2.3 mV - mean)/sigma) + Q((2.3 mV + mean)/sigma), with the model's systematic offset as the mean (-0.16 to -0.34 mV) and its sigma (0.45 to 0.47 mV): 4.5, 16, 1.0 and 2.0 parts per million miss. The 600 transistor samples at tt before the power-down switches were merged have a sigma 5 % above the model's (0.491 ± 0.014 mV), and with every corner's sigma raised by that much the worst corner, ss_hot, still gives 99.996 %. The same 600 seeds on the release as merged, whose added devices change each seed's draws, give 0.455 ± 0.013 mV (runs/buffer_offset.md). At tt the worst |INL| of a part has a mean of 0.059 LSB and a 99th percentile of 0.102 LSB. The model's worst-INL mean and sigma, its INL sigma at its worst code and its offset sigma lie within one standard error of the 12 transistor samples at every corner (runs/yield.md).
+A yield of 100 % from 30,000 parts means that at most 0.010 % miss, at 95 % confidence, which is too coarse for the offset's stretch bar. That row is therefore judged from the Gaussian tail of the offset at each corner, Q((2.3 mV - mean)/sigma) + Q((2.3 mV + mean)/sigma), with the model's systematic offset as the mean (-0.16 to -0.34 mV) and its sigma (0.45 to 0.47 mV): 4.4, 15, 1.0 and 1.9 parts per million miss. The 600 transistor samples at tt on the extracted buffer and bias give 0.456 ± 0.013 mV, 2.4 % under the model's 0.467 mV (runs/buffer_offset.md). Before the power-down switches were merged, on the schematic, the same seeds gave 0.491 ± 0.014 mV, and with every corner's sigma raised by that much ss_hot still gave 99.996 % (runs/yield.md). At tt the worst |INL| of a part has a mean of 0.059 LSB and a 99th percentile of 0.102 LSB. The model's worst-INL mean and sigma, its INL sigma at its worst code and its offset sigma lie within one standard error of the 12 transistor samples at every corner (runs/yield.md).
 
-![Worst INL and offset of 30,000 parts at tt, model, `make yield` of Dec 25 20:01 UTC](plots/yield.png)
+![Worst INL and offset of 30,000 parts at tt, model, `make yield` of Dec 26 02:06 UTC](plots/yield.png)
 
 ## Dynamic behaviour
 

@@ -1,5 +1,20 @@
 # Yield on the model
 
+## Release 0.6: every leaf block extracted
+
+Command: `taskset -c 6,7 make yield YIELD_OPTIONS="--compare tt ss_hot ss_cold ff_cold --jobs 2"`, started Sat Dec 26 02:06:45 UTC 2026 in the project's working tree with the circuits of commit d487140, beside `make test JOBS=2` on cores 0 and 1 and other runs on cores 2 to 5; 13 min 20 s wall, 19.8 CPU minutes. `make yield` now extracts every leaf block first (`signoff extract` of the array, the tree and drivers, and the buffer and bias), and the block runs simulate those extractions. The buffer's operating point is read from node voltages and copies of the pair and load devices at them (section "Operating point from node voltages"). Seed 2000, 30,000 parts a corner, the same draws at every corner. These are model figures, fed by block simulations of the extracted blocks; the transistor columns are the 12 seeds of the sign-off benches on the same extractions.
+
+| Corner | Offset mean, sigma (model) | Gaussian tail at 2.3 mV | Parts within every bar | Offset sigma, transistors (12 seeds) | Worst \|INL\| mean, model and transistors |
+|---|---|---|---|---|---|
+| tt | -0.225, 0.467 mV | 99.9996 % (4.4 ppm) | 30,000 of 30,000 | 0.484 ± 0.103 mV | 0.0592, 0.0620 ± 0.0040 LSB |
+| ss_hot | -0.340, 0.470 mV | 99.9985 % (15.1 ppm) | 30,000 of 30,000 | 0.485 ± 0.103 mV | 0.0576, 0.0611 ± 0.0040 LSB |
+| ss_cold | -0.156, 0.450 mV | 99.9999 % (1.0 ppm) | 30,000 of 30,000 | 0.472 ± 0.101 mV | 0.0579, 0.0610 ± 0.0040 LSB |
+| ff_cold | -0.187, 0.457 mV | 99.9998 % (1.9 ppm) | 30,000 of 30,000 | 0.478 ± 0.102 mV | 0.0610, 0.0631 ± 0.0040 LSB |
+
+Every bar (INL 0.5 and 0.25 LSB, DNL 0.25 LSB, monotonic, offset 4.7 and 2.3 mV) held for all 30,000 parts at every corner, so at most 0.010 % can miss at 95 % confidence; the offset's tail gives 99.9985 % at ss_hot at the 2.3 mV stretch bar and more elsewhere. The model's offset sigma at tt, 0.467 mV, lies 2.4 % above the 0.456 ± 0.013 mV of the 600 transistor samples on the extracted buffer (runs/buffer_offset.md), within one standard error. The figures match the schematic run below to the third digit: the systematic offset at ss_hot is -0.340 against -0.344 mV, and the pair's gm at tt 42.5 against 42.9 uS, the second stage now drawing 56 uA in place of 55. doc/plots/yield.png is this run's.
+
+# Yield on the model, release 0.5 (earlier)
+
 The yield estimate (model/yield_estimate.py) builds 30,000 parts at each corner from block simulations and the kit's mismatch figures. At each corner, the extracted array's taps (benches/taps.sp) and the buffer's DC transfer curve in unity gain (benches/model_buffer.sp) are simulated with no mismatch, which gives the systematic INL of the array and the buffer's systematic offset and gain. Each sample adds the string's random tap error, drawn unit by unit as the kit draws rppd but with mean 0 as on silicon, then a random input offset of the buffer, and reads the sum through the buffer's curve. The figures are the endpoint INL, DNL and smallest step over codes 32 to 255, and |offset| at 0.6 V in. All figures below are from the model, fed by block simulations of the extracted array and the buffer schematic, unless a row says that it comes from the transistors.
 
 Command: `python3 -m model.yield_estimate --compare tt ss_hot ss_cold ff_cold`, started Fri Dec 25 20:01 UTC 2026, after `signoff extract signoff/ladder.toml ladder` at 19:48 UTC. These are the two steps of `make yield YIELD_OPTIONS="--compare tt ss_hot ss_cold ff_cold"` without its layout step, on build/gds/ladder.gds of 16:26 UTC (MD5 323ce5073f65d44ab3df6685d26efb82). Seed 2000 for the string and the stream [2000, 1] for the buffer offsets, with the same draws at every corner. The buffer has the sizes of release 0.5 (input pair 112/5.6 um, mirror load of two 12/7 um devices in series a side, doc/notes/buffer-offset-margin.md). The part with `--array-samples 200` was not run again, and the section "The string alone" below is from the earlier run.

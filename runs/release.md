@@ -2,6 +2,8 @@
 
 The four configurations were run whole by `.ci/run` on a clean clone of commit d487140, with an empty HOME and CI=true, on 8 cores with nothing else running. `make test` drew the array, the tree, the drivers, the buffer and the bias, wrote the netlists and gm/ID tables, ran the project's rule scripts and the Python tests (683 passed), then ran `signoff run` on each configuration side by side, each with `-j 8`. The runs were not made with `--release`. `.ci/run` started at Sat Dec 26 2026 01:44:30 UTC and ended at 02:01:51 UTC (17 min 20 s, 114.5 CPU minutes), rc 0. signoff/pending held macro-drawn alone.
 
+The four `--release` runs were then made side by side in another clean clone, of commit 8f62ca2 (the circuits, benches and configurations of d487140, with records, documents, two measurement refactors and the model-fault record's extraction changed), after `make netlists layout gmid`, each with `-j 6` on cores 2 to 7 (`taskset -c 2-7`) while `make test JOBS=2` ran on cores 0 and 1. They started at 02:25:30 UTC and each ended in SIGNOFF PASS: the array's in 4 min 09 s, the buffer's in 36 s, the tree's in 9 min 42 s and the whole DAC's in 21 min 06 s (88.6 CPU minutes). The whole DAC's values.csv gives the same rows, places and values as that of `.ci/run`.
+
 An earlier `.ci/run`, of commit 448969b at 01:10 UTC (the same design and the same pivot threshold of 0.01, with the buffer bench on KLU), ended in SIGNOFF FAIL on the whole DAC, because one of the 48 buffer runs under the mirror fault found no operating point, which signoff does not count as a catch (doc/notes/extracted-buffer-klu-pivot.md). Its spec check passed.
 
 ## The whole DAC

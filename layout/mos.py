@@ -201,24 +201,7 @@ def fingers(drawing, x0, y0, width, length, count, pmos):
     Draws Activ, GatPoly with its end caps, the contacts and Metal1 of each column, and pSD for a PMOS. The
     gates, columns, well and ThickGateOx are the caller's: fingers of several devices share an Activ when the
     caller places rows end to end."""
-    if width < 0.3 or length < (0.4 if pmos else 0.45):
-        raise LayoutError(f"finger {width} by {length} um is under the kit's least size")
-    right = x0 + row_width(length, count)
-    top = y0 + width
-    drawing.rect("Activ", (x0, y0), (right, top))
-    columns = [x0 + COLUMN_TO_EDGE + index * pitch(length) for index in range(count + 1)]
-    gates = [(a + b) / 2 for a, b in zip(columns, columns[1:])]
-    for x in gates:
-        drawing.rect("GatPoly", (x - length / 2, y0 - ENDCAP), (x + length / 2, top + ENDCAP))
-    contacts = int((width - 2 * CONT_END - CONT) / CONT_PITCH) + 1
-    first = (y0 + top) / 2 - (contacts - 1) * CONT_PITCH / 2
-    for x in columns:
-        drawing.rect("Metal1", (x - COLUMN / 2, y0), (x + COLUMN / 2, top))
-        for index in range(contacts):
-            drawing.box("Cont", (x, first + index * CONT_PITCH), (CONT, CONT))
-    if pmos:
-        drawing.rect("pSD", (x0 - PSD_SIDE, y0 - PSD_END), (right + PSD_SIDE, top + PSD_END))
-    return Row(gates, columns, x0, right, y0, top, length, pmos)
+    return fingers_of(drawing, x0, y0, width, [length] * count, pmos)
 
 
 def fingers_of(drawing, x0, y0, width, lengths, pmos):

@@ -56,3 +56,5 @@ With the 2 um device (the design, runs started from 20:41 UTC):
 Before the change the same benches gave overshoots of 0.1 to 1.25 V, wakes of 0.20 to 0.61 us and falls of up to 4.022 us (ss_hot). The start-up bench's final levels were 899.59 to 899.73 mV, the same as before. The buffer, stability and supply benches at tt gave -0.210 mV of offset, 73.96 degrees and 90.01 uA, unchanged. The planted fault tests/faults/wake_clamp_wrong_line.patch, applied to a copy of the tree, left VOUT at 0 mV after EN rose, so the wake bench printed no wake time at tt and the wake row had no figure.
 
 The bias netlist is unchanged. The change sits in the buffer's power-down group: the inverter (xmwake1, xmwake2), the RC (xrhold, xchold) and xmoff1, which moved from out1 to VSS with gate ENB (1 um) to wake to out1 with gate hold (2 um).
+
+With the buffer and bias extracted (release 0.6 sign-off run, `.ci/run` of d487140, Dec 26 2026 01:45 UTC), the largest overshoot after EN rises is 3.1 mV, at ff_cold and code 32, against 2.4 mV on the schematics; the other corners stay at 2.2 mV or less.

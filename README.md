@@ -92,7 +92,7 @@ The buffer (layout/buffer.py) and the bias (layout/bias.py) take every device's 
 
 Under a linear threshold gradient the drawn pair and load leave no offset beyond rounding (at most 1e-17 mV), where a plain AABB placement of the same units leaves 24 uV on the pair and 7 uV from the load at 1 mV/mm along x (`make pair-gradient`, arithmetic on build/gds/buffer.gds, runs/gradient.md). The buffer's own configuration (signoff/buffer.toml) judges the drawn pair by LVS and by loop_pm, and its planted fault, the Miller capacitor's top plate joined to the wrong end of the zero resistor in the layout script, is caught by LVS. runs/buffer_layout.md and runs/bias_layout.md describe both layouts and their extracted capacitance (697.8 fF of wiring in the buffer, 186.5 fF in the bias).
 
-Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 600-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 30,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md), the buffer's loop bench (runs/loop.md), the drawn buffer and bias (runs/buffer_layout.md, runs/bias_layout.md). signoff/pending, which CI prints, lists what is not done yet; it holds macro-drawn alone, the configuration of the whole macro, which comes with its layout in release 0.7. The aim of 15 minutes for `make sim` on 2 cores, which release 0.4 missed by up to a minute, is met by this release's runs (doc/notes/make-sim-2-cores.md).
+Other recorded runs: the array (runs/array.md), gradient maps on the drawn placement (runs/gradient.md), the corner crossings (runs/crossings.md), the linearity bench and its check (runs/linearity.md), the string's Monte Carlo (runs/string_mc.md), the buffer's systematic offset and a 600-sample offset run (runs/buffer_offset.md), the tree's path resistance and leakage (runs/tree.md), the start-up run with the start-up path removed (runs/startup_removed.md), the power-down mode, its wake and its planted fault (runs/powerdown.md), the 30,000-part yield on the model (runs/yield.md), the area of other allocations (runs/area.md), the carry glitch (runs/carry.md), the model's figures under the planted mirror fault (runs/model_fault.md), the model bench's time before and after its staircase was split, and with the tree extracted (runs/model_bench.md) and the release runs of every configuration, with the CPU of the whole DAC's run before and after the tree was drawn (runs/release.md), the buffer's loop bench (runs/loop.md), the drawn buffer and bias (runs/buffer_layout.md, runs/bias_layout.md). signoff/pending, which CI prints, lists what is not done yet: macro-drawn, the configuration of the whole macro, which comes with its layout in release 0.7, and make-sim-2-cores. The aim of 15 minutes for `make sim` on 2 cores, which release 0.4 missed by up to a minute and release 0.5 met, is missed again by 1 s with the buffer and bias extracted (15 min 01 s, Dec 26 03:06 UTC, doc/notes/make-sim-2-cores.md).
 
 ## Ports
 
@@ -150,6 +150,7 @@ Both take JOBS, the number of cores to use (default all, `nproc`), for example `
 | Run | Cores | Wall time |
 |---|---|---|
 | `make sim`, Dec 25 2026 21:03 UTC, in a clean clone of c3d669c (this release's circuits, before the wake bench printed its level), Python packages already installed, array, tree and drivers extracted, buffer and bias from their schematics | 8, nothing else running | 4 min 46 s, of which the model bench 3 min 35 s on five cores; 28.7 CPU minutes |
+| `taskset -c 0,1 make sim JOBS=2`, Dec 26 2026 03:06 UTC, in a clean clone of 335e78e, every leaf block extracted | 2, nothing else running | 15 min 01 s, of which the model bench 7 min 18 s on both cores; 29.3 CPU minutes; 1 s over the aim of 15 minutes |
 | `taskset -c 0,1 make sim JOBS=2`, Dec 25 2026 23:15 UTC, in a clean clone of 7654f65, the same cells | 2, nothing else running | 14 min 24 s, of which the model bench 6 min 56 s on both cores; 28.4 CPU minutes |
 | `taskset -c 2,3 make sim JOBS=2`, Dec 25 2026 22:53 UTC, in a clean clone of 835f2c4, the same cells | 2, with `make test JOBS=2` on cores 0 and 1 | 13 min 49 s, of which the model bench 6 min 46 s on both cores, then the other benches side by side; 26.8 CPU minutes |
 | `.ci/run`, that is `make test` with every core, Dec 26 2026 01:44 UTC, in a clean clone of d487140 with an empty HOME, every leaf block extracted | 8, nothing else running | 17 min 20 s, 114.5 CPU minutes; 683 tests passed and all four configurations ended in SIGNOFF PASS |

@@ -41,3 +41,7 @@ With the resized buffer and the two power-down benches, `make sim JOBS=2` ended 
 | 23:15, `taskset -c 0,1`, nothing else running | clean clone of 7654f65 | 14 min 24 s | 28.4 min | 6 min 56 s |
 
 Both printed the same results table. The wake and power-down benches add about 3 CPU minutes at tt, but the model bench's staircase now takes about 2 minutes less on both cores than the 8 min 52 s of the 16:50 run above, with the same number of pieces; the cause was not traced further (the buffer's resized pair and load change the whole DAC's transient at every code edge). The margin, 4 to 8 %, is less than the machine's own variation over a day, so a slow hour can still take longer than 15 minutes. The row make-sim-2-cores has left signoff/pending, since the aim was met in every counted run of this release; a first run at 22:16 UTC that shared its cores with the release runs for its last four minutes took 16 min 31 s and is not counted.
+
+## Release 0.6
+
+With the buffer and bias extracted in every bench, `taskset -c 0,1 make sim JOBS=2` in a clean clone of 335e78e, with nothing else running, took 15 min 01 s (Dec 26 2026 03:06 UTC, 29.3 CPU minutes), 1 s over the aim. The model bench took 7 min 18 s on both cores (6 min 56 s at release 0.5), the stability bench 2 min 00 s, the start-up bench 2 min 45 s and the linearity bench 4 min 04 s on one core each. The results table is the same as the sign-off run's tt figures. One run is inside the machine's variation over a day, but it is over the aim, so make-sim-2-cores is back in signoff/pending. Not tried yet: a shorter stability bench (its three codes each solve the whole DAC's operating point with the extracted array), and a split of the model bench's staircase into more pieces than cores, so that the last piece does not hold a core alone.

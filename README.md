@@ -158,7 +158,7 @@ Both take JOBS, the number of cores to use (default all, `nproc`), for example `
 | `.ci/run`, Dec 25 2026 21:59 UTC, in a clean clone of 1190783 (release 0.5, buffer and bias from their schematics) | 8, nothing else running | 17 min 07 s, 112.2 CPU minutes |
 | `taskset -c 0,1 make test JOBS=2`, Dec 25 2026 22:16 UTC, in a clean clone of 80689f9 (release 0.5) | 2, with other runs on the other six cores | 54 min 51 s, 106.5 CPU minutes |
 
-`make test` runs the four configurations side by side, each with every core, and prints their logs once all have ended. Release 0.6 added the buffer's own configuration (about 1 CPU minute) and put the extracted buffer and bias into every bench of the whole DAC: `make test` went from 112.2 to 114.5 CPU minutes on 8 cores and from 106.5 to 116.6 CPU minutes on 2 cores, inside the 30 minutes on 8 cores and the 150 CPU minutes that leave room for the macro's configuration in release 0.7. Release 0.5 added the power-down and wake benches and the wake fault, about 20 CPU minutes of the whole DAC's run, and `make test` went from 93.6 to 112.2 CPU minutes on 8 cores and from 84.3 to 106.5 CPU minutes on 2 cores, inside the 150 CPU minutes that leave room for the buffer's extraction in release 0.6 and the macro in release 0.7. The tables of the 8-core and 2-core runs of `make sim` are the same, apart from the wake level row that the 21:03 checkout did not print yet. Both 2-core runs of `make sim` end inside the aim of 15 minutes, by 4 and 8 %, which is less than the machine's own variation over a day, so a slow hour can still take longer. A first `taskset -c 2,3 make sim JOBS=2` at 22:16 UTC took 16 min 31 s because the release runs shared its two cores for its last four minutes, and it is not counted.
+`make test` runs the four configurations side by side, each with every core, and prints their logs once all have ended. Release 0.6 added the buffer's own configuration (about 1 CPU minute) and put the extracted buffer and bias into every bench of the whole DAC: `make test` went from 112.2 to 114.5 CPU minutes on 8 cores and from 106.5 to 116.6 CPU minutes on 2 cores, inside the 30 minutes on 8 cores and the 150 CPU minutes that leave room for the macro's configuration in release 0.7. Release 0.5 added the power-down and wake benches and the wake fault, about 20 CPU minutes of the whole DAC's run, and `make test` went from 93.6 to 112.2 CPU minutes on 8 cores and from 84.3 to 106.5 CPU minutes on 2 cores, inside the 150 CPU minutes that leave room for the buffer's extraction in release 0.6 and the macro in release 0.7. The tables of the 8-core and 2-core runs of `make sim` are the same, apart from the wake level row that the 21:03 checkout did not print yet. The two 2-core runs of `make sim` of release 0.5 ended inside the aim of 15 minutes, by 4 and 8 %, which is less than the machine's own variation over a day, and the run of release 0.6, with the buffer and bias extracted, ended 1 s over it. A first `taskset -c 2,3 make sim JOBS=2` at 22:16 UTC took 16 min 31 s because the release runs shared its two cores for its last four minutes, and it is not counted.
 
 At the end of release 0.4, with the present scheduler, `make sim JOBS=2` took 15 min 35 s alone on 2 cores (16:08 UTC) and 15 min 58 s beside the release 0.4 checkout (16:50 UTC, 30.8 CPU minutes), `make sim` on 8 cores 4 min 52 s (16:26 UTC), `.ci/run` 16 min 41 s on 8 cores (17:11 UTC, 93.6 CPU minutes) and `taskset -c 0,1 make test JOBS=2` 47 min 11 s (17:32 UTC, 84.3 CPU minutes). The wall time on 2 cores is the benches' CPU time over two, and the same machine ran the same decks 10 to 20 % faster at some times of the day than at others. doc/notes/make-sim-2-cores.md gives every run and where the time goes. Before that scheduler, `make sim` took 16 min 13 s on 2 cores (11:33 UTC) and 8 min 35 s on 8 cores (10:02 UTC), and `taskset -c 0,1 make test JOBS=2` took 1 h 04 min in a clean clone (10:22 UTC, 105 CPU minutes, other runs on the other six cores). Before release 0.4, `make sim` ran the benches one after another and took 20 minutes on 2 cores from an empty Python environment, 12 of them in the model bench.
 

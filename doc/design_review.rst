@@ -457,3 +457,9 @@ row was at risk.
        columns would take about 1 um (about 186 um² of the box) off it.
      - ``make floorplan``, the README's floorplan table.
 
+   * - N22
+     - Documented wake overshoot held only after 10 us low with 2 ns EN edges; shorter power-downs or a 10 us edge
+       threw VOUT far above its level.
+     - medium
+     - Datasheet and README state the EN conditions.
+     - Whole-DAC probes outside signoff.

@@ -53,7 +53,7 @@ The model row holds the Python model (model/dac.py) to the whole DAC on transist
 
 The buffer's input pair is 112 by 5.6 um a device and each side of its mirror load is two 12 by 7 um devices in series, so the offset's random sigma fell from 0.795 ± 0.023 mV (release 0.4) to 0.455 ± 0.013 mV on the schematic, and is 0.456 ± 0.013 mV with the buffer and bias extracted (600 samples at tt each, runs/buffer_offset.md), while the mirror's pole stays near 2.8 MHz. A 14.6 kohm zero resistor pays back the phase that the lower mirror pole takes. On the model, fed by the extracted blocks, the offset's Gaussian tail at the 2.3 mV stretch bar gives a yield of 99.9985 % at ss_hot and more at the other corners, and none of 30,000 parts a corner misses (runs/yield.md). The systematic offset is -0.34 mV at ss_hot, above the plan's budget of 0.3 mV, and the tail counts it. The phase margin is at least 65.1 degrees at the corners with every leaf block extracted (63.6 degrees at the crossings, schematic). The settling is 0.46 us at ss_hot, extracted, against 0.43 us on the schematics and a limit of 1.5 us, so the extracted buffer takes it past the 0.45 us of the budget's linear part. doc/notes/buffer-offset-margin.md gives the three attempts of the resizing.
 
-With EN low the bias holds its loop at zero current, its start-up chain is cut at its sense end and the sense node held low, the buffer's first-stage output is held at VSS and VOUT is pulled to VSS through a weak switch. The supply current falls to 4.3 nA at most (extracted), while the string still draws 18 to 22 uA from VREFH. When EN rises, the buffer lifts its first-stage output for about 0.2 us, so that VOUT comes up onto its level from below. The first power-down design overshot by up to 1.25 V at that point (doc/notes/wake-peak.md). runs/powerdown.md records every run of the mode.
+With EN low the bias holds its loop at zero current, its start-up chain is cut at its sense end and the sense node held low, the buffer's first-stage output is held at VSS and VOUT is pulled to VSS through a weak switch. The supply current falls to 4.3 nA at most (extracted), while the string still draws 18 to 22 uA from VREFH. When EN rises, the buffer lifts its first-stage output for about 0.2 us, so that VOUT comes up onto its level from below after a power-down of at least 10 us with a fast EN edge; a shorter one or a slow edge throws VOUT far above its level. The first power-down design overshot by up to 1.25 V at that point (doc/notes/wake-peak.md). runs/powerdown.md records every run of the mode.
 
 ### The drawn array
 
@@ -102,7 +102,7 @@ Other recorded runs: the array (runs/array.md), gradient maps on the drawn place
 | VSS | supply | 0 V |
 | VREFH | input | 1.2 V reference, from a source behind 10 ohm |
 | VREFL | input | 0 V, bottom of the string |
-| EN | input | enable, 3.3 V CMOS, high enables; low powers the DAC down and pulls VOUT to VSS |
+| EN | input | enable, 3.3 V CMOS, high enables; low powers the DAC down and pulls VOUT to VSS; fast edges, at least 10 us low before it rises (see Buffer offset and power-down) |
 | D7..D0 | input | code, 3.3 V CMOS (high at VDD) |
 | VOUT | output | code x VREFH / 256, 10 pF load |
 

@@ -22,7 +22,7 @@ The string follows the optimal allocation of area and impedance ("Optimal Area a
 | VSS | supply | ground, also the substrate of the string |
 | VREFH | input | 1.2 V reference, from a source behind up to 10 ohm; carries the string current of about 20 uA |
 | VREFL | input | bottom of the string, 0 V |
-| EN | input | enable, 3.3 V CMOS, high enables; low powers the DAC down and pulls VOUT to VSS (see Power-down) |
+| EN | input | enable, 3.3 V CMOS, high enables; low powers the DAC down and pulls VOUT to VSS; fast edges, at least 10 us low before it rises (see Power-down) |
 | D7..D0 | input | code, 3.3 V CMOS, high at VDD; D7 is the most significant bit |
 | VOUT | output | code x VREFH / 256 into 10 pF |
 
@@ -36,6 +36,7 @@ The string follows the optimal allocation of area and impedance ("Optimal Area a
 | Reference source resistance | | 10 | | ohm |
 | Load on VOUT | | 10 | | pF |
 | Code pin source resistance and edges (as simulated) | | 1 kohm, 2 ns | | |
+| EN source resistance, edges and time low before it rises (as simulated) | | 1 kohm, 2 ns, 10 us | | |
 
 The four corners of the sign-off are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, wcs resistors and capacitors), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_cold (ff, 3.6 V, -40 C, bcs). Every row below holds at all four, except the current and the model row, which are judged at tt only.
 
@@ -150,7 +151,7 @@ Near ground the buffer's output device leaves saturation and the output settles 
 
 Drive EN high to enable the DAC. With EN low the bias and the buffer draw no current and VOUT is pulled to VSS through a weak switch, with a time constant of about 0.3 us (ff_cold) to 0.9 us (ss_hot) into 10 pF. The string stays on its reference: it draws VREFH over its resistance whatever EN is, so switch the reference off yourself if your standby budget needs it. EN is a 3.3 V CMOS input, and an EN high of 3.0 V on a 3.6 V supply gives the same output as a full-swing one.
 
-As EN rises, the bias's start-up path kicks its loop out of the zero-current state, and the buffer holds its output device on until the kick has passed, so VOUT comes up onto its level from below. It overshoots its level by at most 2.4 mV at codes 32 and 255. Below code 32 VOUT can rise by a few tens of millivolts during the kick, within about 30 ns of EN's edge (25 to 34 mV above the level at code 1, in a probe of the bias and buffer alone, doc/notes/wake-peak.md).
+As EN rises, the bias's start-up path kicks its loop out of the zero-current state, and the buffer holds its output device on until the kick has passed. After EN has been low for 10 us, with EN driven through 1 kohm with 2 ns edges as simulated, VOUT overshoots its level by at most 3.1 mV at codes 32 and 255, and by more at mid-scale codes. A shorter power-down or a slow EN edge throws VOUT far above its level when EN rises: EN low for 30 or 300 ns and an EN edge of 10 us were seen to fail, in transient probes of the whole DAC with every leaf block extracted, run outside signoff. Hold EN low for at least 10 us and drive it with fast edges. Below code 32 VOUT can rise by a few tens of millivolts during the kick, within about 30 ns of EN's edge (25 to 34 mV above the level at code 1, in a probe of the bias and buffer alone, doc/notes/wake-peak.md).
 
 | Corner | VDD current, EN low (nA) | Reference current, EN low (uA) | EN falling to VOUT below 10 mV (us) | EN rising to VOUT within 2.3 mV (us) | Level error 30 us after EN rises (mV) | Largest overshoot after EN rises (mV) |
 |---|---|---|---|---|---|---|
